@@ -1,0 +1,153 @@
+"""Unit-device arrays: the description every netlist and layout is built from."""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+
+# KINDS
+# each kind: (required fields, its ports in order)
+KINDS = {
+    "nmos": (("finger_width", "length"), ("d", "g", "s", "vss")),
+    "pmos": (("finger_width", "length"), ("d", "g", "s", "vdd", "vss")),
+    "npn13g2": ((), ("c", "b", "e", "vss")),
+    "rppd": (("width", "length", "connection"), ("a", "b", "vss")),
+    "cmim": (("side",), ("top", "bot", "vss")),
+}
+CONNECTIONS = ("series", "parallel")
+COMMON = ("name", "kind", "units")
+
+# kit limits of the unit geometry, in um
+MIN_FINGER_WIDTH = 0.15
+MIN_GATE_LENGTH = 0.13
+MIN_RPPD_WIDTH = 0.5
+MIN_RPPD_LENGTH = 0.5
+MIN_CMIM_SIDE = 1.14
+MAX_CMIM_SIDE = 75.0
+
+
+class DescriptionError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Array:
+    name: str
+    kind: str
+    units: int
+    finger_width: float = 0.0  # um, one finger of a MOS unit
+    length: float = 0.0  # um, MOS gate length or rppd segment length
+    width: float = 0.0  # um, rppd segment width
+    connection: str = ""  # rppd units in series or parallel
+    side: float = 0.0  # um, cmim square side
+
+    FINGERS = 2  # MOS fingers a unit, sharing the drain
+    DUMMIES = 2  # one at each end of the row, for every kind but cmim
+
+    @property
+    def ports(self):
+        return KINDS[self.kind][1]
+
+    @property
+    def dummies(self):
+        return 0 if self.kind == "cmim" else self.DUMMIES
+
+    @property
+    def unit_width(self):
+        """Total gate width of one MOS unit, in um."""
+        return self.FINGERS * self.finger_width
+
+
+def _number(entry, key, where):
+    value = entry[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DescriptionError(f"{where}: '{key}' must be a number, not {value!r}")
+    return float(value)
+
+
+def parse_array(entry, where="array"):
+    if not isinstance(entry, dict):
+        raise DescriptionError(f"{where}: an array must be a table, not {entry!r}")
+    for key in COMMON:
+        if key not in entry:
+            raise DescriptionError(f"{where}: missing field '{key}'")
+    name, kind = entry["name"], entry["kind"]
+    where = f"{where} '{name}'"
+    if not isinstance(name, str) or not name.isidentifier() or name != name.lower():
+        raise DescriptionError(f"{where}: the name must be a lower-case identifier")
+    if kind not in KINDS:
+        raise DescriptionError(f"{where}: unknown device kind {kind!r} (known: {', '.join(KINDS)})")
+    required = KINDS[kind][0]
+    for key in required:
+        if key not in entry:
+            raise DescriptionError(f"{where}: missing field '{key}' for kind {kind}")
+    unknown = set(entry) - set(COMMON) - set(required)
+    if unknown:
+        raise DescriptionError(f"{where}: unknown field(s) {', '.join(sorted(unknown))} for kind {kind}")
+    units = entry["units"]
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise DescriptionError(f"{where}: 'units' must be a whole number of at least 1, not {units!r}")
+
+    fields = {"name": name, "kind": kind, "units": units}
+    for key in required:
+        fields[key] = entry[key] if key == "connection" else _number(entry, key, where)
+    array = Array(**fields)
+    _check_geometry(array, where)
+    return array
+
+
+def _check_geometry(array, where):
+    def at_least(key, least):
+        if getattr(array, key) < least:
+            raise DescriptionError(f"{where}: '{key}' is {getattr(array, key):g} um, below the kit's {least:g} um")
+
+    if array.kind in ("nmos", "pmos"):
+        at_least("finger_width", MIN_FINGER_WIDTH)
+        at_least("length", MIN_GATE_LENGTH)
+    elif array.kind == "rppd":
+        at_least("width", MIN_RPPD_WIDTH)
+        at_least("length", MIN_RPPD_LENGTH)
+        if array.connection not in CONNECTIONS:
+            raise DescriptionError(f"{where}: 'connection' must be series or parallel, not {array.connection!r}")
+    elif array.kind == "cmim":
+        at_least("side", MIN_CMIM_SIDE)
+        if array.side > MAX_CMIM_SIDE:
+            raise DescriptionError(f"{where}: 'side' is {array.side:g} um, above the kit's {MAX_CMIM_SIDE:g} um")
+    # The kit draws on a 5 nm grid.
+    for key in ("finger_width", "length", "width", "side"):
+        value = getattr(array, key)
+        if value and abs(value * 200 - round(value * 200)) > 1e-6:
+            raise DescriptionError(f"{where}: '{key}' of {value:g} um is off the 5 nm grid")
+
+
+def parse(data, where="description"):
+    if not isinstance(data, dict):
+        raise DescriptionError(f"{where}: expected a table")
+    if "kit" not in data:
+        raise DescriptionError(f"{where}: missing field 'kit'")
+    if data["kit"] != KIT:
+        raise DescriptionError(f"{where}: kit {data['kit']!r} is not supported, only {KIT}")
+    unknown = set(data) - {"kit", "array"}
+    if unknown:
+        raise DescriptionError(f"{where}: unknown field(s) {', '.join(sorted(unknown))}")
+    entries = data.get("array")
+    if not isinstance(entries, list) or not entries:
+        raise DescriptionError(f"{where}: no [[array]] entries")
+    arrays = [parse_array(entry, f"{where}, array {n + 1}") for n, entry in enumerate(entries)]
+    names = [array.name for array in arrays]
+    if len(set(names)) != len(names):
+        raise DescriptionError(f"{where}: an array name is used twice")
+    return arrays
+
+
+def load(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise DescriptionError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DescriptionError(f"{path}: not valid TOML ({error})") from None
+    return parse(data, str(path))

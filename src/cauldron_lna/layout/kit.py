@@ -1,0 +1,75 @@
+"""The kit's PCell library and layer numbers."""
+
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+LIBRARY = "SG13_dev"
+TECHNOLOGY = "sg13g2"
+DBU = 0.001
+
+# (layer, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+NSD = (7, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+METAL3 = (30, 0)
+METAL4 = (50, 0)
+METAL5 = (67, 0)
+TOPMETAL1 = (126, 0)
+PSD = (14, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+VIA3 = (49, 0)
+VIA4 = (66, 0)
+NWELL = (31, 0)
+LABEL = 25  # datatype of a net label on its metal
+PIN = 2  # datatype of a pin shape on its metal
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def pcell_library():
+    """Load the kit's PCells into this process once, and return the library."""
+    library = db.Library.library_by_name(LIBRARY)
+    if library:
+        return library
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set, so the kit's PCells can't be found")
+    python = Path(root, "ihp-sg13g2", "libs.tech", "klayout", "python")
+    if not (python / "sg13g2_pycell_lib").is_dir():
+        raise KitError(f"no sg13g2_pycell_lib under {python}")
+    for folder in (python, python / "pycell4klayout-api" / "source" / "python"):
+        if str(folder) not in sys.path:
+            sys.path.insert(0, str(folder))
+    import sg13g2_pycell_lib  # noqa: F401  registers the library
+
+    library = db.Library.library_by_name(LIBRARY)
+    if not library:
+        raise KitError(f"the kit's PCell library {LIBRARY} did not register")
+    return library
+
+
+def new_layout():
+    pcell_library()
+    layout = db.Layout()
+    layout.dbu = DBU
+    layout.technology_name = TECHNOLOGY
+    return layout
+
+
+def pcell(layout, name, **parameters):
+    """A kit PCell variant. Lengths go in as strings in um ('2u'), as the kit's code expects."""
+    values = {key: (f"{value:.4f}".rstrip("0").rstrip(".") + "u" if isinstance(value, float) else value)
+              for key, value in parameters.items()}
+    cell = layout.create_cell(name, LIBRARY, values)
+    if cell is None:
+        raise KitError(f"the kit has no PCell {name}")
+    return cell

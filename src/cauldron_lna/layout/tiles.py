@@ -1,0 +1,92 @@
+"""Shapes shared by every array: boxes, contact and via arrays, the substrate ring and pin labels. Lengths in nm."""
+
+import klayout.db as db
+
+from . import kit
+
+# rule values in nm (SG13G2 layout rules)
+CONT_SIZE, CONT_SPACE = 160, 200
+CONT_IN_ACTIV, CONT_IN_POLY, CONT_IN_METAL = 70, 70, 50
+VIA_SIZE, VIA_SPACE, VIA_IN_METAL = 190, 290, 50
+METALS = [kit.METAL1, kit.METAL2, kit.METAL3, kit.METAL4, kit.METAL5]
+VIAS = [kit.VIA1, kit.VIA2, kit.VIA3, kit.VIA4]
+ACTIV_SPACE = 210
+NWELL_OVER_PACTIV = 310
+NWELL_TO_PTAP = 310  # NWell to an outer pSD-Activ tie, with margin
+RING_WIDTH = 1000
+PSD_OVER_ACTIV = 30
+TAP_WIDTH = 1000  # an ntap1 under 1 um breaks NBL.a
+RING_GAP = 1200  # from the content to the ring's inner edge
+
+
+def grid(value, step=5):
+    return step * round(value / step)
+
+
+class Sheet:
+    """The top cell of an array, with the drawing helpers the tilers share."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.labels = []
+
+    def layer(self, spec):
+        return self.layout.layer(*spec)
+
+    def box(self, spec, x1, y1, x2, y2):
+        box = db.Box(grid(min(x1, x2)), grid(min(y1, y2)), grid(max(x1, x2)), grid(max(y1, y2)))
+        self.cell.shapes(self.layer(spec)).insert(box)
+        return box
+
+    def place(self, child, x, y, turn=db.Trans.R0):
+        self.cell.insert(db.CellInstArray(child.cell_index(), db.Trans(turn, grid(x), grid(y))))
+
+    def cuts(self, spec, box, size, space, inset):
+        """An array of square cuts of one size, centred in box shrunk by inset; none if it does not fit."""
+        inner = box.enlarged(-inset, -inset)
+        if inner.width() < size or inner.height() < size:
+            return 0
+        pitch = size + space
+        nx, ny = (inner.width() - size) // pitch + 1, (inner.height() - size) // pitch + 1
+        x0 = inner.left + (inner.width() - (nx - 1) * pitch - size) // 2
+        y0 = inner.bottom + (inner.height() - (ny - 1) * pitch - size) // 2
+        for i in range(nx):
+            for j in range(ny):
+                self.box(spec, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
+        return nx * ny
+
+    def vias(self, box, lower, upper):
+        """Metal from index lower to index upper (1 is Metal1) over box, with a via array at each step."""
+        for index in range(lower, upper + 1):
+            self.box(METALS[index - 1], box.left, box.bottom, box.right, box.top)
+        for index in range(lower, upper):
+            if not self.cuts(VIAS[index - 1], box, VIA_SIZE, VIA_SPACE, VIA_IN_METAL):
+                raise ValueError(f"no room for a via in {box}")
+
+    def pin(self, name, spec, x1, y1, x2, y2):
+        """A pin shape and its net label over drawn metal of the top cell."""
+        box = self.box(spec, x1, y1, x2, y2)
+        self.box((spec[0], kit.PIN), x1, y1, x2, y2)
+        self.cell.shapes(self.layout.layer(spec[0], kit.LABEL)).insert(db.Text(name, db.Trans(box.center().to_v())))
+        self.labels.append((name, spec[0]))
+
+    def ptap_ring(self, inner, width=RING_WIDTH):
+        """A ring of ptap1 bars around inner, joined on Metal1, with the pin vss. Returns its outer box."""
+        outer = inner.enlarged(width, width)
+        span = outer.width()
+        # Bars meet at the corners with an Activ gap, so no two bars' contacts come closer than the rule.
+        side = inner.height() - 2 * ACTIV_SPACE
+        bars = [(outer.left, outer.bottom, span, width), (outer.left, inner.top, span, width),
+                (outer.left, inner.bottom + ACTIV_SPACE, width, side), (inner.right, inner.bottom + ACTIV_SPACE, width, side)]
+        for x, y, w, h in bars:
+            self.place(kit.pcell(self.layout, "ptap1", w=w / 1000, l=h / 1000), x, y)
+        implant = db.Region(outer.enlarged(PSD_OVER_ACTIV, PSD_OVER_ACTIV)) - db.Region(inner.enlarged(-PSD_OVER_ACTIV, -PSD_OVER_ACTIV))
+        self.cell.shapes(self.layer(kit.PSD)).insert(implant)
+        metal = db.Region(outer) - db.Region(inner)
+        self.cell.shapes(self.layer(kit.METAL1)).insert(metal.sized(-80))
+        self.pin("vss", kit.METAL1, outer.left + 80, outer.bottom + 80, outer.right - 80, outer.bottom + width - 80)
+        return outer
+
+    def content_box(self):
+        return self.cell.bbox()
