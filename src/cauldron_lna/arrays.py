@@ -1,5 +1,3 @@
-"""Unit-device arrays: the description every netlist and layout is built from."""
-
 import math
 import tomllib
 from dataclasses import dataclass
@@ -24,7 +22,7 @@ MIN_FINGER_WIDTH = 0.15
 MIN_GATE_LENGTH = 0.13
 MIN_RPPD_WIDTH = 0.5
 MIN_RPPD_LENGTH = 0.5
-MIN_CMIM_SIDE = 1.14
+MIN_CMIM_SIDE = 1.145  # Mim.a and the 1.3 um2 least area of MIM.f
 MAX_CMIM_SIDE = 75.0
 
 

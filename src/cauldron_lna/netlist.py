@@ -1,5 +1,3 @@
-"""SPICE subcircuits of unit-device arrays, one instance a unit."""
-
 from pathlib import Path
 
 from .arrays import Array

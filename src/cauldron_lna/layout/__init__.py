@@ -1,5 +1,3 @@
-"""The tiler: kit PCells placed as unit arrays, written with klayout.db."""
-
 from pathlib import Path
 
 import klayout.db as db

@@ -1,5 +1,3 @@
-"""The kit's PCell library and layer numbers."""
-
 import os
 import sys
 from pathlib import Path

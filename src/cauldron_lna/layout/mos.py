@@ -1,5 +1,3 @@
-"""Rows of two-finger MOS units with a dummy at each end."""
-
 import klayout.db as db
 
 from . import kit, tiles

@@ -1,10 +1,8 @@
-"""Shapes shared by every array: boxes, contact and via arrays, the substrate ring and pin labels. Lengths in nm."""
-
 import klayout.db as db
 
 from . import kit
 
-# rule values in nm (SG13G2 layout rules)
+# rule values and every length here in nm
 CONT_SIZE, CONT_SPACE = 160, 200
 CONT_IN_ACTIV, CONT_IN_POLY, CONT_IN_METAL = 70, 70, 50
 VIA_SIZE, VIA_SPACE, VIA_IN_METAL = 190, 290, 50

@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who saw only the requirements and the plan.
+They worked concrete failing cases by hand and with single-device ngspice probes of the kit models.
+The table below keeps each finding with its severity, the fix taken into the plan, and the test or run
+that covers it. Where that test belongs to a part not built yet, the row says so, and the part stands
+in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Dropping g_m4 from the balance (8) sets R_L2 only 5 to 8 % high, which moves outn by 0.4 to 0.6 dB
+       and NF and S11 hardly at all, so a planted balance fault passes any honest gain, S11 or NF tolerance.
+     - Breaks the faults check, blocks the release
+     - The agreement test also compares the gain of each path at 0.3 GHz (about 0.2 dB). A second planted
+       patch writes the balance with the factor 2 of (9). Each patch's shift is computed from the budget
+       first, and an uncaught patch stays as a listed miss.
+     - Not built yet (the sizer and agreement part): the agreement test, and the faults balance_term and
+       balance_factor in ``signoff/lna.toml``.
+   * - 2
+     - Our copy of (C10) gives the load poles the wrong sign. At 2.4 GHz the true phase mismatch from (C1)
+       is 19 degrees against 46 degrees printed, and a sizer padding outn on the printed figure loses
+       2.3 dB of band-edge gain.
+     - Swapped sense, degrades band-edge gain
+     - Phase comes from the complex (C1) and (C2). The corrected (C10) is kept only as a check.
+     - Not built yet (the equations part): a unit test holding the corrected (C10) to the phase of (C1) at
+       2.4 GHz.
+   * - 3
+     - M3's body effect was left out. With its source at node M (0.45 V) its gate sits at 1.06 to 1.07 V at
+       ss, -40 C, leaving 70 to 80 mV to a 1.14 V supply, and A_VM was 15 to 17 % high without g_mb3 and
+       g_ds3.
+     - Degrades margins, blocks every row at the slow, cold crossing if the bias source drops out
+     - A_VM uses g_m3 + g_mb3 + g_ds3, devices are characterised at their real terminal voltages, M3 is
+       about 300 um, and the bias sources of the M3 gate and the Q2 base are long and wide.
+     - Not built yet (the equations part): the headroom test at every corner of the ranges. Later, the op
+       bench at the slow, cold crossing with its bias-source voltages held to limits. The first-cut M3 array
+       (``m3_array``, 300 um) is signed off now.
+   * - 4
+     - ``[[rebuilt]]`` compared the netlist with itself, as the build rewrote ``cells/lna.spice`` before
+       sign-off, so a stale committed netlist could never be caught.
+     - A check that cannot fail
+     - The netlister writes ``build/spice/``, and ``[[rebuilt]]`` holds the committed ``cells/`` copies
+       equal to it.
+     - ``[[rebuilt]]`` in ``signoff/lna.toml``, in every CI run (signoff's own check). It holds the array
+       netlists now and will hold ``cells/lna.spice``.
+   * - 5
+     - With Q1 an npn13G2, M4 cannot cancel Q1's second-order term (its K2 is about 1.6 % of Q1's), and Q1's
+       cubic term alone limits IIP3 to about -4.5 dBm at tt and -7.8 dBm at fast_cold.
+     - Degrades a stretch row
+     - M4 is sized for current steering and noise only. The tool predicts IIP3, and a study compares Q1 with
+       emitter degeneration against the plain design. The -4 dBm row stays and is reported unmet.
+     - Not built yet: the iip3 bench at every corner, and the linearity study in doc/.
+   * - 6
+     - The node-M transconductance used I/V_T. One Nx=1 unit gives 3.29 mS at 0.1 mA (not 3.87 mS) because
+       of its 28.5 Ohm emitter resistance, and C_1 passes only 0.92 of the signal, so G_CS is about 52 mS
+       and the NF margin at slow_hot is about 1.2 dB.
+     - Degrades the NF margin, misleads the first cut
+     - g_m, r_b, r_e, C_pi and C_mu come from characterised tables, G_CS includes the C_1 divider, and the
+       first cut is restated (M3 about 300 um, R_L2 about 110 Ohm, Q2 in two units).
+     - Not built yet (the equations part): table g_m against a hand calculation from the model. NF at
+       slow_hot in CI comes with the benches. The restated first cut is in ``designs/arrays.toml``.
+   * - 7
+     - The crossings were to be run with the op bench alone, whose only figure is idd_ma. At ss, -40 C,
+       1.14 V a small pMOS source for Q2's base gives 53 % of its current, which halves the CG gain, yet
+       idd_ma passes.
+     - A required check that cannot fail
+     - The crossings run the op, ac, sp and noise benches, and the op bench prints the headroom table's node
+       and bias-source voltages, each held to the headroom module's limit.
+     - Not built yet: the crossing run outside CI, with its misses listed (``brief:lna:crossings``).
+   * - 8
+     - A 50 Ohm port placed directly at ``in`` stays in the DC operating point, in parallel with R_b. Q2
+       then carries about 1 mA instead of 0.15 mA, and S11 reads -2 to -4 dB on a correct design.
+     - Blocks a binding row on a correct design
+     - Every deck drives ``in`` through a 10 nF off-chip DC block with the source or port outside it, and
+       prints v(in) at its operating point.
+     - Not built yet (the benches): a test holding each deck's v(in) to the op bench's.
+   * - 9
+     - The noise of R_B1 reaches Q1's base through C_1 and was left out. At 0.3 GHz it adds 0.10 to F - 1
+       with 2 pF and 10 kOhm, and 0.68 with 1 pF and 5 kOhm, which would bring NF at slow_hot within 0.5 dB
+       of the row.
+     - Degrades the NF margin at the low band edge
+     - The SG13G2 noise factor includes R_B1 through C_1 and the C_1 divider, both band edges are
+       evaluated, C_1 and R_B1 are bounded together, and R_B1's base-current drop goes into the headroom.
+     - Not built yet: the agreement test on NF at 0.3 GHz, and a unit test of the R_B1 term against a
+       hand calculation. The 2 pF ``c1_array`` is signed off now.
+   * - 10
+     - ``make`` ran sign-off, so a CI script that built with ``make`` and then ran ``make test`` would sign
+       off twice.
+     - Wastes CI time
+     - ``make build`` builds without sign-off, and ``.ci/run`` calls ``make build`` and ``make test``.
+     - The CI log, which shows one ``signoff run``.
+
+Cases from the second review
+----------------------------
+
+The second review read the plan and the specification without simulating. Each case is entered here
+with what became of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 2.1
+     - The bias generator and lna_top are signed off only at tt, slow_hot and fast_cold, and the crossings
+       leave out the start-up bench. A core branch needing V_BE + 0.30 V works at slow_hot (1.06 V of
+       1.14 V) and at fast_cold, but at ss and wcs, -40 C, 1.14 V it needs 0.87 + 0.30 = 1.17 V, so the core
+       may not start inside the stated range while every row passes.
+     - Blocks the generator inside its range
+     - The generator's op and startup benches and every lna_top bench are to be run at the crossings too,
+       ss and wcs at -40 C and 1.14 V among them, against the same limits. The generator's own design
+       review must show its core branch fits 1.14 V at -40 C.
+     - Not built yet (next release): the row ``brief:bias:generator:crossings`` in ``signoff/pending``
+       holds the rule until the generator and its crossing run exist.

@@ -1,0 +1,6 @@
+kit = "nokit"
+
+[[array]]
+name = "q1_array"
+kind = "npn13g2"
+units = 16

@@ -1,0 +1,36 @@
+# cauldron-lna
+
+cauldron-lna sizes, draws and verifies one amplifier: the inductorless common-gate/common-source (CG-CS) noise-cancelling LNA with local feedback from the cascode source of Wang, Zhang and Yu ("A Wideband Inductorless LNA With Local Feedback and Noise Cancelling for Low-Power Low-Voltage Applications"), built on IHP SG13G2 at 1.2 V. The Python package `cauldron_lna` (command `cauldron-lna`) turns a description into SPICE netlists and KLayout layouts of the kit's devices, and the project signs them off with `signoff`.
+
+This release holds the central cells: unit arrays of every device kind the LNA uses (npn13G2, lv nMOS and pMOS, rppd, cmim), each netlisted and laid out from `designs/arrays.toml` and signed off as its own cell. The sizer, the LNA itself and its benches follow.
+
+## Setting up and running
+
+On a fresh machine with the EDA tools below:
+
+    make          # build the netlists and layouts of the default design, then sign off
+    make test     # the tests, then one sign-off run
+
+`make` creates a virtual environment in `.venv` on first use and installs the package with its test extra from PyPI (numpy, scipy, klayout, pytest). `make build` builds without sign-off. `.ci/run` is what CI runs.
+
+## Tools needed
+
+| tool | use |
+|---|---|
+| `signoff` | the sign-off command: DRC, LVS, extraction, the specification rows, the lock and the rebuilt views |
+| ngspice 45 | simulation, inside `signoff` and the tests |
+| Magic, Netgen, KLayout | extraction and LVS, inside `signoff`; KLayout's Python module draws the layouts |
+| IHP SG13G2 in `$PDK_ROOT` | models, PCells and rule decks |
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/lna.toml` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the open list, `signoff/pending`, which CI prints.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| src/cauldron_lna/ | the package: array description, netlister, tiler (`layout/`) and command line |
+| designs/ | design inputs, one TOML file each |
+| cells/ | committed schematic netlists, held equal to the ones rebuilt in build/spice/ |
+| signoff/ | the sign-off configuration, the locked limits and the open list |
+| tests/ | pytest cases; tests/cases/ holds our own inputs |
+| doc/ | design notes and the design review table |
