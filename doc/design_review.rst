@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who saw only the requirements and the plan.
-They worked concrete failing cases by hand and with single-device ngspice probes of the kit models.
-The table below keeps each finding with its severity, the fix taken into the plan, and the test or run
-that covers it. Where that test belongs to a part not built yet, the row says so, and the part stands
-in ``signoff/pending``.
+The findings of the first table come from "Design review of the plan", the record of the review held
+before any design work. Its reviewers had only the requirements and the plan, and worked concrete failing
+cases by hand and with single-device ngspice probes of the kit models. The table keeps each finding with
+its severity, the fix taken into the plan, and the test or run here that covers it. Where that test
+belongs to a part not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
