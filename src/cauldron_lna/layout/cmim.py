@@ -7,7 +7,7 @@ from . import kit, tiles
 MIM = (36, 0)
 VMIM = (129, 0)
 
-# MIM rules (sg13g2_tech.json Mim_a..Mim_g; the DRC decks run a, b, c, d, e, f, g and h)
+# MIM rules (the kit's rule values Mim_a to Mim_g; the DRC decks run a to h)
 MIM_SPACE = 600  # Mim.b; the squares' own Metal5 (Mim.c, 0.6 um) then overlaps, so the sheet is whole
 MIM_IN_METAL5 = 600  # Mim.c
 MIM_AREA_MIN = 1.3  # Mim.f, um2
