@@ -27,7 +27,7 @@ signoff:
 
 test: $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q
-	signoff run $(CONFIG)
+	$(MAKE) signoff
 
 clean:
 	rm -rf build

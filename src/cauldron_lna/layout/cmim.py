@@ -83,5 +83,5 @@ def tile(layout, array):
         raise ValueError(f"{array.name}: the cmim tiler can't draw kind {array.kind!r}")
     sheet = tiles.Sheet(layout, array.name)
     draw(sheet, array)
-    sheet.ptap_ring(sheet.cell.bbox().enlarged(tiles.RING_GAP, tiles.RING_GAP))
+    sheet.ptap_ring()
     return sheet

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from . import kit, tiles
-from .tiles import CONT_IN_METAL, CONT_IN_POLY, CONT_SIZE, CONT_SPACE, VIA_IN_METAL, VIA_SIZE
+from .tiles import CONT_IN_METAL, CONT_IN_POLY, CONT_SIZE, VIA_IN_METAL, VIA_SIZE
 
 UNIT_GAP = 600  # Activ to Activ between units
 POLY_TO_ACTIV = 220  # gate strap above the Activ
@@ -88,12 +88,12 @@ def draw(sheet, array):
             sheet.box(kit.METAL1, x0(slot) + left, 0, x0(slot) + right, strap_top)
         edge = x0(slot) + (strips[0][0] if outward < 0 else strips[-1][1])
         sheet.box(kit.METAL1, edge - outward * 160, gate_y, edge, rail_bottom + 200)
-    return rail_bottom, db.Box(0, 0, x0(total) - UNIT_GAP, width)
+    return rail_bottom
 
 
 def tile(layout, array):
     sheet = tiles.Sheet(layout, array.name)
-    rail_bottom, row = draw(sheet, array)
+    rail_bottom = draw(sheet, array)
     content = sheet.cell.bbox()
     if array.kind == "nmos":
         # The ring's top side is the dummies' rail.

@@ -58,9 +58,7 @@ def tile(layout, array):
         raise ValueError(f"{array.name}: the npn tiler draws one dummy at each end")
     sheet = tiles.Sheet(layout, array.name)
     left_dummy, right_dummy = draw(sheet, array)
-    content = sheet.cell.bbox()
-    inner = content.enlarged(tiles.RING_GAP, tiles.RING_GAP)
-    sheet.ptap_ring(inner)
+    inner = sheet.ptap_ring()
     # dummies: collector, base and emitter under one Metal1 plate, out to the ring's side
     low, high = BASE_M1.bottom, COLLECTOR_M1.top
     sheet.box(kit.METAL1, inner.left - RING_OVERLAP, low, left_dummy - DUMMY_REACH, high)

@@ -79,8 +79,7 @@ def tile(layout, array):
         sheet.pin("b", kit.METAL1, box.left, box.bottom, box.right, box.top)
 
     # the substrate ring, then each dummy's heads out to its side of the ring on Metal1
-    inner = sheet.cell.bbox().enlarged(tiles.RING_GAP, tiles.RING_GAP)
-    sheet.ptap_ring(inner)
+    inner = sheet.ptap_ring()
     reach = tiles.RING_WIDTH // 2
     for slot, edge in ((0, inner.left - reach), (total - 1, inner.right + reach)):
         for end in ("bottom", "top"):

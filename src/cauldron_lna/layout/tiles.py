@@ -4,7 +4,7 @@ from . import kit
 
 # rule values and every length here in nm
 CONT_SIZE, CONT_SPACE = 160, 200
-CONT_IN_ACTIV, CONT_IN_POLY, CONT_IN_METAL = 70, 70, 50
+CONT_IN_POLY, CONT_IN_METAL = 70, 50
 VIA_SIZE, VIA_SPACE, VIA_IN_METAL = 190, 290, 50
 METALS = [kit.METAL1, kit.METAL2, kit.METAL3, kit.METAL4, kit.METAL5]
 VIAS = [kit.VIA1, kit.VIA2, kit.VIA3, kit.VIA4]
@@ -27,7 +27,6 @@ class Sheet:
     def __init__(self, layout, name):
         self.layout = layout
         self.cell = layout.create_cell(name)
-        self.labels = []
 
     def layer(self, spec):
         return self.layout.layer(*spec)
@@ -67,10 +66,12 @@ class Sheet:
         box = self.box(spec, x1, y1, x2, y2)
         self.box((spec[0], kit.PIN), x1, y1, x2, y2)
         self.cell.shapes(self.layout.layer(spec[0], kit.LABEL)).insert(db.Text(name, db.Trans(box.center().to_v())))
-        self.labels.append((name, spec[0]))
 
-    def ptap_ring(self, inner, width=RING_WIDTH):
-        """A ring of ptap1 bars around inner, joined on Metal1, with the pin vss. Returns its outer box."""
+    def ptap_ring(self, inner=None, width=RING_WIDTH):
+        """A ring of ptap1 bars around inner (by default RING_GAP outside all drawn so far), joined on Metal1,
+        with the pin vss. Returns inner."""
+        if inner is None:
+            inner = self.cell.bbox().enlarged(RING_GAP, RING_GAP)
         outer = inner.enlarged(width, width)
         span = outer.width()
         # Bars meet at the corners with an Activ gap, so no two bars' contacts come closer than the rule.
@@ -84,7 +85,4 @@ class Sheet:
         metal = db.Region(outer) - db.Region(inner)
         self.cell.shapes(self.layer(kit.METAL1)).insert(metal.sized(-80))
         self.pin("vss", kit.METAL1, outer.left + 80, outer.bottom + 80, outer.right - 80, outer.bottom + width - 80)
-        return outer
-
-    def content_box(self):
-        return self.cell.bbox()
+        return inner
