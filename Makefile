@@ -25,7 +25,7 @@ layouts: $(VENV)/installed
 signoff:
 	signoff run $(CONFIG)
 
-test: $(VENV)/installed
+test: build
 	$(VENV)/bin/python -m pytest -q
 	$(MAKE) signoff
 

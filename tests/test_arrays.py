@@ -5,7 +5,7 @@ from cauldron_lna.arrays import DescriptionError
 
 from conftest import CASES
 
-NMOS = {"name": "m3_array", "kind": "nmos", "finger_width": 5.0, "length": 0.13, "units": 30}
+NMOS = {"name": "m3_array", "kind": "nmos", "finger_width": 5.0, "length": 0.13, "units": 30, "current": {"d": 1.6, "s": 1.6}}
 
 
 def one(**changes):
@@ -25,6 +25,7 @@ def test_first_cut_arrays(design):
     ("arrays_garbled.toml", "not valid TOML"),
     ("arrays_zero_units.toml", "'units' must be a whole number of at least 1"),
     ("arrays_missing_length.toml", "missing field 'length'"),
+    ("arrays_missing_current.toml", "missing field 'current'"),
     ("no_such_file.toml", "no such file"),
 ])
 def test_bad_description_fails(case, words):
@@ -54,7 +55,8 @@ def test_limits_just_inside_pass():
 
 
 def test_passive_limits():
-    rppd = {"name": "r", "kind": "rppd", "width": 0.5, "length": 0.5, "connection": "series", "units": 1}
+    rppd = {"name": "r", "kind": "rppd", "width": 0.5, "length": 0.5, "connection": "series", "units": 1,
+            "current": {"a": 0.0, "b": 0.0}}
     cmim = {"name": "c", "kind": "cmim", "side": 75.0, "units": 1}
     assert arrays.parse({"kit": "ihp-sg13g2", "array": [rppd, cmim]})
     for entry, words in (({**rppd, "width": 0.495}, "below"), ({**rppd, "connection": "both"}, "series or parallel"),
@@ -70,3 +72,35 @@ def test_description_level_faults():
         arrays.parse({"kit": "ihp-sg13g2"})
     with pytest.raises(DescriptionError, match="used twice"):
         arrays.parse({"kit": "ihp-sg13g2", "array": [NMOS, NMOS]})
+
+
+@pytest.mark.parametrize("current, words", [
+    (None, "missing field 'current'"),
+    ({"d": 1.6}, "does not state terminal 's'"),
+    ({"d": 1.6, "s": 1.6, "g": 0.1}, "names g, not a current-carrying terminal"),
+    ({"d": 1.6, "s": -0.1}, "below 0"),
+    ({"d": "1.6", "s": 1.6}, "must be a number"),
+    (1.6, "must be a table"),
+])
+def test_bad_current_fails(current, words):
+    with pytest.raises(DescriptionError, match=words):
+        arrays.parse(one(current=current))
+
+
+def test_cmim_states_no_current():
+    cmim = {"name": "c", "kind": "cmim", "side": 18.2, "units": 4, "current": {"top": 0.0}}
+    with pytest.raises(DescriptionError, match="unknown field"):
+        arrays.parse({"kit": "ihp-sg13g2", "array": [cmim]})
+
+
+def test_stated_currents(design):
+    assert design["q1_array"].current_of("c") == 2.0
+    assert design["rl2_array"].current_of("a") == 1.6
+    assert design["c1_array"].current_of("top") == 0.0
+
+
+@pytest.mark.parametrize("units, rows", [(2, (2,)), (8, (8,)), (9, (5, 4)), (16, (8, 8)), (20, (7, 7, 6))])
+def test_npn_rows_of_at_most_eight(units, rows):
+    npn = {"name": "q", "kind": "npn13g2", "units": units, "current": {"c": 1.0, "b": 0.01, "e": 1.01}}
+    array = arrays.parse({"kit": "ihp-sg13g2", "array": [npn]})[0]
+    assert array.rows == rows and array.dummies == 2 * len(rows)

@@ -5,7 +5,7 @@ import pytest
 from cauldron_lna import netlist
 
 # units and dummies of the first cut
-COUNTS = {"q1_array": (16, 2), "q2_array": (2, 2), "m3_array": (30, 2), "m4_array": (4, 2),
+COUNTS = {"q1_array": (16, 4), "q2_array": (2, 2), "m3_array": (30, 2), "m4_array": (4, 2),
           "rl1_array": (4, 2), "rl2_array": (4, 2), "rb_array": (4, 2), "c1_array": (4, 0)}
 
 
@@ -46,7 +46,7 @@ def test_series_chain(design):
 
 
 # Hand values: rppd's sheet resistance of 260 ohm a square times the squares l/w, plus two contact heads of
-# 35 ohm um / w each; cmim's 1.5 fF/um2 over the plate. Both leave out small terms (the 6 nm width gain, the
+# 35 ohm um / w each; cmim's 1.5 fF/um2 over the plate. Both leave out small terms (the 12 nm width gain, the
 # plate's edge capacitance), so 2 % separates them from the netlister, and a factor of 2 fails.
 @pytest.mark.parametrize("name, series", [("rl1_array", False), ("rl2_array", False), ("rb_array", True)])
 def test_resistance_against_hand_value(design, name, series):
@@ -54,6 +54,28 @@ def test_resistance_against_hand_value(design, name, series):
     unit = 260 * array.length / array.width + 2 * 35 / array.width
     hand = unit * array.units if series else unit / array.units
     assert netlist.resistance(array) == pytest.approx(hand, rel=0.02)
+
+
+# The corners move the body alone: 234 and 286 ohm a square in cornerRES.lib against the typical 260, over
+# the drawn width plus 12 nm. The bcs/wcs swap moves rb_array by 19 %, so 0.1 % tells them apart.
+def test_resistance_at_best_corner(design):
+    array = design["rb_array"]
+    unit = 234 * array.length / (array.width + 0.012) + 2 * 35 / array.width
+    assert netlist.resistance(array, "res_bcs") == pytest.approx(unit * array.units, rel=0.001)
+
+
+# At 85 C the body rises by tc1 = 170e-6 and tc2 = 0.4e-6 of resistors_mod.lib over the 58 K above tnom, and
+# the heads fall by tc1rc = -950e-6.
+def test_resistance_at_worst_corner_hot(design):
+    array = design["rl1_array"]
+    body = 286 * array.length / (array.width + 0.012) * (1 + 170e-6 * 58 + 0.4e-6 * 58**2)
+    heads = 2 * 35 / array.width * (1 - 950e-6 * 58)
+    assert netlist.resistance(array, "res_wcs", 85) == pytest.approx((body + heads) / array.units, rel=0.001)
+
+
+def test_unknown_corner_fails(design):
+    with pytest.raises(ValueError, match="unknown resistor corner 'res_odd'"):
+        netlist.resistance(design["rb_array"], "res_odd")
 
 
 def test_first_cut_values(design):

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from cauldron_lna import netlist
+from cauldron_lna.arrays import Array
 
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "ngspice")
 
@@ -24,17 +25,36 @@ def simulate(folder, deck):
     return {key: float(value) for key, value in found.items()}
 
 
-# A second simulation of each stated value: the typical-corner models on the schematic subcircuit.
-# The netlister leaves out nothing the models hold at DC but the tiny thermal and voltage terms, so 1 %
-# holds, while a factor of 2 or a series-for-parallel swap (16 times) fails.
-@pytest.mark.parametrize("name", ["rl1_array", "rl2_array", "rb_array"])
-def test_resistance_against_ngspice(design, tmp_path, name):
-    array = design[name]
+CORNERS = ("res_typ", "res_bcs", "res_wcs")
+TEMPERATURES = (-40, 27, 85)  # C
+
+
+def narrow_array():
+    return Array(name="rb1_narrow", kind="rppd", units=4, width=0.5, length=7.5, connection="series")
+
+
+# A second simulation of each stated value: the kit's models on the schematic subcircuit, at every resistor
+# corner and temperature. The netlister keeps the body over w + 12 nm, both heads and their temperature
+# coefficients. It leaves out the r3_cmc terms that depend on bias (velocity saturation at ecrit = 1000 V/um,
+# depletion against dp = 1000 V), which come to under 1 ppm at 0.1 V, and self-heating, which the kit's
+# subcircuit turns off (sw_et = 0). So 1 % holds with room to spare, while a factor of 2, a series-for-parallel
+# swap (16 times) or a bcs/wcs swap (about 20 %) fails.
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("name", ["rl1_array", "rl2_array", "rb_array", "rb1_narrow"])
+def test_resistance_against_ngspice(design, tmp_path, name, corner):
+    array = narrow_array() if name == "rb1_narrow" else design[name]
     (tmp_path / "array.spice").write_text(netlist.subcircuit(array))
-    deck = (f"* {name} resistance\n.lib cornerRES.lib res_typ\n.include array.spice\n"
-            f"X1 a 0 0 {name}\nV1 a 0 0.1\n"
-            ".control\nop\nlet r = -0.1 / i(v1)\necho \"r = $&r\"\n.endc\n.end\n")
-    assert simulate(tmp_path, deck)["r"] == pytest.approx(netlist.resistance(array), rel=0.01)
+
+    # temperature sweep
+    sweep = "".join(f"option temp={temperature}\nop\nlet r{n} = -0.1 / i(v1)\necho \"r{n} = $&r{n}\"\n"
+                    for n, temperature in enumerate(TEMPERATURES))
+    deck = (f"* {name} resistance at {corner}\n.lib cornerRES.lib {corner}\n.include array.spice\n"
+            f"X1 a 0 0 {name}\nV1 a 0 0.1\n.control\n{sweep}.endc\n.end\n")
+    found = simulate(tmp_path, deck)
+
+    simulated = {temperature: found[f"r{n}"] for n, temperature in enumerate(TEMPERATURES)}
+    stated = {temperature: netlist.resistance(array, corner, temperature) for temperature in TEMPERATURES}
+    assert simulated == pytest.approx(stated, rel=0.01)
 
 
 def test_capacitance_against_ngspice(design, tmp_path):

@@ -17,6 +17,10 @@ KINDS = {
 CONNECTIONS = ("series", "parallel")
 COMMON = ("name", "kind", "units")
 
+# terminals whose DC current the description must state, in mA
+CARRIERS = {"nmos": ("d", "s"), "pmos": ("d", "s"), "npn13g2": ("c", "b", "e"), "rppd": ("a", "b"), "cmim": ()}
+ROW_UNITS = 8  # most npn13G2 units a row, so each bar stays short
+
 # kit limits of the unit geometry, in um
 MIN_FINGER_WIDTH = 0.15
 MIN_GATE_LENGTH = 0.13
@@ -40,6 +44,7 @@ class Array:
     width: float = 0.0  # um, rppd segment width
     connection: str = ""  # rppd units in series or parallel
     side: float = 0.0  # um, cmim square side
+    current: tuple = ()  # (terminal, mA) pairs
 
     FINGERS = 2  # MOS fingers a unit, sharing the drain
     DUMMIES = 2  # one at each end of the row, for every kind but cmim
@@ -49,8 +54,20 @@ class Array:
         return KINDS[self.kind][1]
 
     @property
+    def rows(self):
+        """Unit counts of each row, from the bottom."""
+        if self.kind != "npn13g2":
+            return (self.units,)
+        count = math.ceil(self.units / ROW_UNITS)
+        return tuple(self.units // count + (1 if row < self.units % count else 0) for row in range(count))
+
+    @property
     def dummies(self):
-        return 0 if self.kind == "cmim" else self.DUMMIES
+        return 0 if self.kind == "cmim" else self.DUMMIES * len(self.rows)
+
+    def current_of(self, terminal):
+        """The stated DC current of a terminal in mA, 0 for one that carries none."""
+        return dict(self.current).get(terminal, 0.0)
 
     @property
     def unit_width(self):
@@ -81,7 +98,7 @@ def parse_array(entry, where="array"):
     for key in required:
         if key not in entry:
             raise DescriptionError(f"{where}: missing field '{key}' for kind {kind}")
-    unknown = set(entry) - set(COMMON) - set(required)
+    unknown = set(entry) - set(COMMON) - set(required) - ({"current"} if CARRIERS[kind] else set())
     if unknown:
         raise DescriptionError(f"{where}: unknown field(s) {', '.join(sorted(unknown))} for kind {kind}")
     units = entry["units"]
@@ -91,9 +108,32 @@ def parse_array(entry, where="array"):
     fields = {"name": name, "kind": kind, "units": units}
     for key in required:
         fields[key] = entry[key] if key == "connection" else _number(entry, key, where)
+    if CARRIERS[kind]:
+        fields["current"] = _currents(entry, kind, where)
     array = Array(**fields)
     _check_geometry(array, where)
     return array
+
+
+def _currents(entry, kind, where):
+    if "current" not in entry:
+        raise DescriptionError(f"{where}: missing field 'current' (mA of {', '.join(CARRIERS[kind])})")
+    table = entry["current"]
+    if not isinstance(table, dict):
+        raise DescriptionError(f"{where}: 'current' must be a table of terminal = mA, not {table!r}")
+    unknown = set(table) - set(CARRIERS[kind])
+    if unknown:
+        raise DescriptionError(f"{where}: 'current' names {', '.join(sorted(unknown))}, not a current-carrying "
+                               f"terminal of kind {kind} ({', '.join(CARRIERS[kind])})")
+    pairs = []
+    for terminal in CARRIERS[kind]:
+        if terminal not in table:
+            raise DescriptionError(f"{where}: 'current' does not state terminal '{terminal}'")
+        value = _number(table, terminal, f"{where}, current")
+        if value < 0:
+            raise DescriptionError(f"{where}: current of '{terminal}' is {value:g} mA, below 0")
+        pairs.append((terminal, value))
+    return tuple(pairs)
 
 
 def _check_geometry(array, where):

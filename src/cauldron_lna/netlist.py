@@ -2,10 +2,20 @@ from pathlib import Path
 
 from .arrays import Array
 
-# rppd and cmim at the typical corner (resistors_mod.lib, cornerRES.lib, capacitors_mod.lib, cornerCAP.lib)
-RPPD_SHEET = 260.0  # ohm per square
-RPPD_WIDTH_GAIN = 0.006  # um added to the drawn width
+# rppd corners (rsh_rppd of cornerRES.lib)
+RPPD_SHEET = {"res_typ": 260.0, "res_bcs": 234.0, "res_wcs": 286.0}  # ohm per square
+RESISTOR_CORNER = "res_typ"
+
+# rppd model (resistors_mod.lib)
+# The subcircuit's weff adds 6 nm to the drawn width and the r3_cmc model's xw another 6 nm.
+RPPD_WIDTH_GAIN = 0.012  # um
 RPPD_HEAD = 35.0  # ohm um, each contact head (rzspec / w)
+RPPD_TC1 = 170e-6  # per K, body
+RPPD_TC2 = 0.4e-6  # per K2, body
+RPPD_HEAD_TC1 = -950e-6  # per K, heads (tc1rc)
+RPPD_NOMINAL_TEMPERATURE = 27.0  # C, the default tnom of r3_cmc
+
+# cmim at the typical corner (capacitors_mod.lib, cornerCAP.lib)
 CMIM_AREA = 1.5  # fF per um2
 CMIM_PERIMETER = 0.04  # fF per um
 
@@ -19,13 +29,19 @@ def um(value):
     return f"{value:.4g}u"
 
 
-def unit_resistance(array):
-    """One rppd segment in ohm: the body over its effective width, plus both heads."""
-    return RPPD_SHEET * array.length / (array.width + RPPD_WIDTH_GAIN) + 2 * RPPD_HEAD / array.width
+def unit_resistance(array, corner=RESISTOR_CORNER, temperature=RPPD_NOMINAL_TEMPERATURE):
+    """One rppd segment in ohm at a cornerRES.lib corner and a temperature in C: the body over its
+    effective width, plus both heads."""
+    if corner not in RPPD_SHEET:
+        raise ValueError(f"unknown resistor corner {corner!r} (cornerRES.lib has {', '.join(RPPD_SHEET)})")
+    rise = temperature - RPPD_NOMINAL_TEMPERATURE
+    body = RPPD_SHEET[corner] * array.length / (array.width + RPPD_WIDTH_GAIN)
+    head = RPPD_HEAD / array.width
+    return body * (1 + rise * (RPPD_TC1 + rise * RPPD_TC2)) + 2 * head * (1 + rise * RPPD_HEAD_TC1)
 
 
-def resistance(array):
-    unit = unit_resistance(array)
+def resistance(array, corner=RESISTOR_CORNER, temperature=RPPD_NOMINAL_TEMPERATURE):
+    unit = unit_resistance(array, corner, temperature)
     return unit * array.units if array.connection == "series" else unit / array.units
 
 

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import cmim, kit, mos, npn, rppd
+from . import cmim, kit, mos, npn, rppd, wiring
 
 TILERS = {"nmos": mos.tile, "pmos": mos.tile, "npn13g2": npn.tile, "rppd": rppd.tile, "cmim": cmim.tile}
 
@@ -18,6 +18,11 @@ def tile(array):
 
 def write(array, folder):
     layout, sheet = tile(array)
+    short = [row for row in wiring.check(array, sheet) if not row.ok]
+    if short:
+        row = short[0]
+        raise ValueError(f"{array.name}: {len(short)} bar or via array short of its current, first on '{row.terminal}': "
+                         f"{row.what} has {row.drawn:g} {row.unit}, needs {row.needed:g}")
     path = Path(folder) / f"{array.name}.gds"
     path.parent.mkdir(parents=True, exist_ok=True)
     # Keep only the top cell's tree, so the unused PCell variants stay out of the file.

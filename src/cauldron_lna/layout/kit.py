@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 import klayout.db as db
+import klayout.tl as tl
 
 LIBRARY = "SG13_dev"
 TECHNOLOGY = "sg13g2"
@@ -47,7 +48,14 @@ def pcell_library():
     for folder in (python, python / "pycell4klayout-api" / "source" / "python"):
         if str(folder) not in sys.path:
             sys.path.insert(0, str(folder))
-    import sg13g2_pycell_lib  # noqa: F401  registers the library
+    # Quiet KLayout's logger while the library registers. Without psutil, the kit's code warns once for each
+    # conditional block of its PCell sources, and those blocks only choose between two parameter lists.
+    verbosity = tl.Logger.verbosity
+    tl.Logger.set_verbosity(-1)
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers the library
+    finally:
+        tl.Logger.set_verbosity(verbosity)
 
     library = db.Library.library_by_name(LIBRARY)
     if not library:

@@ -1,6 +1,7 @@
 import klayout.db as db
 
 from . import kit, tiles
+from .wiring import width_for
 from .tiles import CONT_IN_METAL, CONT_IN_POLY, CONT_SIZE, VIA_IN_METAL, VIA_SIZE
 
 UNIT_GAP = 600  # Activ to Activ between units
@@ -69,12 +70,19 @@ def draw(sheet, array):
     # drain and source buses on Metal2 over the Activ
     drain = (half + BUS_GAP // 2, width)
     source = (0, half - BUS_GAP // 2)
+    taps = {"d": array.units * (len(strips) // 2), "s": array.units * ((len(strips) + 1) // 2)}
+    for terminal, (low, high) in (("d", drain), ("s", source)):
+        if high - low < width_for(kit.METAL2, array.current_of(terminal)):
+            raise ValueError(f"{array.name}: a {(high - low) / 1000:g} um Metal2 bus can't carry "
+                             f"{array.current_of(terminal):g} mA on '{terminal}'; widen the fingers")
     for slot in range(1, total - 1):
         for n, (left, right) in enumerate(strips):
+            terminal = "d" if n % 2 else "s"
             low, high = drain if n % 2 else source
             middle = x0(slot) + (left + right) // 2
             patch = db.Box(middle - VIA_SIZE // 2 - VIA_IN_METAL, low, middle + VIA_SIZE // 2 + VIA_IN_METAL, high)
-            sheet.vias(patch, 1, 2)
+            sheet.stack(terminal, patch, 1, 2, array.current_of(terminal) / taps[terminal])
+            sheet.tap(terminal, kit.METAL1, middle, (low + high) // 2)
     row_left, row_right = x0(1), x0(total - 1) - UNIT_GAP
     sheet.pin("d", kit.METAL2, row_left, drain[0], row_right, drain[1])
     sheet.pin("s", kit.METAL2, row_left, source[0], row_right, source[1])

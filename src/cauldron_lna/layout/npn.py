@@ -1,16 +1,24 @@
 import klayout.db as db
 
 from . import kit, tiles
+from .wiring import width_for
 
 PITCH = 5800  # unit to unit: the PCells' Activ rings coincide on the shared wall
+ROW_PITCH = 6210  # row to row, the same for the rings' top and bottom walls
 
 # the PCell's own metal, about its origin (checked against the drawn variant in draw())
 EMITTER_M2 = db.Box(-925, -785, 925, 770)
 COLLECTOR_M1 = db.Box(-925, 1010, 925, 1250)
 BASE_M1 = db.Box(-975, -1260, 975, -1020)
 
-COLLECTOR_TOP = 2510  # the collector bar is COLLECTOR_M1.bottom to here: 1.5 um of Metal1
-BASE_BAR = (-2400, -1400)  # the base's Metal2 bar, 1.0 um wide and 615 nm below the emitter's, for little b-e coupling
+# Each terminal climbs from its row bar to a layer of its own through a via stack at every unit, so no
+# feed via carries a whole row: bases to Metal3, collectors to Metal4, emitters to a Metal5 plate.
+BASE_BAND = (-2900, -1400)  # the base's Metal2 bar and Metal3 strap, 615 nm below the emitter's bar
+COLLECTOR_BAND = (1010, 3010)  # the collector's Metal1 bar and Metal4 strap
+EMITTER_PAD = db.Box(-900, -705, 900, 695)  # each unit's stack from its emitter up to the Metal5 plate
+COLLECTOR_PAD = db.Box(-925, 0, 925, 0)  # x of each unit's collector stack, over the whole band
+SPINE = 1500  # least width of the base's Metal3 and the collector's Metal4 spine
+UNIT_RB_RE = 136.5  # ohm, rbx + rbi + re of one Nx=1 unit in the kit's typical HBT model
 DUMMY_REACH = 250  # a dummy's plate stops this far past its centre, short of the emitter window
 RING_OVERLAP = 300  # a dummy's plate runs this far into the ring's Metal1
 
@@ -26,41 +34,86 @@ def check_unit(layout, unit):
         raise RuntimeError(f"the kit's npn13G2 PCell drew Metal1 {metal1} and Metal2 {metal2}, not the expected unit")
 
 
+def spine(array):
+    """(left, right) of the spines, centred on the wall nearest the middle of the widest row."""
+    middle = (2 * (max(array.rows) // 2) + 1) * PITCH // 2
+    width = max(SPINE, width_for(kit.METAL4, array.current_of("c")), width_for(kit.METAL3, array.current_of("b")))
+    # Each spine must pass between the neighbouring units' pads on its layer.
+    if width // 2 + tiles.METAL_SPACE > PITCH // 2 + COLLECTOR_PAD.left:
+        raise ValueError(f"{array.name}: a spine of {width / 1000:g} um does not fit between the units' pads")
+    return middle - width // 2, middle + width // 2
+
+
 def draw(sheet, array):
-    """Units, dummies and the buses; returns the x of the left and the right dummy."""
+    """Units, dummies, row bars, straps, spines and the emitter plate; returns each row's (y, left dummy x, right dummy x)."""
     layout = sheet.layout
     unit = kit.pcell(layout, "npn13G2", Nx=1)
     check_unit(layout, unit)
-    total = array.units + array.dummies
+    rows = array.rows
+    left_spine, right_spine = spine(array)
+    share = {terminal: array.current_of(terminal) / array.units for terminal in ("b", "c", "e")}
+    placed = []
 
-    def x0(slot):
-        return slot * PITCH
+    for row, count in enumerate(rows):
+        y = row * ROW_PITCH
+        total = count + 2
 
-    # Never turn or mirror the PCell: Magic loses an npn13G2 whose base starts at a slanted edge.
-    for slot in range(total):
-        sheet.place(unit, x0(slot), 0)
+        def x0(slot):
+            return slot * PITCH
 
-    first, last = x0(1), x0(total - 2)
-    # bases: each base strip stretched down to a Via1 array under the Metal2 bar
-    low, high = BASE_BAR
-    for slot in range(1, total - 1):
-        left, right = x0(slot) + BASE_M1.left, x0(slot) + BASE_M1.right
-        sheet.box(kit.METAL1, left, low, right, BASE_M1.top)
-        sheet.vias(db.Box(left, low, right, high), 1, 2)
-    sheet.pin("b", kit.METAL2, first + BASE_M1.left, low, last + BASE_M1.right, high)
-    sheet.pin("e", kit.METAL2, first + EMITTER_M2.left, EMITTER_M2.bottom, last + EMITTER_M2.right, EMITTER_M2.top)
-    sheet.pin("c", kit.METAL1, first + COLLECTOR_M1.left, COLLECTOR_M1.bottom, last + COLLECTOR_M1.right, COLLECTOR_TOP)
-    return x0(0), x0(total - 1)
+        # Never turn or mirror the PCell: Magic loses an npn13G2 whose base starts at a slanted edge.
+        for slot in range(total):
+            sheet.place(unit, x0(slot), y)
+        first, last = x0(1), x0(total - 2)
+
+        # bases: each base strip stretched down under the row's Metal2 bar and Metal3 strap
+        low, high = y + BASE_BAND[0], y + BASE_BAND[1]
+        for slot in range(1, total - 1):
+            left, right = x0(slot) + BASE_M1.left, x0(slot) + BASE_M1.right
+            sheet.bar("b", kit.METAL1, left, low, right, y + BASE_M1.top)
+            sheet.stack("b", db.Box(left, low, right, high), 1, 3, share["b"])
+            sheet.tap("b", kit.METAL1, x0(slot), y + BASE_M1.center().y)
+        for spec in (kit.METAL2, kit.METAL3):
+            sheet.bar("b", spec, first + BASE_M1.left, low, last + BASE_M1.right, high)
+
+        # emitters: the row's Metal2 bar over the units' own, and each unit's stack up to the plate
+        sheet.bar("e", kit.METAL2, first + EMITTER_M2.left, y + EMITTER_M2.bottom, last + EMITTER_M2.right, y + EMITTER_M2.top)
+        for slot in range(1, total - 1):
+            sheet.stack("e", EMITTER_PAD.moved(x0(slot), y), 2, 5, share["e"])
+            sheet.tap("e", kit.METAL2, x0(slot), y)
+
+        # collectors: the row's Metal1 bar and Metal4 strap, joined at each unit
+        low, high = y + COLLECTOR_BAND[0], y + COLLECTOR_BAND[1]
+        for spec in (kit.METAL1, kit.METAL4):
+            sheet.bar("c", spec, first + COLLECTOR_M1.left, low, last + COLLECTOR_M1.right, high)
+        for slot in range(1, total - 1):
+            sheet.stack("c", db.Box(x0(slot) + COLLECTOR_PAD.left, low, x0(slot) + COLLECTOR_PAD.right, high), 1, 4, share["c"])
+            sheet.tap("c", kit.METAL1, x0(slot), y + COLLECTOR_M1.center().y)
+        placed.append((y, x0(0), x0(total - 1)))
+
+    # spines and plate, with the pins and so the feeds at their middles
+    top = (len(rows) - 1) * ROW_PITCH
+    sheet.pin("b", kit.METAL3, left_spine, BASE_BAND[0], right_spine, top + BASE_BAND[1])
+    sheet.pin("c", kit.METAL4, left_spine, COLLECTOR_BAND[0], right_spine, top + COLLECTOR_BAND[1])
+    sheet.pin("e", kit.METAL5, PITCH + EMITTER_PAD.left, EMITTER_PAD.bottom, max(rows) * PITCH + EMITTER_PAD.right,
+              top + EMITTER_PAD.top)
+    return placed
+
+
+def wiring_limit(array):
+    """The most effective wiring resistance a terminal may add: a tenth of the array's own r_b + r_e, in ohm."""
+    return UNIT_RB_RE / array.units / 10
 
 
 def tile(layout, array):
-    if array.dummies != 2:
-        raise ValueError(f"{array.name}: the npn tiler draws one dummy at each end")
+    if array.dummies != 2 * len(array.rows):
+        raise ValueError(f"{array.name}: the npn tiler draws one dummy at each end of a row")
     sheet = tiles.Sheet(layout, array.name)
-    left_dummy, right_dummy = draw(sheet, array)
+    placed = draw(sheet, array)
     inner = sheet.ptap_ring()
     # dummies: collector, base and emitter under one Metal1 plate, out to the ring's side
-    low, high = BASE_M1.bottom, COLLECTOR_M1.top
-    sheet.box(kit.METAL1, inner.left - RING_OVERLAP, low, left_dummy - DUMMY_REACH, high)
-    sheet.box(kit.METAL1, right_dummy + DUMMY_REACH, low, inner.right + RING_OVERLAP, high)
+    for y, left_dummy, right_dummy in placed:
+        low, high = y + BASE_M1.bottom, y + COLLECTOR_M1.top
+        sheet.box(kit.METAL1, inner.left - RING_OVERLAP, low, left_dummy - DUMMY_REACH, high)
+        sheet.box(kit.METAL1, right_dummy + DUMMY_REACH, low, inner.right + RING_OVERLAP, high)
     return sheet

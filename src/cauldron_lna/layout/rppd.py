@@ -1,6 +1,7 @@
 import klayout.db as db
 
 from . import kit, tiles
+from .wiring import width_for
 
 POLYRES = (128, 0)  # the resistor body, as the kit's PCell marks it
 SALBLOCK = (28, 0)
@@ -54,29 +55,41 @@ def tile(layout, array):
         box = top if end == "top" else bottom
         return box.moved(slot * pitch, 0)
 
+    current = array.current_of("a")
+    reach = max(BAR_REACH, width_for(kit.METAL1, current) - (top.top - top.bottom))
+
     def bar(first, last, end):
         """Metal1 joining the heads at one end of slots first..last, widened away from the bodies."""
         left, right = head(first, end), head(last, end)
         if end == "top":
-            return db.Box(left.left, left.bottom, right.right, left.top + BAR_REACH)
-        return db.Box(left.left, left.bottom - BAR_REACH, right.right, left.top)
+            return db.Box(left.left, left.bottom, right.right, left.top + reach)
+        return db.Box(left.left, left.bottom - reach, right.right, left.top)
 
     first, last = 1, array.units  # the units' slots; the dummies stand at 0 and total - 1
     if array.connection == "parallel":
         for name, end in (("a", "top"), ("b", "bottom")):
             box = bar(first, last, end)
             sheet.pin(name, kit.METAL1, box.left, box.bottom, box.right, box.top)
+            for slot in range(first, last + 1):
+                sheet.tap(name, kit.METAL1, head(slot, end).center().x, head(slot, end).center().y)
     else:
         # netlist.py's a, n1, n2, ..., b: the first segment runs up from a, and each segment's far
         # head meets the next one's, alternately at the top and at the bottom
         for k in range(array.units - 1):
-            box = bar(first + k, first + k + 1, "top" if k % 2 == 0 else "bottom")
-            sheet.box(kit.METAL1, box.left, box.bottom, box.right, box.top)
+            end = "top" if k % 2 == 0 else "bottom"
+            box = bar(first + k, first + k + 1, end)
+            node = f"n{k + 1}"
+            sheet.bar(node, kit.METAL1, box.left, box.bottom, box.right, box.top)
+            sheet.route(node).carries = "a"
+            sheet.route(node).feed = (kit.METAL1, head(first + k, end).center())
+            sheet.tap(node, kit.METAL1, head(first + k + 1, end).center().x, head(first + k + 1, end).center().y)
         box = bar(first, first, "bottom")
         sheet.pin("a", kit.METAL1, box.left, box.bottom, box.right, box.top)
+        sheet.tap("a", kit.METAL1, head(first, "bottom").center().x, head(first, "bottom").center().y)
         far = "top" if (array.units - 1) % 2 == 0 else "bottom"
         box = bar(last, last, far)
         sheet.pin("b", kit.METAL1, box.left, box.bottom, box.right, box.top)
+        sheet.tap("b", kit.METAL1, head(last, far).center().x, head(last, far).center().y)
 
     # the substrate ring, then each dummy's heads out to its side of the ring on Metal1
     inner = sheet.ptap_ring()

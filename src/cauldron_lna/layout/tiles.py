@@ -1,11 +1,13 @@
 import klayout.db as db
 
 from . import kit
+from .wiring import Wiring, cuts_for
 
 # rule values and every length here in nm
 CONT_SIZE, CONT_SPACE = 160, 200
 CONT_IN_POLY, CONT_IN_METAL = 70, 50
 VIA_SIZE, VIA_SPACE, VIA_IN_METAL = 190, 290, 50
+METAL_SPACE = 210  # Mn.b
 METALS = [kit.METAL1, kit.METAL2, kit.METAL3, kit.METAL4, kit.METAL5]
 VIAS = [kit.VIA1, kit.VIA2, kit.VIA3, kit.VIA4]
 ACTIV_SPACE = 210
@@ -27,6 +29,7 @@ class Sheet:
     def __init__(self, layout, name):
         self.layout = layout
         self.cell = layout.create_cell(name)
+        self.wiring = {}  # terminal: Wiring
 
     def layer(self, spec):
         return self.layout.layer(*spec)
@@ -53,19 +56,44 @@ class Sheet:
                 self.box(spec, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
         return nx * ny
 
-    def vias(self, box, lower, upper):
-        """Metal from index lower to index upper (1 is Metal1) over box, with a via array at each step."""
+    def vias(self, box, lower, upper, least=1):
+        """Metal from index lower to index upper (1 is Metal1) over box, with at least least cuts at each step."""
         for index in range(lower, upper + 1):
             self.box(METALS[index - 1], box.left, box.bottom, box.right, box.top)
         for index in range(lower, upper):
-            if not self.cuts(VIAS[index - 1], box, VIA_SIZE, VIA_SPACE, VIA_IN_METAL):
-                raise ValueError(f"no room for a via in {box}")
+            made = self.cuts(VIAS[index - 1], box, VIA_SIZE, VIA_SPACE, VIA_IN_METAL)
+            if made < least:
+                raise ValueError(f"room for {made} via cuts in {box}, not the {least} its current needs")
 
     def pin(self, name, spec, x1, y1, x2, y2):
-        """A pin shape and its net label over drawn metal of the top cell."""
-        box = self.box(spec, x1, y1, x2, y2)
+        """A pin shape and its net label over drawn metal of the top cell; the label is the terminal's feed."""
+        box = self.bar(name, spec, x1, y1, x2, y2)
         self.box((spec[0], kit.PIN), x1, y1, x2, y2)
         self.cell.shapes(self.layout.layer(spec[0], kit.LABEL)).insert(db.Text(name, db.Trans(box.center().to_v())))
+        self.route(name).feed = (spec, box.center())
+
+    # TERMINAL WIRING
+    def route(self, terminal):
+        return self.wiring.setdefault(terminal, Wiring(terminal))
+
+    def bar(self, terminal, spec, x1, y1, x2, y2):
+        """Metal that carries a terminal's current."""
+        box = self.box(spec, x1, y1, x2, y2)
+        self.route(terminal).bars.append((spec, box))
+        return box
+
+    def tap(self, terminal, spec, x, y):
+        """Where one unit draws its share of the terminal's current."""
+        self.route(terminal).taps.append((spec, db.Point(grid(x), grid(y))))
+
+    def stack(self, terminal, box, lower, upper, current=0.0):
+        """vias() for a terminal's current: each metal is a bar, each cut array holds current mA."""
+        self.vias(box, lower, upper, cuts_for(current))
+        route = self.route(terminal)
+        for index in range(lower, upper + 1):
+            route.bars.append((METALS[index - 1], box))
+        for index in range(lower, upper):
+            route.vias.append((VIAS[index - 1], box))
 
     def ptap_ring(self, inner=None, width=RING_WIDTH):
         """A ring of ptap1 bars around inner (by default RING_GAP outside all drawn so far), joined on Metal1,

@@ -1,0 +1,209 @@
+import dataclasses
+import math
+import os
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from cauldron_lna import layout
+from cauldron_lna.layout import kit, npn, tiles, wiring
+from cauldron_lna.layout.wiring import Wiring, WiringError
+
+NAMES = ["q1_array", "q2_array", "m3_array", "m4_array", "rl1_array", "rl2_array", "rb_array"]
+HBT_MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "ngspice", "models", "sg13g2_hbt_mod.lib")
+
+
+def with_current(array, **currents):
+    return dataclasses.replace(array, current=tuple({**dict(array.current), **currents}.items()))
+
+
+def probe():
+    return tiles.Sheet(kit.new_layout(), "probe")
+
+
+def straight(spec, width, length=10000):
+    """A bar of one metal, one tap at its left end and the feed at its right end."""
+    sheet = probe()
+    sheet.bar("t", spec, 0, 0, length, width)
+    sheet.tap("t", spec, 0, width // 2)
+    sheet.route("t").feed = (spec, db.Point(length, width // 2))
+    return sheet
+
+
+def stacked(current=0.0):
+    """A 1 um Via1 array (2 x 2 cuts) under a wide Metal2 bar, the tap on its Metal1 and the feed far along."""
+    sheet = probe()
+    sheet.stack("t", db.Box(0, 0, 1000, 1000), 1, 2, current)
+    sheet.bar("t", kit.METAL2, 0, 0, 20000, 10000)
+    sheet.tap("t", kit.METAL1, 500, 500)
+    sheet.route("t").feed = (kit.METAL2, db.Point(20000, 5000))
+    return sheet
+
+
+def short(sheet, current):
+    return [row for row in wiring.ratings(sheet.cell, sheet.route("t"), current) if not row.ok]
+
+
+# RATINGS OF THE ARRAYS
+
+@pytest.fixture(scope="module")
+def tiled(design):
+    return {name: layout.tile(design[name])[1] for name in NAMES}
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_every_bar_and_via_array_holds_its_current(design, tiled, name):
+    rows = wiring.check(design[name], tiled[name])
+    assert rows
+    assert [row for row in rows if not row.ok] == []
+
+
+def test_stated_currents_reach_the_check(design, tiled):
+    rows = wiring.check(design["rl2_array"], tiled["rl2_array"])
+    needed = max(row.needed for row in rows if row.unit == "um")
+    assert needed == pytest.approx(1.6 / 2, rel=0.01)  # each half of the centre-fed bar carries half, at 1 mA/um
+
+
+@pytest.mark.parametrize("name, currents", [
+    ("rl2_array", {"a": 3.0, "b": 3.0}),
+    ("q1_array", {"c": 4.0, "e": 4.1}),
+    ("m3_array", {"d": 4.5, "s": 4.5}),
+])
+def test_tiler_sizes_from_the_current(design, name, currents):
+    array = with_current(design[name], **currents)
+    _, sheet = layout.tile(array)
+    assert [row for row in wiring.check(array, sheet) if not row.ok] == []
+
+
+def test_rppd_bar_grows_with_the_current(design):
+    array = with_current(design["rl2_array"], a=3.0, b=3.0)
+    _, sheet = layout.tile(array)
+    pin = [box for spec, box in sheet.route("a").bars if spec == kit.METAL1][-1]
+    assert min(pin.width(), pin.height()) >= 3000
+
+
+def test_mos_bus_too_narrow_fails(design):
+    with pytest.raises(ValueError, match="can't carry 5 mA on 'd'; widen the fingers"):
+        layout.tile(with_current(design["m3_array"], d=5.0, s=5.0))
+
+
+@pytest.mark.parametrize("currents", [{"b": 4.0, "c": 0.1}, {"b": 0.1, "c": 4.0}])
+def test_spines_take_the_larger_current(design, currents):
+    left, right = npn.spine(with_current(design["q1_array"], **currents))
+    assert right - left == 2000
+
+
+# JUST PAST EACH FIGURE
+
+@pytest.mark.parametrize("spec, rating", [(kit.METAL1, 1.0), (kit.METAL2, 2.0), (kit.METAL4, 2.0)])
+def test_metal_just_past_its_rating_fails(spec, rating):
+    sheet = straight(spec, 1000)
+    assert short(sheet, rating) == []
+    assert len(short(sheet, rating * 1.005)) == 1
+
+
+def test_via_array_just_past_its_rating_fails():
+    sheet = stacked()
+    assert wiring.count_cuts(sheet.cell, kit.VIA1, db.Box(0, 0, 1000, 1000)) == 4
+    assert short(sheet, 1.6) == []
+    failing = short(sheet, 1.601)
+    assert len(failing) == 1 and failing[0].unit == "cuts" and failing[0].needed == 5
+
+
+def test_stack_refuses_a_current_its_cuts_cannot_hold():
+    with pytest.raises(ValueError, match="room for 4 via cuts .* not the 5"):
+        stacked(current=1.7)
+
+
+# MISSING OR GARBLED INPUT
+
+def test_undrawn_bar_fails():
+    sheet = straight(kit.METAL1, 1000)
+    sheet.route("t").bars.append((kit.METAL1, db.Box(0, 5000, 1000, 6000)))
+    with pytest.raises(WiringError, match="is not drawn"):
+        wiring.solve(sheet.cell, sheet.route("t"))
+
+
+@pytest.mark.parametrize("damage, words", [
+    (lambda route: setattr(route, "feed", None), "no feed point"),
+    (lambda route: route.taps.clear(), "no taps"),
+    (lambda route: route.taps.append((kit.METAL1, db.Point(50000, 50000))), "on no Metal1 bar"),
+    (lambda route: route.vias.append((kit.VIA2, db.Box(0, 0, 1000, 1000))), "no Via2 cut"),
+    (lambda route: route.bars.append((kit.NWELL, db.Box(0, 0, 1, 1))), "no sheet resistance"),
+])
+def test_broken_wiring_fails(damage, words):
+    sheet = straight(kit.METAL1, 1000)
+    damage(sheet.route("t"))
+    with pytest.raises(WiringError, match=words):
+        wiring.solve(sheet.cell, sheet.route("t"))
+
+
+def test_tap_cut_off_from_the_feed_fails():
+    sheet = straight(kit.METAL1, 1000)
+    sheet.bar("t", kit.METAL1, 0, 5000, 1000, 6000)
+    sheet.tap("t", kit.METAL1, 500, 5500)
+    with pytest.raises(WiringError, match="not joined to the feed"):
+        wiring.solve(sheet.cell, sheet.route("t"))
+
+
+@pytest.mark.parametrize("current", [-0.1, None, math.nan, "1"])
+def test_garbled_current_fails(current):
+    with pytest.raises(WiringError, match="not a number of at least 0"):
+        wiring.ratings(straight(kit.METAL1, 1000).cell, straight(kit.METAL1, 1000).route("t"), current)
+
+
+def test_terminal_without_wiring_fails(design):
+    array = design["rl1_array"]
+    _, sheet = layout.tile(array)
+    del sheet.wiring["b"]
+    with pytest.raises(WiringError, match="terminal b carries 0.2 mA but the tiler recorded no wiring"):
+        wiring.check(array, sheet)
+
+
+# EFFECTIVE RESISTANCE
+
+# Hand value: four taps at 1 um steps along a 1 um Metal2 bar fed at one end, each drawing a quarter. The
+# segments carry 4/4, 3/4, 2/4 and 1/4 of the current, so the taps sit 1, 1.75, 2.25 and 2.5 segments down,
+# a mean of 1.875 segments of 0.103 ohm.
+def test_end_fed_bar_against_hand_value():
+    sheet = probe()
+    sheet.bar("t", kit.METAL2, 0, 0, 4000, 1000)
+    for k in range(1, 5):
+        sheet.tap("t", kit.METAL2, k * 1000, 500)
+    sheet.route("t").feed = (kit.METAL2, db.Point(0, 500))
+    assert wiring.solve(sheet.cell, sheet.route("t")).resistance == pytest.approx(1.875 * 0.103, rel=1e-6)
+
+
+def test_centre_feed_quarters_a_long_bar():
+    def bar(feed):
+        sheet = probe()
+        sheet.bar("t", kit.METAL2, 0, 0, 100000, 1000)
+        for k in range(100):
+            sheet.tap("t", kit.METAL2, 500 + k * 1000, 500)
+        sheet.route("t").feed = (kit.METAL2, db.Point(feed, 500))
+        return wiring.solve(sheet.cell, sheet.route("t")).resistance
+
+    whole = 0.103 * 100
+    assert bar(0) == pytest.approx(whole / 3, rel=0.02)
+    assert bar(50000) == pytest.approx(whole / 12, rel=0.02)
+
+
+@pytest.mark.parametrize("name", ["q1_array", "q2_array"])
+@pytest.mark.parametrize("terminal", ["b", "c", "e"])
+def test_npn_wiring_under_a_tenth_of_r_b_plus_r_e(design, tiled, name, terminal):
+    resistance = wiring.solve(tiled[name].cell, tiled[name].route(terminal)).resistance
+    assert 0 < resistance < npn.wiring_limit(design[name])
+
+
+def test_unit_r_b_plus_r_e_against_the_model_card():
+    text = HBT_MODELS.read_text(encoding="latin-1")
+    card = text[text.index(".model npn13G2_NX_vbic"):]
+    card = card[:card.index(".ends")]
+
+    def value(name):
+        factor, power = re.search(rf"\+ {name} = '([\d.E+-]+)\*\(4/Nx\)\*\*([\d.]+)\*vbic_\w+'", card).groups()
+        return float(factor) * 4 ** float(power)
+
+    assert value("rbx") + value("rbi") + value("re") == pytest.approx(npn.UNIT_RB_RE, rel=0.005)
