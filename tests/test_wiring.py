@@ -89,10 +89,10 @@ def test_mos_bus_too_narrow_fails(design):
         layout.tile(with_current(design["m3_array"], d=5.0, s=5.0))
 
 
-@pytest.mark.parametrize("currents", [{"b": 4.0, "c": 0.1}, {"b": 0.1, "c": 4.0}])
+@pytest.mark.parametrize("currents", [{"b": 4.0, "c": 0.1, "e": 0.1}, {"b": 0.1, "c": 4.0, "e": 0.1},
+                                      {"b": 0.1, "c": 0.1, "e": 4.0}])
 def test_spines_take_the_larger_current(design, currents):
-    left, right = npn.spine(with_current(design["q1_array"], **currents))
-    assert right - left == 2000
+    assert npn.spine(with_current(design["q1_array"], **currents))[1] == 2000
 
 
 # JUST PAST EACH FIGURE
@@ -207,3 +207,26 @@ def test_unit_r_b_plus_r_e_against_the_model_card():
         return float(factor) * 4 ** float(power)
 
     assert value("rbx") + value("rbi") + value("re") == pytest.approx(npn.UNIT_RB_RE, rel=0.005)
+
+
+# TIGHTEST ROW AND THE SUMMARY
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tightest_picks_the_least_margin_in_either_order(order):
+    loose = wiring.Rating("t", "loose bar", 2.0, 0.5, "um")
+    tight = wiring.Rating("t", "tight bar", 1.0, 0.9, "um")
+    via = wiring.Rating("t", "via", 1, 1, "cuts")
+    rows = [loose, tight, via][::order]
+    assert wiring.tightest(rows, "um") is tight
+    assert wiring.tightest(rows, "cuts") is via
+    assert wiring.tightest([wiring.Rating("t", "idle bar", 1.0, 0.0, "um")], "um") is None
+
+
+def test_ratings_command_prints_every_net(capsys):
+    from cauldron_lna import cli
+
+    assert cli.main(["ratings"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    nets = {tuple(line.split()[:2]) for line in lines[1:]}
+    assert {("q1_array", "b"), ("q1_array", "c"), ("q1_array", "e"), ("rl2_array", "a"), ("rb_array", "n3")} <= nets
+    assert len(lines) == 1 + 3 + 3 + 2 + 2 + 2 + 2 + 5

@@ -12,12 +12,14 @@ COLLECTOR_M1 = db.Box(-925, 1010, 925, 1250)
 BASE_M1 = db.Box(-975, -1260, 975, -1020)
 
 # Each terminal climbs from its row bar to a layer of its own through a via stack at every unit, so no
-# feed via carries a whole row: bases to Metal3, collectors to Metal4, emitters to a Metal5 plate.
-BASE_BAND = (-2900, -1400)  # the base's Metal2 bar and Metal3 strap, 615 nm below the emitter's bar
-COLLECTOR_BAND = (1010, 3010)  # the collector's Metal1 bar and Metal4 strap
-EMITTER_PAD = db.Box(-900, -705, 900, 695)  # each unit's stack from its emitter up to the Metal5 plate
-COLLECTOR_PAD = db.Box(-925, 0, 925, 0)  # x of each unit's collector stack, over the whole band
-SPINE = 1500  # least width of the base's Metal3 and the collector's Metal4 spine
+# feed via carries a whole row: bases to Metal3, collectors to Metal4, emitters to Metal5.
+BASE_BAND = (-2400, -1400)  # the base's Metal2 bar and Metal3 strap, 615 nm below the emitter's bar
+COLLECTOR_BAND = (1010, 2510)  # the collector's Metal1 bar and Metal4 strap
+EMITTER_PAD = db.Box(-900, -785, 900, 545)  # each unit's stack from its emitter up to Metal5
+EMITTER_STRIP = (-1200, 800)  # the emitters' Metal5 strip of a row, clear of the base and collector straps
+COLLECTOR_PAD = (-925, 925, 1260)  # left, right and bottom of each unit's collector stack, which runs to the band's top
+SPINE = 1500  # least width of the base's Metal3, the collector's Metal4 and the emitters' Metal5 spine
+SPINE_GAP = 250  # from the middle wall to the base and the collector spine, which stand on either side of it
 UNIT_RB_RE = 136.5  # ohm, rbx + rbi + re of one Nx=1 unit in the kit's typical HBT model
 DUMMY_REACH = 250  # a dummy's plate stops this far past its centre, short of the emitter window
 RING_OVERLAP = 300  # a dummy's plate runs this far into the ring's Metal1
@@ -35,13 +37,14 @@ def check_unit(layout, unit):
 
 
 def spine(array):
-    """(left, right) of the spines, centred on the wall nearest the middle of the widest row."""
+    """The wall nearest the middle of the widest row, and the width of the spines beside it."""
     middle = (2 * (max(array.rows) // 2) + 1) * PITCH // 2
-    width = max(SPINE, width_for(kit.METAL4, array.current_of("c")), width_for(kit.METAL3, array.current_of("b")))
+    width = max(SPINE, width_for(kit.METAL4, array.current_of("c")), width_for(kit.METAL3, array.current_of("b")),
+                width_for(kit.METAL5, array.current_of("e")))
     # Each spine must pass between the neighbouring units' pads on its layer.
-    if width // 2 + tiles.METAL_SPACE > PITCH // 2 + COLLECTOR_PAD.left:
+    if SPINE_GAP // 2 + width + tiles.METAL_SPACE > PITCH // 2 + COLLECTOR_PAD[0]:
         raise ValueError(f"{array.name}: a spine of {width / 1000:g} um does not fit between the units' pads")
-    return middle - width // 2, middle + width // 2
+    return middle, width
 
 
 def draw(sheet, array):
@@ -50,7 +53,7 @@ def draw(sheet, array):
     unit = kit.pcell(layout, "npn13G2", Nx=1)
     check_unit(layout, unit)
     rows = array.rows
-    left_spine, right_spine = spine(array)
+    middle, width = spine(array)
     share = {terminal: array.current_of(terminal) / array.units for terminal in ("b", "c", "e")}
     placed = []
 
@@ -87,16 +90,22 @@ def draw(sheet, array):
         for spec in (kit.METAL1, kit.METAL4):
             sheet.bar("c", spec, first + COLLECTOR_M1.left, low, last + COLLECTOR_M1.right, high)
         for slot in range(1, total - 1):
-            sheet.stack("c", db.Box(x0(slot) + COLLECTOR_PAD.left, low, x0(slot) + COLLECTOR_PAD.right, high), 1, 4, share["c"])
+            left, right, bottom = COLLECTOR_PAD
+            sheet.stack("c", db.Box(x0(slot) + left, y + bottom, x0(slot) + right, high), 1, 4, share["c"])
             sheet.tap("c", kit.METAL1, x0(slot), y + COLLECTOR_M1.center().y)
         placed.append((y, x0(0), x0(total - 1)))
 
-    # spines and plate, with the pins and so the feeds at their middles
+    # Spines join the rows, with the pins and so the feeds at their middles. The base and the collector
+    # spine stand on either side of the middle wall, so neither lies over the other.
     top = (len(rows) - 1) * ROW_PITCH
-    sheet.pin("b", kit.METAL3, left_spine, BASE_BAND[0], right_spine, top + BASE_BAND[1])
-    sheet.pin("c", kit.METAL4, left_spine, COLLECTOR_BAND[0], right_spine, top + COLLECTOR_BAND[1])
-    sheet.pin("e", kit.METAL5, PITCH + EMITTER_PAD.left, EMITTER_PAD.bottom, max(rows) * PITCH + EMITTER_PAD.right,
-              top + EMITTER_PAD.top)
+    for row, count in enumerate(rows):
+        y = row * ROW_PITCH
+        sheet.bar("e", kit.METAL5, PITCH + EMITTER_PAD.left, y + EMITTER_STRIP[0], count * PITCH + EMITTER_PAD.right,
+                  y + EMITTER_STRIP[1])
+    sheet.pin("b", kit.METAL3, middle - SPINE_GAP // 2 - width, BASE_BAND[0], middle - SPINE_GAP // 2, top + BASE_BAND[1])
+    sheet.pin("c", kit.METAL4, middle + SPINE_GAP // 2, COLLECTOR_BAND[0], middle + SPINE_GAP // 2 + width,
+              top + COLLECTOR_BAND[1])
+    sheet.pin("e", kit.METAL5, middle - width // 2, EMITTER_STRIP[0], middle + width // 2, top + EMITTER_STRIP[1])
     return placed
 
 

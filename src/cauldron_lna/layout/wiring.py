@@ -238,3 +238,26 @@ def check(array, sheet):
         if route.taps:
             rows += ratings(sheet.cell, route, array.current_of(route.carries or terminal))
     return rows
+
+
+def tightest(rows, unit):
+    """The row of one unit (um or cuts) with the least margin, drawn over needed; None where nothing is needed."""
+    loaded = [row for row in rows if row.unit == unit and row.needed > 0]
+    return min(loaded, key=lambda row: row.drawn / row.needed) if loaded else None
+
+
+def summary(array, sheet):
+    """A line a net: stated current, effective resistance and the tightest bar and via array."""
+    rows = check(array, sheet)
+    lines = []
+    for terminal, route in sheet.wiring.items():
+        if not route.taps:
+            continue
+        own = [row for row in rows if row.terminal == terminal]
+        current = array.current_of(route.carries or terminal)
+        bar, cut = tightest(own, "um"), tightest(own, "cuts")
+        bar_text = f"{bar.drawn:.2f} um for {bar.needed:.2f}" if bar else "-"
+        cut_text = f"{cut.drawn:g} cuts for {cut.needed:g}" if cut else "-"
+        resistance = solve(sheet.cell, route).resistance
+        lines.append(f"{array.name:10} {terminal:3} {current:6.3f} mA {resistance:7.3f} ohm  bar {bar_text:22} via {cut_text}")
+    return lines
