@@ -14,18 +14,110 @@ Construction
   upper half of the Activ and the sources on one over the lower half. A dummy at each end has its gate,
   source and drain on its rail (vss for nMOS, the n-well tie and vdd for pMOS). The pMOS row sits in one
   n-well with an ntap1 bar above it.
-- npn13G2 units are the PCell with Nx=1 (le = 0.9 um, we = 0.07 um), never turned or mirrored. Emitters
-  are joined on a Metal2 bar over the PCells' own emitter metal, bases on a second Metal2 bar below it, and
-  collectors on a Metal1 bar above. The dummies at the ends are tied to vss under one Metal1 plate.
+- npn13G2 units are the PCell with Nx=1 (le = 0.9 um, we = 0.07 um), never turned or mirrored. They
+  stand in rows of at most eight, stacked so that the PCells' Activ rings share their walls (16 units are
+  two rows of 8, 20 units rows of 7, 7 and 6), with a dummy at each end of every row tied to vss under one
+  Metal1 plate. Each row has a base bar on Metal2 with a Metal3 strap over it, an emitter bar on Metal2
+  over the PCells' own emitter metal, and a collector bar on Metal1 with a Metal4 strap over it. Every unit
+  climbs from its own terminal to the strap of that terminal through a via stack of its own, so no via
+  array carries a whole row. The emitters climb to Metal5 strips. Spines join the rows at the wall nearest
+  the middle of the widest row, the base's on Metal3 left of it, the collector's on Metal4 right of it and
+  the emitters' on Metal5 over it, and each pin sits on its spine. The level above reaches the pins there,
+  so every bar is fed at its centre.
 - rppd units are straight segments drawn with Calculate set to R, side by side at the pitch the salicide
   block rule sets. Parallel segments share a Metal1 bar at each end. Series segments are joined head to
-  head, alternately at the top and bottom. The dummy at each end has both heads on vss.
+  head, alternately at the top and bottom. Each joining bar is as high as its current needs. The dummy at
+  each end has both heads on vss.
 - cmim units are squares in a near-square block at the least MIM spacing, with no dummies. One Metal5
   sheet joins the bottom plates and one TopMetal1 sheet the top plates.
 - A ring of ptap1 bars, joined on Metal1, surrounds each array and carries the pin vss.
 
 Every port is labelled on metal in the top cell. The pins lie on the buses inside the ring, so the level
-above reaches them from a higher metal.
+above reaches them from a higher metal. The emitter pin of an npn array is its own port, and ``q1_array``'s
+is joined to vss at the level above.
+
+Values
+------
+
+An rppd segment is the sheet resistance times its squares over the effective width w + 0.012 um (6 nm in
+the kit's subcircuit and 6 nm more from the r3_cmc model's xw), plus a contact head of 35 Ohm um / w at
+each end. ``netlist.resistance`` gives it at res_typ, res_bcs and res_wcs (260, 234 and 286 Ohm a square)
+and at any temperature, with the body's tc1 and tc2 and the heads' own tc1. The tests hold it to ngspice
+runs of the subcircuits at the three corners and at -40, 27 and 85 C, for the first-cut arrays and for a
+0.5 um wide series segment of about 16 kOhm like the base bias resistor of Q1 to come. All 36 pairs agree
+within 3 ppm.
+
+Current ratings
+---------------
+
+The description states the DC current of every terminal that carries one, in mA. The first-cut figures
+come from the plan: up to 2 mA in Q1 (its base current stated for a beta as low as 40), 1.6 mA in M3 and
+R_L2, 0.4 mA in M4 and 0.2 mA in Q2, R_L1 and R_b. The tiler sizes bars and via stacks from them, and
+refuses a MOS bus that its fingers can't make wide enough.
+
+While it draws, the tiler records each net's bars, via arrays, one tap a unit and the feed (the pin). From
+the drawn geometry, ``wiring.solve`` builds the net's resistor network and solves it with each tap drawing
+an equal share. Every bar segment is then held to the kit's 1 mA/um on Metal1 and 2 mA/um on Metal2 to
+Metal5 for the current it really carries, and every via array to 0.4 mA a cut, counting the cuts drawn.
+A bar that is recorded but not drawn, a tap or via off its bar, a net with no feed or a tap cut off from
+it fails. ``cauldron-lna layout`` refuses to write a layout with any bar or via array short of its
+current, and ``cauldron-lna ratings`` prints each net's figures. The contacts of the rppd heads and the
+PCells' own metal are the kit's and are not rated here.
+
+Wiring resistance
+-----------------
+
+The same solution gives each net's effective resistance, the mean drop at the taps for 1 A into the feed,
+with the high-end sheet and cut resistance of the kit's Magic extraction rules (135 mOhm a square on
+Metal1, 103 on Metal2 to Metal5, 20 Ohm a Via cut). For an npn array it is held under a tenth of the
+array's own r_b + r_e, which is 136.5 Ohm a unit (rbx + rbi + re of the typical model card at Nx=1) over
+the unit count, 0.853 Ohm for Q1. A test compares the solver with a hand value for a bar fed at one end,
+and a second test simulates Q1 in ngspice with each net's network between its feed and the 16 units:
+the emitter network's change of g_m, the base network's change of the input noise resistance at 1 GHz and
+the collector network's mean drop agree with the effective resistance within 0.3 %.
+
+With ``parasitics = "rc"`` Magic joins every npn13G2 terminal straight to its port node, so none of this
+resistance appears between a unit and its pin in the extracted netlist. Its wire resistors on
+``q1_array`` lead only to pieces of strap that carry capacitance, while each rppd segment of
+``rl2_array`` stands behind resistors of its own. These figures stand in for the extraction there (a
+``tool:`` row in ``signoff/pending``).
+
+.. list-table:: Q1's wiring, from ``cauldron-lna ratings`` on the committed description
+   :header-rows: 1
+
+   * - Net
+     - One row of 16, fed at one end (before)
+     - Same row, fed at its centre
+     - Two rows of 8, stacks at every unit (now)
+     - Limit
+   * - base
+     - 3.10 Ohm (bar 9.16 Ohm end to end)
+     - 0.96 Ohm
+     - 0.597 Ohm
+     - 0.853 Ohm
+   * - emitter
+     - 1.92 Ohm (bar 5.89 Ohm)
+     - 0.52 Ohm
+     - 0.517 Ohm
+     - 0.853 Ohm
+   * - collector
+     - 2.61 Ohm (bar 8.00 Ohm)
+     - 0.70 Ohm
+     - 0.548 Ohm
+     - 0.853 Ohm
+
+The two earlier columns come from the same solver on the bars of the first tiler. The planted fault
+``npn_end_feed`` puts Q1 back in one row fed at the first unit's wall and must fail the limit test (1.9,
+1.5 and 1.3 Ohm), and ``rppd_thin_bar`` draws R_L2's bars at their least height and must fail the rating
+test.
+
+The straps and stacks cost capacitance. Magic's extraction of ``q1_array`` gives 4.4 fF from base to
+collector (0.4 fF before), 19.7 fF from collector to emitter (5.4 fF) and 15.0 fF from base to emitter
+(8.7 fF). The collector is node M and the emitter is vss in the LNA, so about 14 fF more sits on node M,
+a few percent of M3's own capacitance there. The base and collector spines stand on either side of the
+middle wall so that neither lies over the other, and the collector stacks start above the PCell's
+collector strip, which took the base to collector coupling from 11.8 to 4.4 fF and the collector to
+emitter coupling from 31.9 to 19.7 fF in earlier drafts of this layout.
 
 First-cut arrays
 ----------------

@@ -127,3 +127,74 @@ with what became of it.
        review must show its core branch fits 1.14 V at -40 C.
      - Not built yet (next release): the row ``brief:bias:generator:crossings`` in ``signoff/pending``
        holds the rule until the generator and its crossing run exist.
+
+Findings of the review of the central cells
+-------------------------------------------
+
+After the central cells were built, one fresh reviewer read them as the whole LNA will use them, and a
+schematic run of the plan's first cut checked the noise budget. Each finding is entered here with what
+became of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - Q1's bars were one row of 18 slots, about 89 um long (9.2, 5.9 and 8.0 Ohm end to end on the base,
+       emitter and collector bars, against 8.6 Ohm of r_b + r_e for the array). Fed at one end, Q1 lost
+       8.5 % of g_m and gained 23 % of noise resistance, and Magic's extraction shows none of it.
+     - Degrades balance and NF, unseen by extraction
+     - npn units in rows of at most eight, every unit with its own via stack to a strap on a layer of each
+       terminal's own, spines at the middle wall carrying the pins, so each bar is fed at its centre.
+       Q1's effective wiring is now 0.60, 0.52 and 0.55 Ohm on base, emitter and collector, against a
+       limit of 0.853 Ohm (it was 3.10, 1.92 and 2.61 Ohm).
+     - ``test_npn_wiring_under_a_tenth_of_r_b_plus_r_e`` and the hand value of an end-fed bar in
+       ``tests/test_wiring.py``; ``tests/test_bars_ngspice.py`` (g_m, noise resistance and drop of Q1 with
+       each network, within 0.3 %); the fault ``npn_end_feed``; the ``tool:`` row for the extraction
+       gap in ``signoff/pending``.
+   * - 12
+     - rl2_array's Metal1 bars, 0.6 um wide, carried M3's 1.2 to 1.6 mA (up to 2.0 mA/um against the kit's
+       1 mA/um), and nothing checked current density.
+     - Electromigration life, unseen by any check
+     - Every current-carrying terminal states its current in ``designs/arrays.toml``. The tiler sizes bars
+       and via stacks from it, and the layout command refuses a bar or via array short of the current its
+       segment carries in the solved network (1 mA/um Metal1, 2 mA/um Metal2 to Metal5, 0.4 mA a cut).
+     - ``tests/test_wiring.py`` (every array, cases just past each figure, missing and garbled inputs);
+       the fault ``rppd_thin_bar``.
+   * - 13
+     - The netlister's rppd width gain was 6 nm, but the kit adds 6 nm in its subcircuit and 6 nm more
+       through the model's xw, so a 0.5 um segment read 1.2 % high.
+     - A value test that fails on the next resistor
+     - Effective width w + 0.012 um, with the values at res_typ, res_bcs and res_wcs and at any temperature.
+     - ``tests/test_values_ngspice.py`` at the three corners and -40, 27 and 85 C, with a 0.5 um segment
+       of about 16 kOhm; hand values of a corner in ``tests/test_netlist.py``.
+   * - 14
+     - ``signoff/lna.toml`` listed the array cells by hand, so an array added to the description could
+       pass ``[[rebuilt]]`` without DRC, LVS or extraction.
+     - A drawn cell left unchecked
+     - The two lists are held equal.
+     - ``tests/test_signoff_lists.py``, with a case of each list longer than the other.
+   * - 15
+     - The noise budget was optimistic at the low band edge. The schematic run gives NF 2.97 dB at 0.3 GHz at
+       tt, and 3.78 dB at the fast, hot crossing at 1.14 V, where R_B1 and C_1 are both low.
+     - Degrades the NF margin
+     - R_B1 at least 20 kOhm with C_1 at least 2 pF, bounded at res and cap bcs.
+     - Not built yet: the agreement test on NF at 0.3 GHz (the sizer and agreement part) and the crossing
+       run with NF at 0.3 GHz (``brief:lna:crossings``).
+   * - 16
+     - The phase mismatch of 19 degrees at 2.4 GHz came from the load poles alone. The schematic run gives
+       2.0 degrees at tt and 2.6 degrees at worst, because the CG path shares node M's lag.
+     - Misleads the phase model
+     - The tool's phase comes from the full transfer functions and is held to ngspice.
+     - Not built yet: the agreement table's phase error at 2.4 GHz (``brief:tool:agreement``).
+   * - 17
+     - ``make test`` did not depend on ``make build``, so outside CI it could sign off layouts left from an
+       earlier build.
+     - A stale local sign-off
+     - ``make test`` builds first.
+     - The Makefile's dependency of ``test`` on ``build``.

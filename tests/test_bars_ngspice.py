@@ -57,7 +57,7 @@ def deck(title, benches, control):
 
 def bias(tags, current):
     """Step each base source until its array's collector draws current A, then report it."""
-    # Hand alter the vector itself, because $& would round V_BE to 1 uV, 3e-5 of the collector current.
+    # Alter the source with the vector itself, because $& would round V_BE to 1 uV, 3e-5 of the collector current.
     steps = "".join(f"let next = @vb_{tag}[dc] + {STEP_SLOPE} * ln({-current} / i(vc_{tag}))\n"
                     f"alter vb_{tag} dc = next\n" for tag in tags)
     report = "".join(f"let ic_{tag} = -i(vc_{tag})\necho \"ic_{tag} = $&ic_{tag}\"\n" for tag in tags)

@@ -68,7 +68,7 @@ def test_stated_currents_reach_the_check(design, tiled):
 
 @pytest.mark.parametrize("name, currents", [
     ("rl2_array", {"a": 3.0, "b": 3.0}),
-    ("q1_array", {"c": 4.0, "e": 4.1}),
+    ("q1_array", {"c": 3.2, "e": 3.25}),
     ("m3_array", {"d": 4.5, "s": 4.5}),
 ])
 def test_tiler_sizes_from_the_current(design, name, currents):
@@ -89,10 +89,15 @@ def test_mos_bus_too_narrow_fails(design):
         layout.tile(with_current(design["m3_array"], d=5.0, s=5.0))
 
 
-@pytest.mark.parametrize("currents", [{"b": 4.0, "c": 0.1, "e": 0.1}, {"b": 0.1, "c": 4.0, "e": 0.1},
-                                      {"b": 0.1, "c": 0.1, "e": 4.0}])
-def test_spines_take_the_larger_current(design, currents):
-    assert npn.spine(with_current(design["q1_array"], **currents))[1] == 2000
+@pytest.mark.parametrize("currents", [{"b": 3.2, "c": 0.1, "e": 0.1}, {"b": 0.1, "c": 3.2, "e": 0.1},
+                                      {"b": 0.1, "c": 0.1, "e": 3.2}])
+def test_spines_take_the_largest_current(design, currents):
+    assert npn.spine(with_current(design["q1_array"], **currents))[1] == 1600
+
+
+def test_spine_too_wide_for_the_wall_fails(design):
+    with pytest.raises(ValueError, match="a spine of 1.65 um does not fit between the units' pads"):
+        npn.spine(with_current(design["q1_array"], c=3.3))
 
 
 # JUST PAST EACH FIGURE
