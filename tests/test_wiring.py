@@ -235,3 +235,23 @@ def test_ratings_command_prints_every_net(capsys):
     nets = {tuple(line.split()[:2]) for line in lines[1:]}
     assert {("q1_array", "b"), ("q1_array", "c"), ("q1_array", "e"), ("rl2_array", "a"), ("rb_array", "n3")} <= nets
     assert len(lines) == 1 + 3 + 3 + 2 + 2 + 2 + 2 + 5
+
+
+# MORE SIZES
+
+@pytest.fixture(scope="module")
+def more_sizes():
+    from cauldron_lna import arrays
+
+    from conftest import CASES
+    return {array.name: array for array in arrays.load(CASES / "arrays_more_sizes.toml")}
+
+
+@pytest.mark.parametrize("name", ["q20_array", "q9_array", "q1u_array", "m3w_array", "rb1_array", "rl2w_array"])
+def test_more_sizes_hold_their_currents(more_sizes, name):
+    array = more_sizes[name]
+    _, sheet = layout.tile(array)
+    assert [row for row in wiring.check(array, sheet) if not row.ok] == []
+    if array.kind == "npn13g2":
+        for terminal in ("b", "c", "e"):
+            assert wiring.solve(sheet.cell, sheet.route(terminal)).resistance < npn.wiring_limit(array)

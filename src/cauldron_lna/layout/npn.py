@@ -54,8 +54,15 @@ def draw(sheet, array):
     check_unit(layout, unit)
     rows = array.rows
     middle, width = spine(array)
+    spans = {"b": (middle - SPINE_GAP // 2 - width, middle - SPINE_GAP // 2),
+             "c": (middle + SPINE_GAP // 2, middle + SPINE_GAP // 2 + width),
+             "e": (middle - width // 2, middle + width // 2)}
     share = {terminal: array.current_of(terminal) / array.units for terminal in ("b", "c", "e")}
     placed = []
+
+    def reach(terminal, left, right):
+        """A row's strap, run on where it must to meet its spine (a row of one unit ends short of any wall)."""
+        return min(left, spans[terminal][0]), max(right, spans[terminal][1])
 
     for row, count in enumerate(rows):
         y = row * ROW_PITCH
@@ -76,8 +83,9 @@ def draw(sheet, array):
             sheet.bar("b", kit.METAL1, left, low, right, y + BASE_M1.top)
             sheet.stack("b", db.Box(left, low, right, high), 1, 3, share["b"])
             sheet.tap("b", kit.METAL1, x0(slot), y + BASE_M1.center().y)
+        left, right = reach("b", first + BASE_M1.left, last + BASE_M1.right)
         for spec in (kit.METAL2, kit.METAL3):
-            sheet.bar("b", spec, first + BASE_M1.left, low, last + BASE_M1.right, high)
+            sheet.bar("b", spec, left, low, right, high)
 
         # emitters: the row's Metal2 bar over the units' own, and each unit's stack up to the plate
         sheet.bar("e", kit.METAL2, first + EMITTER_M2.left, y + EMITTER_M2.bottom, last + EMITTER_M2.right, y + EMITTER_M2.top)
@@ -87,25 +95,23 @@ def draw(sheet, array):
 
         # collectors: the row's Metal1 bar and Metal4 strap, joined at each unit
         low, high = y + COLLECTOR_BAND[0], y + COLLECTOR_BAND[1]
+        left, right = reach("c", first + COLLECTOR_M1.left, last + COLLECTOR_M1.right)
         for spec in (kit.METAL1, kit.METAL4):
-            sheet.bar("c", spec, first + COLLECTOR_M1.left, low, last + COLLECTOR_M1.right, high)
+            sheet.bar("c", spec, left, low, right, high)
         for slot in range(1, total - 1):
             left, right, bottom = COLLECTOR_PAD
             sheet.stack("c", db.Box(x0(slot) + left, y + bottom, x0(slot) + right, high), 1, 4, share["c"])
             sheet.tap("c", kit.METAL1, x0(slot), y + COLLECTOR_M1.center().y)
+        left, right = reach("e", first + EMITTER_PAD.left, last + EMITTER_PAD.right)
+        sheet.bar("e", kit.METAL5, left, y + EMITTER_STRIP[0], right, y + EMITTER_STRIP[1])
         placed.append((y, x0(0), x0(total - 1)))
 
     # Spines join the rows, with the pins and so the feeds at their middles. The base and the collector
     # spine stand on either side of the middle wall, so neither lies over the other.
     top = (len(rows) - 1) * ROW_PITCH
-    for row, count in enumerate(rows):
-        y = row * ROW_PITCH
-        sheet.bar("e", kit.METAL5, PITCH + EMITTER_PAD.left, y + EMITTER_STRIP[0], count * PITCH + EMITTER_PAD.right,
-                  y + EMITTER_STRIP[1])
-    sheet.pin("b", kit.METAL3, middle - SPINE_GAP // 2 - width, BASE_BAND[0], middle - SPINE_GAP // 2, top + BASE_BAND[1])
-    sheet.pin("c", kit.METAL4, middle + SPINE_GAP // 2, COLLECTOR_BAND[0], middle + SPINE_GAP // 2 + width,
-              top + COLLECTOR_BAND[1])
-    sheet.pin("e", kit.METAL5, middle - width // 2, EMITTER_STRIP[0], middle + width // 2, top + EMITTER_STRIP[1])
+    sheet.pin("b", kit.METAL3, spans["b"][0], BASE_BAND[0], spans["b"][1], top + BASE_BAND[1])
+    sheet.pin("c", kit.METAL4, spans["c"][0], COLLECTOR_BAND[0], spans["c"][1], top + COLLECTOR_BAND[1])
+    sheet.pin("e", kit.METAL5, spans["e"][0], EMITTER_STRIP[0], spans["e"][1], top + EMITTER_STRIP[1])
     return placed
 
 
