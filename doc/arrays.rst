@@ -111,13 +111,14 @@ The two earlier columns come from the same solver on the bars of the first tiler
 1.5 and 1.3 Ohm), and ``rppd_thin_bar`` draws R_L2's bars at their least height and must fail the rating
 test.
 
-The straps and stacks cost capacitance. Magic's extraction of ``q1_array`` gives 4.4 fF from base to
-collector (0.4 fF before), 19.7 fF from collector to emitter (5.4 fF) and 15.0 fF from base to emitter
-(8.7 fF). The collector is node M and the emitter is vss in the LNA, so about 14 fF more sits on node M,
-a few percent of M3's own capacitance there. The base and collector spines stand on either side of the
-middle wall so that neither lies over the other, and the collector stacks start above the PCell's
-collector strip, which took the base to collector coupling from 11.8 to 4.4 fF and the collector to
-emitter coupling from 31.9 to 19.7 fF in earlier drafts of this layout.
+The straps and stacks cost capacitance. Magic's extraction of ``q1_array`` (``signoff extract`` at commit
+3eca5e8, with the first tiler's at 7b3c8e1 in brackets) gives 4.4 fF from base to collector (0.4 fF),
+19.7 fF from collector to emitter (5.4 fF), 13.9 fF from collector to vss (10.8 fF) and 15.0 fF from base
+to emitter (8.7 fF). The collector is node M and the emitter is vss in the LNA, so about 17 fF more sits
+on node M, a few percent of M3's own capacitance there. The base and collector spines stand on either side
+of the middle wall so that neither lies over the other, and the collector stacks start above the PCell's
+collector strip. Earlier drafts of this layout without those two measures gave 11.8 fF from base to
+collector and 31.9 fF from collector to emitter.
 
 First-cut arrays
 ----------------
@@ -125,7 +126,7 @@ First-cut arrays
 The stated values are the netlister's, at the typical corner. The resistances and the capacitance are held
 to a hand calculation and to an ngspice run of the subcircuit in the tests. Area and wiring capacitance are
 signoff's figures from the run of ``signoff run signoff/lna.toml`` inside ``.ci/run`` on a clean clone of
-main on 2026-12-23.
+main at commit 3eca5e8 on 2026-12-23.
 
 .. list-table::
    :header-rows: 1
@@ -142,12 +143,12 @@ main on 2026-12-23.
    * - q1_array
      - Q1
      - 16
-     - 2
+     - 4
      - npn13G2, Nx=1
      - 16 emitters
      -
-     - 1269.9
-     - 38.2
+     - 1126.5
+     - 68.3
    * - q2_array
      - Q2
      - 2
@@ -156,7 +157,7 @@ main on 2026-12-23.
      - 2 emitters
      -
      - 330.4
-     - 3.8
+     - 7.5
    * - m3_array
      - M3
      - 30
@@ -180,7 +181,7 @@ main on 2026-12-23.
      - 4 in parallel
      - 2
      - rppd, 2 x 8.4 um
-     - 280.9 Ohm
+     - 280.1 Ohm
      - 280.1 Ohm
      - 300.1
      - 16.7
@@ -189,16 +190,16 @@ main on 2026-12-23.
      - 4 in parallel
      - 2
      - rppd, 2 x 3.1 um
-     - 109.2 Ohm
      - 108.9 Ohm
-     - 189.1
-     - 8.6
+     - 108.9 Ohm
+     - 231.0
+     - 9.5
    * - rb_array
      - R_b
      - 4 in series
      - 2
      - rppd, 2 x 1.66 um
-     - 1000.6 Ohm
+     - 998.1 Ohm
      - 998.1 Ohm
      - 158.9
      - 6.3
@@ -212,4 +213,4 @@ main on 2026-12-23.
      - 1990.5
      - 28.4
 
-The sum of the array areas is about 5,060 um2, against the 25,000 um2 stretch row for the whole LNA.
+The sum of the array areas is about 4,960 um2, against the 25,000 um2 stretch row for the whole LNA.

@@ -98,7 +98,7 @@ Findings of the first review
      - ``make`` ran sign-off, so a CI script that built with ``make`` and then ran ``make test`` would sign
        off twice.
      - Wastes CI time
-     - ``make build`` builds without sign-off, and ``.ci/run`` calls ``make build`` and ``make test``.
+     - ``make build`` builds without sign-off, and ``.ci/run`` calls ``make test``, which builds first and signs off once.
      - The CI log, which shows one ``signoff run``.
 
 Cases from the second review
