@@ -1,8 +1,8 @@
 import klayout.db as db
 
 from . import kit, tiles
-from .wiring import width_for
 from .tiles import CONT_IN_METAL, CONT_IN_POLY, CONT_SIZE, VIA_IN_METAL, VIA_SIZE
+from .wiring import width_for
 
 UNIT_GAP = 600  # Activ to Activ between units
 POLY_TO_ACTIV = 220  # gate strap above the Activ

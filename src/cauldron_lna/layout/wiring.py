@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 import numpy as np
 
+from ..arrays import CARRIERS
 from . import kit
 
 # high-end extraction corner of the kit's Magic rules (ihp-sg13g2-extract.tech)
@@ -226,8 +227,6 @@ def width_for(spec, current):
 
 def check(array, sheet):
     """Ratings of every net that carries a stated current; a current-carrying terminal with no wiring fails."""
-    from ..arrays import CARRIERS
-
     for terminal in CARRIERS[array.kind]:
         route = sheet.wiring.get(terminal)
         if route is None or not route.taps:
