@@ -2,6 +2,7 @@ import dataclasses
 import math
 import os
 import re
+import types
 from pathlib import Path
 
 import klayout.db as db
@@ -89,15 +90,36 @@ def test_mos_bus_too_narrow_fails(design):
         layout.tile(with_current(design["m3_array"], d=5.0, s=5.0))
 
 
-@pytest.mark.parametrize("currents", [{"b": 3.2, "c": 0.1, "e": 0.1}, {"b": 0.1, "c": 3.2, "e": 0.1},
-                                      {"b": 0.1, "c": 0.1, "e": 3.2}])
+@pytest.mark.parametrize("currents", [{"b": 6.4, "c": 0.1, "e": 0.1}, {"b": 0.1, "c": 6.4, "e": 0.1},
+                                      {"b": 0.1, "c": 0.1, "e": 6.4}])
 def test_spines_take_the_largest_current(design, currents):
-    assert npn.spine(with_current(design["q1_array"], **currents))[1] == 1600
+    assert npn.spine(with_current(design["q1_array"], **currents))[1] == 1600  # half of 6.4 mA each way at 2 mA/um
 
 
+# Mn.e asks 240 nm beside metal wider than 0.39 um, which leaves 1.61 um for a spine between the wall's
+# 125 nm and the collector pads 1.975 um from it.
 def test_spine_too_wide_for_the_wall_fails(design):
-    with pytest.raises(ValueError, match="a spine of 1.65 um does not fit between the units' pads"):
-        npn.spine(with_current(design["q1_array"], c=3.3))
+    assert npn.spine(with_current(design["q1_array"], c=6.44))[1] == 1610
+    with pytest.raises(ValueError, match="a spine of 1.615 um does not fit between the units' pads"):
+        npn.spine(with_current(design["q1_array"], c=6.46))
+
+
+@pytest.mark.parametrize("rows, share", [((2,), 0), ((8, 8), 0.5), ((7, 7, 6), 0.35), ((5, 4), 5 / 9), ((4, 5), 5 / 9),
+                                         ((6, 7, 7), 0.35)])
+def test_spine_share_is_the_larger_side(rows, share):
+    assert npn.spine_share(types.SimpleNamespace(rows=rows, units=sum(rows))) == pytest.approx(share)
+
+
+def test_kit_rule_table():
+    assert kit.rule("Mn_e") == 240 and kit.rule("Mn_b") == 210
+    with pytest.raises(kit.KitError, match="no usable Mn_odd"):
+        kit.rule("Mn_odd")
+
+
+def test_kit_rule_table_missing_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="no rule table"):
+        kit.rule("Mn_e")
 
 
 # JUST PAST EACH FIGURE

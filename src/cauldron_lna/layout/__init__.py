@@ -2,7 +2,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import cmim, kit, mos, npn, rppd, wiring
+from . import cmim, kit, mos, npn, rppd, spacing, wiring
 
 TILERS = {"nmos": mos.tile, "pmos": mos.tile, "npn13g2": npn.tile, "rppd": rppd.tile, "cmim": cmim.tile}
 
@@ -18,6 +18,11 @@ def tile(array):
 
 def write(array, folder):
     layout, sheet = tile(array)
+    # The kit's deck, as signoff runs it, misses wide-metal spaces (Mn.e), so the tiler holds them itself.
+    close = spacing.check(sheet.cell)
+    if close:
+        rule, pair = close[0]
+        raise ValueError(f"{array.name}: {len(close)} wide-metal space errors, first {rule} at {pair}")
     short = [row for row in wiring.check(array, sheet) if not row.ok]
     if short:
         row = short[0]

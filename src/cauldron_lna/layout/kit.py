@@ -1,3 +1,4 @@
+import json
 import os
 import sys
 from pathlib import Path
@@ -32,6 +33,21 @@ PIN = 2  # datatype of a pin shape on its metal
 
 class KitError(RuntimeError):
     pass
+
+
+def rule(name):
+    """A layout rule value from the kit's own table, in nm."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set, so the kit's rule table can't be found")
+    path = Path(root, "ihp-sg13g2", "libs.tech", "klayout", "python", "sg13g2_pycell_lib", "sg13g2_tech.json")
+    try:
+        value = json.loads(path.read_text())["techParams"][name]
+    except FileNotFoundError:
+        raise KitError(f"no rule table at {path}") from None
+    except (KeyError, ValueError) as error:
+        raise KitError(f"the kit's rule table has no usable {name} ({error})") from None
+    return round(float(value) * 1000)
 
 
 def pcell_library():

@@ -36,13 +36,22 @@ def check_unit(layout, unit):
         raise RuntimeError(f"the kit's npn13G2 PCell drew Metal1 {metal1} and Metal2 {metal2}, not the expected unit")
 
 
+def spine_share(array):
+    """The most of a terminal's current that one half of a spine carries: the rows on one side of the feed."""
+    rows = array.rows
+    below = sum(count for row, count in enumerate(rows) if 2 * row < len(rows) - 1)
+    above = sum(count for row, count in enumerate(rows) if 2 * row > len(rows) - 1)
+    return max(below, above) / array.units
+
+
 def spine(array):
     """The wall nearest the middle of the widest row, and the width of the spines beside it."""
     middle = (2 * (max(array.rows) // 2) + 1) * PITCH // 2
-    width = max(SPINE, width_for(kit.METAL4, array.current_of("c")), width_for(kit.METAL3, array.current_of("b")),
-                width_for(kit.METAL5, array.current_of("e")))
-    # Each spine must pass between the neighbouring units' pads on its layer.
-    if SPINE_GAP // 2 + width + tiles.METAL_SPACE > PITCH // 2 + COLLECTOR_PAD[0]:
+    share = spine_share(array)
+    width = max(SPINE, width_for(kit.METAL4, share * array.current_of("c")), width_for(kit.METAL3, share * array.current_of("b")),
+                width_for(kit.METAL5, share * array.current_of("e")))
+    # Each spine must keep the wide-metal space Mn.e from the neighbouring units' pads on its layer.
+    if SPINE_GAP // 2 + width + kit.rule("Mn_e") > PITCH // 2 + COLLECTOR_PAD[0]:
         raise ValueError(f"{array.name}: a spine of {width / 1000:g} um does not fit between the units' pads")
     return middle, width
 

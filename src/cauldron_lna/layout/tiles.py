@@ -7,7 +7,6 @@ from .wiring import Wiring, cuts_for
 CONT_SIZE, CONT_SPACE = 160, 200
 CONT_IN_POLY, CONT_IN_METAL = 70, 50
 VIA_SIZE, VIA_SPACE, VIA_IN_METAL = 190, 290, 50
-METAL_SPACE = 210  # Mn.b
 METALS = [kit.METAL1, kit.METAL2, kit.METAL3, kit.METAL4, kit.METAL5]
 VIAS = [kit.VIA1, kit.VIA2, kit.VIA3, kit.VIA4]
 ACTIV_SPACE = 210
