@@ -53,7 +53,9 @@ Current ratings
 The description states the DC current of every terminal that carries one, in mA. The first-cut figures
 come from the plan: up to 2 mA in Q1 (its base current stated for a beta as low as 40), 1.6 mA in M3 and
 R_L2, 0.4 mA in M4 and 0.2 mA in Q2, R_L1 and R_b. The tiler sizes bars and via stacks from them, and
-refuses a MOS bus that its fingers can't make wide enough.
+refuses a MOS bus that its fingers can't make wide enough. A stated current is the terminal's largest over
+the corners, which the sizer is to write. The npn spines, fed at their middle, carry at most the rows on
+one side of the feed and are sized for that.
 
 While it draws, the tiler records each net's bars, via arrays, one tap a unit and the feed (the pin). From
 the drawn geometry, ``wiring.solve`` builds the net's resistor network and solves it with each tap drawing
@@ -63,6 +65,15 @@ A bar that is recorded but not drawn, a tap or via off its bar, a net with no fe
 it fails. ``cauldron-lna layout`` refuses to write a layout with any bar or via array short of its
 current, and ``cauldron-lna ratings`` prints each net's figures. The contacts of the rppd heads and the
 PCells' own metal are the kit's and are not rated here.
+
+Wide-metal spaces
+-----------------
+
+The kit's DRC deck, as signoff runs it, flags no M1.e or Mn.e error (220 and 240 nm beside metal wider
+than 0.3 and 0.39 um over a run of more than 1 um) even where one is plain to see, so the tiler holds these
+rules itself. ``layout/spacing.py`` reads them from the kit's rule table, and ``cauldron-lna layout``
+refuses a layout that breaks one. The npn spines are sized to keep Mn.e from the units' pads, which allows
+a spine of up to 1.61 um.
 
 Wiring resistance
 -----------------

@@ -198,3 +198,81 @@ became of it.
      - A stale local sign-off
      - ``make test`` builds first.
      - The Makefile's dependency of ``test`` on ``build``.
+
+Review of the repaired arrays
+-----------------------------
+
+Once findings 11 to 14 were repaired, one fresh reviewer with the requirements, the plan and the array
+notes tried to break the arrays as the whole LNA will use them. The reviewer built a schematic bench of
+the LNA from the committed array subcircuits (ideal bias lines, 20 kOhm R_B1, 1 pF C_2 and C_4, 100 fF
+loads and 150 fF of pad), which gives 19.6 dB at 2.4 GHz and NF 2.79 dB at 0.3 GHz at tt against the
+plan's 19.8 and 2.81 dB, and put the extracted capacitance and the solved wiring networks into it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Q1's emitter is joined to vss only at the level above, outside every check, and Magic joins npn
+       terminals straight to their port node. A join sized for its current alone (one Via4 level of 6
+       cuts, 3.3 Ohm) gives 15.99 dB of gain at the fast, hot crossing with a replica that does not see
+       the drop, and lifts the fast_cold imbalance from 1.18 to 2.51 dB. Each ohm costs about 0.37 dB.
+     - Breaks a binding row, unseen by sign-off
+     - The LNA's layout joins Q1's emitter spine to vss on a strap of its own, and the wiring solver is run
+       over that path too, holding the emitter network and the join together under a tenth of r_b + r_e
+       (0.853 Ohm, of which the array takes 0.517). Q1's bias replica is to copy the emitter drop.
+     - Not built yet (the LNA layout): ``brief:lna:layout:q1_emitter_join`` in ``signoff/pending``.
+   * - R2
+     - The extracted netlist leaves out Q1's wiring resistance. With the solver's networks added, the gain
+       at 2.4 GHz falls 0.15 to 0.18 dB, NF at slow_hot rises 0.06 dB, and base and emitter together add
+       1.11 Ohm to the noise (13 % of r_b + r_e).
+     - Degrades margins that sign-off cannot see
+     - The LNA is signed off on a netlist that carries the solver's networks, through signoff's own
+       ``extracted`` path, which must match the schematic and hold at least Magic's capacitance.
+     - Not built yet (the LNA layout): ``brief:lna:layout:npn_wiring_netlist``; the ``tool:`` row
+       ``brief:pex:npn_wire_resistance`` says what Magic does.
+   * - R3
+     - The spine fit used Mn.b (210 nm), but Mn.e (240 nm beside metal wider than 0.39 um over a 1 um run)
+       applies. Spines of 1.625 to 1.64 um (collector 3.23 to 3.28 mA) left 210 to 235 nm, and the kit's
+       deck as signoff runs it flagged nothing, even on two 2 um Metal3 squares 210 nm apart.
+     - A rule broken that no check catches
+     - ``spine()`` reads Mn.e from the kit's rule table, and an own wide-metal space check, reading M1.e
+       and Mn.e from the same table, runs on every layout the tiler writes.
+     - ``tests/test_spacing.py`` (every array, cases just inside and just past, either side); the fault
+       ``npn_pad_space``; the ``tool:`` row ``brief:drc:wide_space``.
+   * - R4
+     - The spines were sized for the whole terminal current, though fed at their middle they carry at most
+       the rows on one side (half for two rows). A PTAT bias running Q1 1.3 times high at ff, 85 C (3.9 mA)
+       was refused.
+     - Blocks a planned study at its corner current
+     - Spines are sized from the current of the rows on the larger side of the feed. A spine now fits up to
+       1.61 um, 3.2 mA for each half, so two rows take 6.4 mA. The stated currents are each terminal's
+       largest over the corners, which the sizer is to write.
+     - ``test_spine_share_is_the_larger_side`` and ``test_spine_too_wide_for_the_wall_fails`` in
+       ``tests/test_wiring.py``.
+   * - R5
+     - M3's drain and source buses, both on Metal2 over the Activ 300 nm apart, couple 54 fF from outn to
+       node M. In the reviewer's bench it moves the phase error at tt from 3.9 to 5.8 degrees and the
+       fast_cold imbalance from 1.07 to 1.28 dB (1.34 dB with every array's wiring).
+     - Degrades a stretch row
+     - Not fixed here. Narrower buses set apart cost M3's source resistance (node M), so the choice is to be
+       made with the LNA's benches, or the coupling carried in the balance the sizer computes.
+     - Open: ``brief:lna:layout:m3_bus_coupling`` in ``signoff/pending``.
+   * - R6
+     - The first-cut table in ``doc/arrays.rst`` still gave the first tiler's area and wiring capacitance.
+     - Cosmetic
+     - Renewed from the signoff run at commit 3eca5e8.
+     - ``doc/arrays.rst``.
+
+Checked and found sound by the reviewer: Q1's added wiring capacitance (4.4, 19.7 and 15.0 fF) costs 0.18
+to 0.20 dB of gain at 2.4 GHz, 0.4 to 0.6 degrees of phase error and 0.03 to 0.04 dB of NF, with S11 at
+-14 dB or below at every corner; beta is at least 314 (slow_hot) against the 40 stated for Q1's base; the
+PCell's emitter metal and cuts carry 3.2 mA against 0.19 mA a unit, and the kit's rppd limits cover R_L2's
+0.4 mA a segment; rows of 7, 7 and 6 share current within 1.3 % and stay under their 0.68 Ohm limit even fed
+at a spine end; the wiring stays under the limit of the fast, hot corner (0.81 Ohm); and Metal4 can reach
+Q1's emitter spine from below the middle wall, so the LNA's routing need not cross the cmim on Metal5.
