@@ -19,7 +19,7 @@ EMITTER_PAD = db.Box(-900, -785, 900, 545)  # each unit's stack from its emitter
 EMITTER_STRIP = (-1200, 800)  # the emitters' Metal5 strip of a row, clear of the base and collector straps
 COLLECTOR_PAD = (-925, 925, 1260)  # left, right and bottom of each unit's collector stack, which runs to the band's top
 SPINE = 1500  # least width of the base's Metal3, the collector's Metal4 and the emitters' Metal5 spine
-SPINE_GAP = 250  # from the middle wall to the base and the collector spine, which stand on either side of it
+SPINE_GAP = 250  # between the base and the collector spine, which stand on either side of the middle wall
 UNIT_RB_RE = 136.5  # ohm, rbx + rbi + re of one Nx=1 unit in the kit's typical HBT model
 DUMMY_REACH = 250  # a dummy's plate stops this far past its centre, short of the emitter window
 RING_OVERLAP = 300  # a dummy's plate runs this far into the ring's Metal1
@@ -57,7 +57,7 @@ def spine(array):
 
 
 def draw(sheet, array):
-    """Units, dummies, row bars, straps, spines and the emitter plate; returns each row's (y, left dummy x, right dummy x)."""
+    """Units, dummies, row bars, straps and spines; returns each row's (y, left dummy x, right dummy x)."""
     layout = sheet.layout
     unit = kit.pcell(layout, "npn13G2", Nx=1)
     check_unit(layout, unit)
@@ -96,7 +96,7 @@ def draw(sheet, array):
         for spec in (kit.METAL2, kit.METAL3):
             sheet.bar("b", spec, left, low, right, high)
 
-        # emitters: the row's Metal2 bar over the units' own, and each unit's stack up to the plate
+        # emitters: the row's Metal2 bar over the units' own, and each unit's stack up to Metal5
         sheet.bar("e", kit.METAL2, first + EMITTER_M2.left, y + EMITTER_M2.bottom, last + EMITTER_M2.right, y + EMITTER_M2.top)
         for slot in range(1, total - 1):
             sheet.stack("e", EMITTER_PAD.moved(x0(slot), y), 2, 5, share["e"])

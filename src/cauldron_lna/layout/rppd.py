@@ -55,7 +55,7 @@ def tile(layout, array):
         box = top if end == "top" else bottom
         return box.moved(slot * pitch, 0)
 
-    current = array.current_of("a")
+    current = max(array.current_of("a"), array.current_of("b"))
     reach = max(BAR_REACH, width_for(kit.METAL1, current) - (top.top - top.bottom))
 
     def bar(first, last, end):
