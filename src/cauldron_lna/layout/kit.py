@@ -1,6 +1,7 @@
 import json
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -68,10 +69,16 @@ def pcell_library():
     # conditional block of its PCell sources, and those blocks only choose between two parameter lists.
     verbosity = tl.Logger.verbosity
     tl.Logger.set_verbosity(-1)
-    try:
-        import sg13g2_pycell_lib  # noqa: F401  registers the library
-    finally:
-        tl.Logger.set_verbosity(verbosity)
+    # Give the kit's code a temporary folder of this process's own: it writes each preprocessed PCell source to
+    # a fixed name there and deletes it, so two processes loading at once delete each other's files.
+    shared_temporary = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="cauldron-pcells-") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers the library
+        finally:
+            tempfile.tempdir = shared_temporary
+            tl.Logger.set_verbosity(verbosity)
 
     library = db.Library.library_by_name(LIBRARY)
     if not library:
