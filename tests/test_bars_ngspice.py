@@ -1,6 +1,5 @@
 import pytest
 
-from cauldron_lna import layout
 from cauldron_lna.layout import wiring
 from test_values_ngspice import simulate
 
@@ -22,9 +21,8 @@ COLLECTOR_TOLERANCE = 0.01
 
 
 @pytest.fixture(scope="module")
-def q1(design):
-    array = design["q1_array"]
-    _, sheet = layout.tile(array)
+def q1(design, tiled):
+    array, sheet = design["q1_array"], tiled["q1_array"]
     solutions = {terminal: wiring.solve(sheet.cell, sheet.wiring[terminal]) for terminal in ("b", "c", "e")}
     return array, solutions
 

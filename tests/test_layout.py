@@ -7,8 +7,9 @@ from cauldron_lna import layout
 from cauldron_lna.arrays import Array
 from cauldron_lna.layout import kit
 
+from conftest import ARRAY_NAMES
+
 PCELLS = {"nmos": "nmos", "pmos": "pmos", "npn13g2": "npn13G2", "rppd": "rppd", "cmim": "cmim"}
-NAMES = ["q1_array", "q2_array", "m3_array", "m4_array", "rl1_array", "rl2_array", "rb_array", "c1_array"]
 
 
 def placed(cell):
@@ -25,12 +26,7 @@ def labels(sheet):
     return found
 
 
-@pytest.fixture(scope="module")
-def tiled(design):
-    return {name: layout.tile(design[name])[1] for name in NAMES}
-
-
-@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("name", ARRAY_NAMES)
 def test_units_and_dummies_placed(design, tiled, name):
     array = design[name]
     counts = placed(tiled[name].cell)
@@ -40,7 +36,7 @@ def test_units_and_dummies_placed(design, tiled, name):
         assert counts["ntap1"] >= 1
 
 
-@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("name", ARRAY_NAMES)
 def test_every_port_labelled_on_metal(design, tiled, name):
     assert labels(tiled[name]) == set(design[name].ports)
 

@@ -1,11 +1,10 @@
 import klayout.db as db
 import pytest
 
-from cauldron_lna import layout
 from cauldron_lna.layout import kit, spacing
 
-NAMES = ["q1_array", "q2_array", "m3_array", "m4_array", "rl1_array", "rl2_array", "rb_array", "c1_array"]
-MORE = ["q20_array", "q9_array", "q1u_array", "m3w_array", "rb1_array", "rl2w_array"]
+from conftest import ARRAY_NAMES, MORE_NAMES
+
 
 
 def pair_of(spec, first, second):
@@ -17,18 +16,14 @@ def pair_of(spec, first, second):
     return spacing.check(cell)
 
 
-@pytest.mark.parametrize("name", NAMES)
-def test_arrays_keep_wide_metal_spaces(design, name):
-    assert spacing.check(layout.tile(design[name])[1].cell) == []
+@pytest.mark.parametrize("name", ARRAY_NAMES)
+def test_arrays_keep_wide_metal_spaces(tiled, name):
+    assert spacing.check(tiled[name].cell) == []
 
 
-@pytest.mark.parametrize("name", MORE)
-def test_more_sizes_keep_wide_metal_spaces(name):
-    from cauldron_lna import arrays
-
-    from conftest import CASES
-    array = {a.name: a for a in arrays.load(CASES / "arrays_more_sizes.toml")}[name]
-    assert spacing.check(layout.tile(array)[1].cell) == []
+@pytest.mark.parametrize("name", MORE_NAMES)
+def test_more_sizes_keep_wide_metal_spaces(tiled_more, name):
+    assert spacing.check(tiled_more[name].cell) == []
 
 
 # Mn.e: 240 nm beside metal wider than 390 nm over a run of more than 1 um; M1.e: 220 nm beside 300 nm.

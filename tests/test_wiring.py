@@ -10,9 +10,10 @@ import pytest
 
 from cauldron_lna import layout
 from cauldron_lna.layout import kit, npn, tiles, wiring
-from cauldron_lna.layout.wiring import Wiring, WiringError
+from cauldron_lna.layout.wiring import WiringError
 
-NAMES = ["q1_array", "q2_array", "m3_array", "m4_array", "rl1_array", "rl2_array", "rb_array"]
+from conftest import CARRYING_NAMES, MORE_NAMES
+
 HBT_MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "ngspice", "models", "sg13g2_hbt_mod.lib")
 
 
@@ -49,12 +50,7 @@ def short(sheet, current):
 
 # RATINGS OF THE ARRAYS
 
-@pytest.fixture(scope="module")
-def tiled(design):
-    return {name: layout.tile(design[name])[1] for name in NAMES}
-
-
-@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("name", CARRYING_NAMES)
 def test_every_bar_and_via_array_holds_its_current(design, tiled, name):
     rows = wiring.check(design[name], tiled[name])
     assert rows
@@ -261,18 +257,9 @@ def test_ratings_command_prints_every_net(capsys):
 
 # MORE SIZES
 
-@pytest.fixture(scope="module")
-def more_sizes():
-    from cauldron_lna import arrays
-
-    from conftest import CASES
-    return {array.name: array for array in arrays.load(CASES / "arrays_more_sizes.toml")}
-
-
-@pytest.mark.parametrize("name", ["q20_array", "q9_array", "q1u_array", "m3w_array", "rb1_array", "rl2w_array"])
-def test_more_sizes_hold_their_currents(more_sizes, name):
-    array = more_sizes[name]
-    _, sheet = layout.tile(array)
+@pytest.mark.parametrize("name", MORE_NAMES)
+def test_more_sizes_hold_their_currents(more_sizes, tiled_more, name):
+    array, sheet = more_sizes[name], tiled_more[name]
     assert [row for row in wiring.check(array, sheet) if not row.ok] == []
     if array.kind == "npn13g2":
         for terminal in ("b", "c", "e"):
