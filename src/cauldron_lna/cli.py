@@ -28,6 +28,38 @@ def _ratings(options):
             print("\n".join(wiring.summary(array, layout.tile(array)[1])))
 
 
+def _paper(options):
+    import math
+    import tomllib
+
+    from . import headroom, paper
+
+    with open(options.facts, "rb") as handle:
+        facts = tomllib.load(handle)
+    with open(options.values, "rb") as handle:
+        values = tomllib.load(handle)
+    paper.check_study(values)
+    example = facts["worked_example"]
+    current, resistance_sum, resistor_noise = headroom.worked_example(
+        example["supply"], example["overdrive"], example["drain_source"], example["transconductance"],
+        example["source_resistance"])
+    print(f"Worked example of Section II-B: {example['supply']:g} V, {example['overdrive']:g} V overdrive, "
+          f"{example['drain_source']:g} V drain-source, {example['transconductance'] * 1e3:g} mS")
+    print(f"  CG current           {current * 1e3:6.2f} mA   paper {example['current'] * 1e3:g} mA")
+    print(f"  R_b + R_L1 at most   {resistance_sum:6.1f} ohm  paper {example['resistance_sum']:g} ohm")
+    print(f"  F_res - 1 at least   {resistor_noise:6.3f}      paper {example['resistor_noise']:g}, by (3)")
+
+    optimum = facts["optimum"]
+    print(f"Optimum local loop gain at {values['frequency'] / 1e9:g} GHz (Section III-B, Fig. 11), values of {options.values}")
+    for label, phase, nodal in (("with the phase terms of (C1) and (C2)", True, False),
+                                ("with M3 from the nodal solution", True, True),
+                                ("without the phase terms", False, False)):
+        gain, factor = paper.optimum_local_loop_gain(values, phase, nodal)
+        top = "  the top of the search" if math.isclose(gain, values["search_high"]) else ""
+        print(f"  {label:38} A_VM {gain:4.2f}  NF {10 * math.log10(factor):4.2f} dB{top}")
+    print(f"  paper: A_VM near {optimum['local_loop_gain']:g}; searched {values['search_low']:g} to {values['search_high']:g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cauldron-lna", description="Size, netlist and lay out the CG-CS noise-cancelling LNA.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -37,14 +69,21 @@ def main(argv=None):
         command.add_argument("--arrays", default="designs/arrays.toml", help="array description (TOML)")
         command.add_argument("--out", default=out, help="output folder")
         command.set_defaults(run=run)
+    command = commands.add_parser("paper", help="recompute the paper's worked example and its optimum local loop gain")
+    command.add_argument("--facts", default="tests/fixtures/paper.toml", help="the paper's figures (TOML)")
+    command.add_argument("--values", default="tests/cases/paper_0p13um.toml", help="assumed 0.13 um values (TOML)")
+    command.set_defaults(run=_paper)
     command = commands.add_parser("ratings", help="print each net's current, wiring resistance and tightest bar and via array")
     command.add_argument("--arrays", default="designs/arrays.toml", help="array description (TOML)")
     command.set_defaults(run=_ratings)
     options = parser.parse_args(argv)
     try:
         options.run(options)
-    except (arrays.DescriptionError, ValueError, RuntimeError) as error:
+    except (arrays.DescriptionError, ValueError, RuntimeError, OSError) as error:
         print(f"cauldron-lna: {error}", file=sys.stderr)
+        return 2
+    except KeyError as error:
+        print(f"cauldron-lna: missing entry {error}", file=sys.stderr)
         return 2
     return 0
 

@@ -1,0 +1,125 @@
+import dataclasses
+
+import pytest
+
+from cauldron_lna import devices, headroom
+from cauldron_lna.headroom import Branches, Check, Corner
+
+# the plan's first cut
+FIRST_CUT = Branches(I_1=1.6, q1_units=16, I_2=0.17, q2_units=2, I_4=0.4, m4_units=4, m3_units=30,
+                     R_b=1000.0, R_L1=280.0, R_L2=110.0, R_B1=20e3)
+COLD = Corner(mos="ss", hbt="wcs", res="wcs", cap="wcs", vdd=1.14, temperature=-40.0)
+TYPICAL = Corner()
+
+
+def test_every_corner_of_the_ranges():
+    every = list(headroom.corners())
+    assert len(every) == 5 * 3 * 3 * 3 * 3 * 3
+    assert len(set(every)) == len(every)
+    assert COLD in every and TYPICAL in every
+    assert {corner.vdd for corner in every} == {1.14, 1.2, 1.26}
+    assert {corner.temperature for corner in every} == {-40.0, 27.0, 85.0}
+
+
+def test_typical_nodes_match_the_plan():
+    nodes, _ = headroom.budget(FIRST_CUT, TYPICAL)
+    # the plan's headroom table at tt, 1.2 V, 27 C
+    assert nodes["X"] == pytest.approx(0.17, abs=0.01)
+    assert nodes["outp"] == pytest.approx(1.15, abs=0.01)
+    assert nodes["Q2 base"] == pytest.approx(0.97, abs=0.03)
+    assert nodes["Q1 base"] == pytest.approx(0.81, abs=0.03)
+    assert nodes["M3 gate"] == pytest.approx(0.97, abs=0.03)
+    assert nodes["outn"] == pytest.approx(1.07, abs=0.01)
+
+
+def test_cold_corner_has_q2_base_and_m3_gate_tightest():
+    nodes, checks = headroom.budget(FIRST_CUT, COLD)
+    print("at ss, wcs, -40 C, 1.14 V: " + ", ".join(f"{check.name} {check.margin * 1e3:.0f} mV" for check in sorted(checks, key=lambda check: check.margin)[:4]))
+    assert set(headroom.tightest(FIRST_CUT, COLD)) == {"Q2 base source", "M3 gate source"}
+    # the plan's table: about 80 mV from either node to vdd
+    assert 1.14 - nodes["Q2 base"] == pytest.approx(0.08, abs=0.03)
+    assert 1.14 - nodes["M3 gate"] == pytest.approx(0.08, abs=0.03)
+
+
+def test_first_cut_holds_at_every_corner():
+    failed = headroom.failures(FIRST_CUT)
+    assert not failed, [(check.name, round(check.margin, 3), str(corner)) for check, corner in failed]
+
+
+def test_worst_corner_of_the_gate_sources_is_cold_and_low():
+    worst = headroom.worst(FIRST_CUT)
+    for name in ("Q2 base source", "M3 gate source"):
+        check, corner = worst[name]
+        assert corner.vdd == 1.14 and corner.temperature == -40.0, (name, str(corner))
+
+
+def test_a_source_drop_just_past_the_room_fails():
+    nodes, _ = headroom.budget(FIRST_CUT, COLD)
+    room = 1.14 - nodes["M3 gate"]
+    inside = dataclasses.replace(FIRST_CUT, source_drop=room - 0.001)
+    past = dataclasses.replace(FIRST_CUT, source_drop=room + 0.001)
+    assert {check.name: check.holds for check in headroom.budget(inside, COLD)[1]}["M3 gate source"]
+    failed = [check.name for check in headroom.budget(past, COLD)[1] if not check.holds]
+    assert "M3 gate source" in failed
+
+
+def test_an_outn_drop_just_past_saturation_fails():
+    def margin(R_L2):
+        checks = headroom.budget(dataclasses.replace(FIRST_CUT, R_L2=R_L2), COLD)[1]
+        return {check.name: check for check in checks}["M3 V_DS"].margin
+
+    # the R_L2 that takes M3 to the edge of saturation at the cold corner, by bisection
+    low, high = FIRST_CUT.R_L2, 10 * FIRST_CUT.R_L2
+    assert margin(low) > 0 > margin(high)
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if margin(middle) > 0 else (low, middle)
+    print(f"M3 leaves saturation at ss, -40 C, 1.14 V once R_L2 exceeds {low:.1f} ohm")
+    assert margin(low * 0.999) > 0
+    failed = [check.name for check in headroom.budget(dataclasses.replace(FIRST_CUT, R_L2=low * 1.001), COLD)[1]
+              if not check.holds]
+    assert "M3 V_DS" in failed
+
+
+def test_check_margins_on_either_side():
+    assert Check("low", 0.5, least=0.4).margin == pytest.approx(0.1)
+    assert Check("high", 0.9, 0.65, 0.96).margin == pytest.approx(0.06)
+    assert Check("high", 0.97, 0.65, 0.96).holds is False
+    assert Check("low", 0.64, 0.65, 0.96).holds is False
+
+
+def test_tightest_and_worst_in_both_orders():
+    corners = [TYPICAL, COLD]
+    ascending = headroom.worst(FIRST_CUT, corners)
+    descending = headroom.worst(FIRST_CUT, list(reversed(corners)))
+    margins = {corner: {check.name: check.margin for check in headroom.budget(FIRST_CUT, corner)[1]} for corner in corners}
+    for name in ascending:
+        if margins[TYPICAL][name] != margins[COLD][name]:
+            assert ascending[name][1] == descending[name][1], name
+        else:
+            # a tie keeps the corner met first
+            assert ascending[name][1] == TYPICAL and descending[name][1] == COLD
+    assert ascending["M3 gate source"][1] == COLD
+
+
+def test_failures_come_least_margin_first():
+    bad = dataclasses.replace(FIRST_CUT, source_drop=0.2)
+    failed = headroom.failures(bad, [COLD])
+    margins = [check.margin for check, _ in failed]
+    assert margins == sorted(margins) and len(margins) >= 2
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"I_1": -1.6}, "I_1"),
+    ({"R_B1": 0.0}, "R_B1"),
+    ({"q1_units": 0}, "q1_units"),
+    ({"I_4": 2.0}, "leaves nothing"),
+])
+def test_refuses_garbled_branches(change, message):
+    with pytest.raises(ValueError, match=message):
+        dataclasses.replace(FIRST_CUT, **change)
+
+
+def test_refuses_an_unknown_corner():
+    with pytest.raises(devices.DeviceError, match="nokit"):
+        headroom.budget(FIRST_CUT, Corner(mos="nokit"))
