@@ -34,8 +34,8 @@ Findings of the first review
        2.3 dB of band-edge gain.
      - Swapped sense, degrades band-edge gain
      - Phase comes from the complex (C1) and (C2). The corrected (C10) is kept only as a check.
-     - Not built yet (the equations part): a unit test holding the corrected (C10) to the phase of (C1) at
-       2.4 GHz.
+     - ``test_corrected_c10_against_c1_at_2_4_ghz`` in ``tests/test_paper.py`` (21.2 degrees either way with
+       the first cut, the printed signs off by more than 20), and ``test_c1_equals_a_nodal_solution``.
    * - 3
      - M3's body effect was left out. With its source at node M (0.45 V) its gate sits at 1.06 to 1.07 V at
        ss, -40 C, leaving 70 to 80 mV to a 1.14 V supply, and A_VM was 15 to 17 % high without g_mb3 and
@@ -43,9 +43,11 @@ Findings of the first review
      - Degrades margins, blocks every row at the slow, cold crossing if the bias source drops out
      - A_VM uses g_m3 + g_mb3 + g_ds3, devices are characterised at their real terminal voltages, M3 is
        about 300 um, and the bias sources of the M3 gate and the Q2 base are long and wide.
-     - Not built yet (the equations part): the headroom test at every corner of the ranges. Later, the op
-       bench at the slow, cold crossing with its bias-source voltages held to limits. The first-cut M3 array
-       (``m3_array``, 300 um) is signed off now.
+     - ``tests/test_headroom.py`` over all 1215 corners of the ranges (``test_first_cut_holds_at_every_corner``,
+       ``test_cold_corner_has_q2_base_and_m3_gate_tightest``); ``test_local_loop_gain`` in
+       ``tests/test_paper.py`` and ``test_local_loop_gain_counts_body_effect`` in ``tests/test_noise.py``;
+       ``test_m3_gate_voltage`` in ``tests/test_devices.py`` (1.045 V at ss, -40 C). Not built yet: the op
+       bench at the slow, cold crossing with its bias-source voltages held to limits.
    * - 4
      - ``[[rebuilt]]`` compared the netlist with itself, as the build rewrote ``cells/lna.spice`` before
        sign-off, so a stale committed netlist could never be caught.
@@ -68,8 +70,10 @@ Findings of the first review
      - Degrades the NF margin, misleads the first cut
      - g_m, r_b, r_e, C_pi and C_mu come from characterised tables, G_CS includes the C_1 divider, and the
        first cut is restated (M3 about 300 um, R_L2 about 110 Ohm, Q2 in two units).
-     - Not built yet (the equations part): table g_m against a hand calculation from the model. NF at
-       slow_hot in CI comes with the benches. The restated first cut is in ``designs/arrays.toml``.
+     - ``test_npn_transconductance_against_hand_value`` (3.293 mS against 3.425 mS by hand, I/V_T fails) and
+       ``test_npn_base_resistance_with_base_charge`` in ``tests/test_devices.py``; ``test_divider_of_c1`` in
+       ``tests/test_noise.py``. Not built yet: NF at slow_hot in CI, with the benches. The restated first cut
+       is in ``designs/arrays.toml``.
    * - 7
      - The crossings were to be run with the op bench alone, whose only figure is idd_ma. At ss, -40 C,
        1.14 V a small pMOS source for Q2's base gives 53 % of its current, which halves the CG gain, yet
@@ -92,8 +96,10 @@ Findings of the first review
      - Degrades the NF margin at the low band edge
      - The SG13G2 noise factor includes R_B1 through C_1 and the C_1 divider, both band edges are
        evaluated, C_1 and R_B1 are bounded together, and R_B1's base-current drop goes into the headroom.
-     - Not built yet: the agreement test on NF at 0.3 GHz, and a unit test of the R_B1 term against a
-       hand calculation. The 2 pF ``c1_array`` is signed off now.
+     - ``test_bias_resistor_through_c1_by_hand`` in ``tests/test_noise.py`` (0.121 with 2 pF and 10 kOhm,
+       0.901 with 1 pF and 5 kOhm, each within 10 % of the hand value), and the Q1 replica's drop in
+       ``tests/test_headroom.py``. Not built yet: the agreement test on NF at 0.3 GHz. The 2 pF ``c1_array`` is
+       signed off now.
    * - 10
      - ``make`` ran sign-off, so a CI script that built with ``make`` and then ran ``make test`` would sign
        off twice.

@@ -74,9 +74,55 @@ C_1. G_CS is Q1's transconductance through the divider of C_1 plus g_m4, and the
 g_m3 + g_mb3 + g_ds3. With Q1 made ideal the form gives (10) exactly (``test_reduces_to_the_papers_noise_factor``).
 
 The R_B1 term is held to a hand calculation at 0.3 GHz for 2 pF with 10 kOhm and for 1 pF with 5 kOhm
-(``test_bias_resistor_through_c1_by_hand``). The rest of the network is held at low frequency here, so node X's
-and node M's poles, the load poles and wiring are the predictor's work, which is compared with ngspice in the
-agreement tests.
+(``test_bias_resistor_through_c1_by_hand``): 0.121 and 0.901 with a Q1 of 16 table units at 0.1 mA and the
+first cut's loop, against 0.10 and 0.68 in the review's estimate (finding 9). The rest of the network is held
+at low frequency here, so node X's and node M's poles, the load poles and wiring are the predictor's work,
+which is to be compared with ngspice in the agreement tests.
+
+``test_first_cut_budget_against_the_plans_run`` sets the form to the conditions of the plan's schematic run
+(tt, 0.3 GHz, Q1 at 1.56 mA, C_1 2 pF, R_B1 10 kOhm) with every device figure from the tables. It gives
+G_CS = 52.0 mS and A_VM = 2.27.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Term of F - 1 at tt, 0.3 GHz
+     - This form
+     - The plan's run
+   * - Q1 collector shot noise
+     - 0.214
+     - 0.20
+   * - Q1 r_b + r_e
+     - 0.149
+     - 0.20
+   * - R_L1
+     - 0.192
+     - 0.20
+   * - R_L2
+     - 0.075
+     - 0.08
+   * - R_b
+     - 0.052
+     - 0.05
+   * - M4
+     - 0.035
+     - 0.05
+   * - Q1 base shot noise
+     - 0.054
+     - 0.05
+   * - Q2 and M3
+     - 0.000
+     - 0.00
+   * - R_B1 through C_1
+     - 0.140
+     - 0.14
+   * - F - 1 (NF)
+     - 0.909 (2.81 dB)
+     - 0.98 (2.97 dB)
+
+The form counts 25 % less for r_b + r_e than the run and 30 % less for M4, whose gamma/alpha is taken as 1
+here. The cause of the first is not found yet, and the agreement tests against ngspice are to settle both.
 
 The worked example of Section II-B
 ----------------------------------

@@ -42,6 +42,9 @@ def test_cold_corner_has_q2_base_and_m3_gate_tightest():
 
 
 def test_first_cut_holds_at_every_corner():
+    worst = headroom.worst(FIRST_CUT)
+    for name, (check, corner) in sorted(worst.items(), key=lambda item: item[1][0].margin):
+        print(f"{name:18} {check.value:7.3f}  margin {check.margin:7.3f}  at {corner}")
     failed = headroom.failures(FIRST_CUT)
     assert not failed, [(check.name, round(check.margin, 3), str(corner)) for check, corner in failed]
 

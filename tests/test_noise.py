@@ -8,8 +8,8 @@ from cauldron_lna import noise, paper
 
 BOLTZMANN_OVER_CHARGE = 1.380649e-23 / 1.602176634e-19
 
-# one npn13G2 unit near 0.1 mA, rounded from the device table at tt
-UNIT = SimpleNamespace(g_m=3.3e-3, r_b=108.0, r_e=28.5, beta=500.0, c_pi=8e-15, c_mu=2e-15, current_ma=0.1)
+# one npn13G2 unit at 0.1 mA, hbt_typ, 27 C, V_CE 0.45 V, rounded from the device table
+UNIT = SimpleNamespace(g_m=3.29e-3, r_b=93.9, r_e=28.5, beta=801.0, c_pi=3.67e-15, c_mu=2.02e-15, current_ma=0.1)
 
 
 def first_cut(**changes):
@@ -135,3 +135,30 @@ def test_refuses_no_units_and_an_impossible_transconductance():
         noise.Npn.from_unit(UNIT, 0)
     with pytest.raises(ValueError, match="too high"):
         replace(noise.Npn.from_unit(UNIT, 1), g_m=1.0).intrinsic_transconductance
+
+
+# THE PLAN'S SCHEMATIC BUDGET
+# The plan's noise budget comes from a schematic run of the first cut at tt (Q1 16 units at 1.56 mA, C_1 2 pF,
+# R_B1 10 kOhm, ideal bias lines): F - 1 = 0.98 at 0.3 GHz, of which R_B1 through C_1 gives 0.14 and Q1's
+# collector shot noise 0.20. The form here is held at low frequency but for Q1's input, and its r_b is the
+# table's (13 % under the card's sum, as the model divides rbi by qb), so it is compared loosely: a factor of 2
+# in any large term fails.
+def test_first_cut_budget_against_the_plans_run():
+    from cauldron_lna import devices
+
+    q1 = devices.npn_unit(1.56 / 16, "typ", 27.0, 0.45)
+    q2 = devices.npn_unit(0.17 / 2, "typ", 27.0, 0.9)
+    m3 = devices.nmos_unit(1.16 / 30, "tt", 27.0, vsb=0.45, vds=0.6)
+    m4 = devices.pmos_unit(0.4 / 4, "tt", 27.0, vsd=0.75)
+    amplifier = noise.Amplifier(Q1=noise.Npn.from_unit(q1, 16), g_m2=2 * q2.g_m, I_2=0.17e-3, g_m3=30 * m3.g_m,
+                                g_mb3=30 * m3.g_mb, g_ds3=30 * m3.g_ds, g_m4=4 * m4.g_m, R_s=50.0, R_b=1000.0,
+                                R_L1=280.0, R_L2=110.0, R_B1=10e3, C_1=2e-12)
+    terms = noise.noise_terms(amplifier, 0.3e9)
+    total = sum(terms.values())
+    print("first cut at tt, 0.3 GHz: " + ", ".join(f"{name} {value:.3f}" for name, value in terms.items())
+          + f"; F - 1 {total:.3f}, NF {10 * math.log10(1 + total):.2f} dB; G_CS "
+          + f"{abs(noise.cs_transconductance(amplifier, 0.3e9)) * 1e3:.1f} mS, A_VM {noise.local_loop_gain(amplifier, 0.3e9):.2f}")
+    assert terms["R_B1 through C_1"] == pytest.approx(0.14, rel=0.25)
+    assert terms["Q1 collector shot"] == pytest.approx(0.20, rel=0.25)
+    assert terms["R_L1"] == pytest.approx(0.20, rel=0.25)
+    assert total == pytest.approx(0.98, rel=0.15)

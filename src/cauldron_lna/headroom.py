@@ -53,7 +53,8 @@ class Branches:
     R_L2: float
     R_B1: float
     node_m: float = 0.45  # V, held by the replica of node M that sets M3's gate
-    source_drop: float = 0.06  # V, least drop across a bias current source (long, wide pMOS or nMOS) that keeps its current
+    # V, least drop across a bias current source; a 200/2 um pMOS kept 93 % of its current with 80 mV at ss, -40 C
+    source_drop: float = 0.08
 
     def __post_init__(self):
         for name in ("I_1", "I_2", "I_4", "R_b", "R_L1", "R_L2", "R_B1", "node_m", "source_drop"):

@@ -2,7 +2,9 @@
 
 cauldron-lna sizes, draws and verifies one amplifier: the inductorless common-gate/common-source (CG-CS) noise-cancelling LNA with local feedback from the cascode source of Wang, Zhang and Yu ("A Wideband Inductorless LNA With Local Feedback and Noise Cancelling for Low-Power Low-Voltage Applications"), built on IHP SG13G2 at 1.2 V. The Python package `cauldron_lna` (command `cauldron-lna`) turns a description into SPICE netlists and KLayout layouts of the kit's devices, and the project signs them off with `signoff`.
 
-This release holds the central cells: unit arrays of every device kind the LNA uses (npn13G2, lv nMOS and pMOS, rppd, cmim), each netlisted and laid out from `designs/arrays.toml` and signed off as its own cell. Each array states the DC current of its terminals, and its bars and via stacks are sized and checked against it. The sizer, the LNA itself and its benches follow.
+This release holds the central cells: unit arrays of every device kind the LNA uses (npn13G2, lv nMOS and pMOS, rppd, cmim), each netlisted and laid out from `designs/arrays.toml` and signed off as its own cell. Each array states the DC current of its terminals, and its bars and via stacks are sized and checked against it.
+
+It also holds the tool's equations and data: the paper's equations (`paper`), the noise factor with Q1 an npn13G2 (`noise`), device tables made with ngspice (`devices`, from `scripts/characterise.py`) and the DC budget of every branch at every corner of the specification's ranges (`headroom`). `cauldron-lna paper` recomputes the paper's worked headroom example and its optimum local loop gain. The sizer, the LNA itself and its benches follow.
 
 ## Setting up and running
 
@@ -11,7 +13,7 @@ On a fresh machine with the EDA tools below:
     make          # build the netlists and layouts of the default design, then sign off
     make test     # the tests, then one sign-off run
 
-`make` creates a virtual environment in `.venv` on first use and installs the package with its test extra from PyPI (numpy, scipy, klayout, pytest). `make build` builds without sign-off, and `make test` builds before it tests. `cauldron-lna ratings` prints each array net's stated current, its wiring resistance and its tightest bar and via array. `.ci/run` is what CI runs.
+`make` creates a virtual environment in `.venv` on first use and installs the package with its test extra from PyPI (numpy, scipy, klayout, pytest). `make build` builds without sign-off, and `make test` builds before it tests. `cauldron-lna ratings` prints each array net's stated current, its wiring resistance and its tightest bar and via array. `.venv/bin/python scripts/characterise.py` remakes the device tables in about 7 s (the tables are committed, so neither the build nor the tests run it whole). `.ci/run` is what CI runs.
 
 ## Tools needed
 
@@ -28,9 +30,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/lna.toml` is signed
 
 | folder | contents |
 |---|---|
-| src/cauldron_lna/ | the package: array description, netlister, tiler (`layout/`) and command line |
+| src/cauldron_lna/ | the package: the paper's equations, noise factor, device tables (`data/`), headroom, array description, netlister, tiler (`layout/`) and command line |
+| scripts/ | the characterisation that makes the device tables |
 | designs/ | design inputs, one TOML file each |
 | cells/ | committed schematic netlists, held equal to the ones rebuilt in build/spice/ |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
-| tests/ | pytest cases; tests/cases/ holds our own inputs |
+| tests/ | pytest cases; tests/cases/ holds our own inputs, tests/fixtures/ the paper's figures |
 | doc/ | design notes and the design review table |
