@@ -275,3 +275,8 @@ def test_command_fails_on_a_missing_or_garbled_file(tmp_path, capsys):
     garbled.write_text("overdrive = 0.2\n")
     assert cli.main(["paper", "--values", str(garbled), "--facts", str(FIXTURES / "paper.toml")]) == 2
     assert "lack" in capsys.readouterr().err
+
+
+def test_singular_circuit_fails():
+    with pytest.raises(ValueError, match="singular"):
+        paper.solve([[1.0, 2.0], [2.0, 4.0]], [1.0, 0.0])

@@ -91,7 +91,7 @@ def _q1_solve(amplifier, frequency, into_b, into_inner_base, into_inner_emitter,
         [-g_b, g_b + y_pi, -y_pi],
         [0.0, -(y_pi + g), y_pi + g + g_e],
     ]
-    v_b, v_inner_base, v_inner_emitter = paper._solve(matrix, [into_b + y_1 * v_X, into_inner_base, into_inner_emitter])
+    v_b, v_inner_base, v_inner_emitter = paper.solve(matrix, [into_b + y_1 * v_X, into_inner_base, into_inner_emitter])
     collector = g * (v_inner_base - v_inner_emitter)
     into_X = y_1 * (v_b - v_X)
     return collector, into_X
@@ -137,7 +137,7 @@ def _output(amplifier, frequency, into_X=0.0, into_M=0.0, into_outp=0.0, into_ou
     y_X = 1.0 / amplifier.R_s + 1.0 / amplifier.R_b - branch
     y_3 = amplifier.cascode_conductance
     g_m2 = amplifier.g_m2
-    v_X, v_M = paper._solve([[y_X + g_m2, -g_m2], [G_CS, y_3]], [into_X, into_M])
+    v_X, v_M = paper.solve([[y_X + g_m2, -g_m2], [G_CS, y_3]], [into_X, into_M])
     v_outp = amplifier.R_L1 * (into_outp - g_m2 * (v_M - v_X))
     v_outn = amplifier.R_L2 * (into_outn + y_3 * v_M)
     return v_outp - v_outn

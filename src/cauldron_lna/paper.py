@@ -2,6 +2,8 @@ import cmath
 import math
 from dataclasses import dataclass, replace
 
+import numpy as np
+
 BOLTZMANN = 1.380649e-23  # J/K
 CHARGE = 1.602176634e-19  # C
 SOURCE_KELVIN = 290.0  # noise figure reference
@@ -319,25 +321,16 @@ def nodal_output(circuit, frequency, injected):
         [0.0, -circuit.g_m3, 0.0, y_L2],
     ]
     currents = [injected.get(node, 0.0) for node in ("X", "M", "outp", "outn")]
-    v_X, v_M, v_outp, v_outn = _solve(matrix, currents)
+    v_X, v_M, v_outp, v_outn = solve(matrix, currents)
     return v_outp - v_outn
 
 
-def _solve(matrix, right):
-    rows = [list(row) + [value] for row, value in zip(matrix, right)]
-    size = len(rows)
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
-        if abs(rows[pivot][column]) == 0:
-            raise ValueError("singular small-signal circuit")
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        for row in range(column + 1, size):
-            factor = rows[row][column] / rows[column][column]
-            rows[row] = [a - factor * b for a, b in zip(rows[row], rows[column])]
-    solution = [0.0] * size
-    for row in reversed(range(size)):
-        solution[row] = (rows[row][size] - sum(rows[row][k] * solution[k] for k in range(row + 1, size))) / rows[row][row]
-    return solution
+def solve(matrix, right):
+    """The node voltages of a small complex nodal system."""
+    try:
+        return list(np.linalg.solve(np.array(matrix, dtype=complex), np.array(right, dtype=complex)))
+    except np.linalg.LinAlgError:
+        raise ValueError("singular small-signal circuit") from None
 
 
 # FIG. 11
