@@ -270,8 +270,8 @@ def test_cmim_against_netlister(design):
 # NGSPICE
 # A second simulation of M3: 30 separate units at tt, 27 C, source 0.45 V, drain 1.07 V, the gate swept until
 # the units draw 1.2 mA. Between the units and the table there is only the interpolation in V_DS (0.62 V between
-# 0.55 and 0.8 V), well under 1 % on each figure, so 2 % holds. The gate capacitance in the table is c_gs + c_gd;
-# Im(y_gg) adds the gate-bulk part, a few percent, which is held below 6 %.
+# 0.55 and 0.8 V), well under 1 % on each figure, so 2 % holds. The whole gate capacitance Im(y_gg) / w is
+# c_gs + c_gd + c_gb of the table.
 def test_m3_array_against_table_ngspice(tmp_path):
     units = "\n".join(f"XM{k + 1} d g s 0 sg13_lv_nmos w=10u l=0.13u ng=2" for k in range(M3_UNITS))
     deck = (f"* M3 of {M3_UNITS} units at {M3_CURRENT:g} mA\n.lib cornerMOSlv.lib mos_tt\n.temp 27\n"
@@ -296,7 +296,7 @@ def test_m3_array_against_table_ngspice(tmp_path):
     assert found["vgs"] == pytest.approx(unit.vgs, rel=0.02)
     assert found["gm"] == pytest.approx(M3_UNITS * unit.g_m, rel=0.02)
     assert found["cgs"] + found["cgd"] == pytest.approx(gate, rel=0.02)
-    assert gate < found["cgg"] < 1.06 * gate
+    assert found["cgg"] == pytest.approx(gate + M3_UNITS * unit.c_gb, rel=0.02)
 
 
 # The slice that the script writes again must equal the committed rows exactly.
