@@ -132,8 +132,9 @@ def _q1_sources(amplifier):
 # G_CS v_X and M3's source. The outputs take Q2's collector current into R_L1 and M3's drain current into R_L2.
 
 def _output(amplifier, frequency, into_X=0.0, into_M=0.0, into_outp=0.0, into_outn=0.0):
-    G_CS = cs_transconductance(amplifier, frequency)
-    _, branch = _q1_solve(amplifier, frequency, 0.0, 0.0, 0.0, 1.0)
+    # Q1's collector current and the C_1 branch's current for a volt at X, from one solution
+    collector, branch = _q1_solve(amplifier, frequency, 0.0, 0.0, 0.0, 1.0)
+    G_CS = collector + amplifier.g_m4
     y_X = 1.0 / amplifier.R_s + 1.0 / amplifier.R_b - branch
     y_3 = amplifier.cascode_conductance
     g_m2 = amplifier.g_m2
