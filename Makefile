@@ -1,23 +1,29 @@
 PYTHON ?= python3
 VENV ?= .venv
-TOOL = $(VENV)/bin/cauldron-lna
+# the tree's own package, even where the venv's editable install names another copy
+TOOL = PYTHONPATH=src $(VENV)/bin/python -m cauldron_lna.cli
 ARRAYS = designs/arrays.toml
+DESIGN = designs/lna.toml
+SIZING = build/lna/sizing.json
 CONFIG = signoff/lna.toml
 export OMP_NUM_THREADS = 1
 
-.PHONY: all build netlists layouts signoff test clean
+.PHONY: all build sizing netlists layouts signoff test clean
 
 all: build signoff
 
-build: netlists layouts
+build: sizing netlists layouts
+
+sizing: $(VENV)/installed
+	$(TOOL) size --design $(DESIGN) --out $(SIZING)
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-netlists: $(VENV)/installed
-	$(TOOL) netlist --arrays $(ARRAYS) --out build/spice
+netlists: sizing
+	$(TOOL) netlist --arrays $(ARRAYS) --sizing $(SIZING) --out build/spice
 
 layouts: $(VENV)/installed
 	$(TOOL) layout --arrays $(ARRAYS) --out build/gds

@@ -26,8 +26,10 @@ Findings of the first review
      - The agreement test also compares the gain of each path at 0.3 GHz (about 0.2 dB). A second planted
        patch writes the balance with the factor 2 of (9). Each patch's shift is computed from the budget
        first, and an uncaught patch stays as a listed miss.
-     - Not built yet (the sizer and agreement part): the agreement test, and the faults balance_term and
-       balance_factor in ``signoff/lna.toml``.
+     - ``tests/test_agreement_ngspice.py`` (each path at 0.3 GHz to 0.2 dB, the differential gain, |Gamma|
+       and NF at 0.3, 1.0 and 2.4 GHz, the phase error at 2.4 GHz), and the faults ``balance_term`` and
+       ``balance_factor`` in ``signoff/lna.toml``, each of which it catches. The shifts each patch causes are
+       in the patches' first lines.
    * - 2
      - Our copy of (C10) gives the load poles the wrong sign. At 2.4 GHz the true phase mismatch from (C1)
        is 19 degrees against 46 degrees printed, and a sizer padding outn on the printed figure loses
@@ -62,7 +64,10 @@ Findings of the first review
      - Degrades a stretch row
      - M4 is sized for current steering and noise only. The tool predicts IIP3, and a study compares Q1 with
        emitter degeneration against the plain design. The -4 dBm row stays and is reported unmet.
-     - Not built yet: the iip3 bench at every corner, and the linearity study in doc/.
+     - ``predict.iip3_dbm`` from Q1's cubic term (``test_iip3_of_a_bare_junction_by_hand`` in
+       ``tests/test_predict.py``) and the iip3 bench at the three corners in ``signoff/lna.toml``; M4 is
+       sized by its share of Q1's current alone (``choices.m4_share``). Not built yet: the linearity study
+       (in ``brief:lna:layout:stretch``).
    * - 6
      - The node-M transconductance used I/V_T. One Nx=1 unit gives 3.29 mS at 0.1 mA (not 3.87 mS) because
        of its 28.5 Ohm emitter resistance, and C_1 passes only 0.92 of the signal, so G_CS is about 52 mS
@@ -72,8 +77,8 @@ Findings of the first review
        first cut is restated (M3 about 300 um, R_L2 about 110 Ohm, Q2 in two units).
      - ``test_npn_transconductance_against_hand_value`` (3.293 mS against 3.425 mS by hand, I/V_T fails) and
        ``test_npn_base_resistance_with_base_charge`` in ``tests/test_devices.py``; ``test_divider_of_c1`` in
-       ``tests/test_noise.py``. Not built yet: NF at slow_hot in CI, with the benches. The restated first cut
-       is in ``designs/arrays.toml``.
+       ``tests/test_noise.py``; the noise bench at slow_hot in CI. The restated first cut is in
+       ``designs/arrays.toml``.
    * - 7
      - The crossings were to be run with the op bench alone, whose only figure is idd_ma. At ss, -40 C,
        1.14 V a small pMOS source for Q2's base gives 53 % of its current, which halves the CG gain, yet
@@ -88,7 +93,8 @@ Findings of the first review
      - Blocks a binding row on a correct design
      - Every deck drives ``in`` through a 10 nF off-chip DC block with the source or port outside it, and
        prints v(in) at its operating point.
-     - Not built yet (the benches): a test holding each deck's v(in) to the op bench's.
+     - ``tests/test_benches_ngspice.py`` holds each deck's v(in) to the op bench's, with a planted case of a
+       port straight at ``in``.
    * - 9
      - The noise of R_B1 reaches Q1's base through C_1 and was left out. At 0.3 GHz it adds 0.10 to F - 1
        with 2 pF and 10 kOhm, and 0.68 with 1 pF and 5 kOhm, which would bring NF at slow_hot within 0.5 dB
@@ -98,8 +104,8 @@ Findings of the first review
        evaluated, C_1 and R_B1 are bounded together, and R_B1's base-current drop goes into the headroom.
      - ``test_bias_resistor_through_c1_by_hand`` in ``tests/test_noise.py`` (0.121 with 2 pF and 10 kOhm,
        0.901 with 1 pF and 5 kOhm, each within 10 % of the hand value), and the Q1 replica's drop in
-       ``tests/test_headroom.py``. Not built yet: the agreement test on NF at 0.3 GHz. The 2 pF ``c1_array`` is
-       signed off now.
+       ``tests/test_headroom.py``. The sizer bounds C_1 and R_B1 together with the replica's own noise at res
+       and cap bcs (``sizing.bias_pair``), and ``tests/test_agreement_ngspice.py`` holds NF at 0.3 GHz.
    * - 10
      - ``make`` ran sign-off, so a CI script that built with ``make`` and then ran ``make test`` would sign
        off twice.
@@ -190,14 +196,14 @@ became of it.
        tt, and 3.78 dB at the fast, hot crossing at 1.14 V, where R_B1 and C_1 are both low.
      - Degrades the NF margin
      - R_B1 at least 20 kOhm with C_1 at least 2 pF, bounded at res and cap bcs.
-     - Not built yet: the agreement test on NF at 0.3 GHz (the sizer and agreement part) and the crossing
+     - ``test_figure_at_each_frequency`` (NF at 0.3 GHz) in ``tests/test_agreement_ngspice.py``. Not built yet: the crossing
        run with NF at 0.3 GHz (``brief:lna:crossings``).
    * - 16
      - The phase mismatch of 19 degrees at 2.4 GHz came from the load poles alone. The schematic run gives
        2.0 degrees at tt and 2.6 degrees at worst, because the CG path shares node M's lag.
      - Misleads the phase model
      - The tool's phase comes from the full transfer functions and is held to ngspice.
-     - Not built yet: the agreement table's phase error at 2.4 GHz (``brief:tool:agreement``).
+     - ``test_phase_error_at_2_4_ghz`` in ``tests/test_agreement_ngspice.py``.
    * - 17
      - ``make test`` did not depend on ``make build``, so outside CI it could sign off layouts left from an
        earlier build.
@@ -282,3 +288,92 @@ PCell's emitter metal and cuts carry 3.2 mA against 0.19 mA a unit, and the kit'
 0.4 mA a segment; rows of 7, 7 and 6 share current within 1.3 % and stay under their 0.68 Ohm limit even fed
 at a spine end; the wiring stays under the limit of the fast, hot corner (0.81 Ohm); and Metal4 can reach
 Q1's emitter spine from below the middle wall, so the LNA's routing need not cross the cmim on Metal5.
+
+Review of the LNA's bias and sizing plan
+----------------------------------------
+
+Before the sizer and the LNA's netlist were built, one fresh reviewer read the requirements, the plan and
+the bias and sizing plan of ``doc/lna.rst``, and built the first cut from kit devices by hand (not with our
+sizer) to probe it at 405 DC corners, with AC, step and start-up runs at the CI corners. Each finding is
+entered here with what became of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The nMOS mirror unit of 10/1 um at 25 uA ran in weak inversion (V_GS 0.35 V), so a copy with its drain
+       at 0.73 V read 17 % high. Q1 ran at 1.66 to 1.96 mA for 1.6 mA, and S11 at fast_cold was -9.2 to
+       -9.9 dB against the -10 dB row.
+     - Blocks a binding row
+     - The nMOS mirror unit is 2/4 um at 25 uA (V_GS 0.76 V at tt), whose copies, with their drains at
+       0.6 to 0.8 V, hold their ratio within 1 %. Both mirror units are characterised against the copy's
+       drain voltage at every corner, and ``predict`` carries each copy's ratio to its replica.
+     - ``tests/test_devices.py`` (the mirror tables, and a fresh ngspice point within 0.2 %); the agreement
+       test, which needs Q2's current within about 2 %; the sp bench at fast_cold.
+   * - L2
+     - The node-M divider's replica term (about 0.1 V) came on top of 0.375 vdd, so node M sat at 0.48 to
+       0.61 V and M3's gate source kept 52 mV (66 % of its current) at ss, res wcs, -40 C, 1.14 V.
+     - Breaks the range requirement, degrades margins
+     - The divider is sized with the replica's share counted in (0.45 V at 1.2 V), the headroom module
+       computes node M from the divider at every corner, and the sizer holds M3's gate source to its room
+       there, which sets M3's least width.
+     - ``test_node_m_follows_its_divider_over_supply_and_resistors`` and
+       ``test_a_divider_that_drops_node_m_under_0_4_v_fails_q1_v_ce`` in ``tests/test_headroom.py``;
+       ``test_headroom_holds_at_every_corner`` in ``tests/test_sizing.py``.
+   * - L3
+     - The 80 mV source drop of the headroom module keeps only 84 % of a pMOS source's current at ss, -40 C.
+       93 % needs 125 mV.
+     - Hides a fault
+     - The source drop is 125 mV. The mirror table gives 0.93 at 0.122 V for the pMOS at ss, -40 C.
+     - ``test_pmos_copy_leaves_ratio_under_125_mv`` in ``tests/test_devices.py`` and
+       ``test_the_first_cut_misses_a_125_mv_source_drop_at_the_cold_corner`` in ``tests/test_headroom.py``.
+   * - L4
+     - Q2's base source kept 89 mV (86.5 %) at ff, hbt wcs, res wcs, -40 C, 1.14 V, partly because the mirror
+       of L1 ran Q2 25 % high.
+     - Degrades a margin
+     - L1's mirror, and node X at 0.14 V instead of 0.17 V.
+     - ``test_headroom_holds_at_every_corner`` in ``tests/test_sizing.py`` (Q2's base source keeps 132 mV at
+       worst).
+   * - L5
+     - The Q1 replica line rang: with 320 kOhm of scaled base resistor a 5 uA step into VB1 overshot by 69 %
+       at tt and 194 % at fast_cold.
+     - Degrades a margin
+     - A 0.5 pF cmim across the replica's base resistor. It also shunts that resistor's noise, which had
+       reached Q1's base through R_B1.
+     - ``tests/test_bias_lines_ngspice.py`` (every bias line at tt and fast_cold, at most 20 %); the fault
+       ``replica_bypass``.
+   * - L6
+     - The headroom module held node M at 0.45 V, so its Q1 V_CE check could not fail and its M3 gate check
+       used the wrong node M.
+     - Hides a fault
+     - Node M comes from the divider (see L2).
+     - As L2.
+   * - L7
+     - Q1 ran 1.5 to 5.3 % under its replica's density, because the replica's source also feeds Q1's base
+       current.
+     - Degrades a margin
+     - The source is widened by Q1's base current at tt, 27 C, and ``predict`` solves the split at each
+       corner.
+     - The agreement test (Q1's current within 1 % of ngspice's at tt).
+   * - L8
+     - The outn prediction goes through the balance function that sized R_L2, so only the per-path gain can
+       catch the balance_term patch, and a baseline outn error of 0.2 to 0.4 dB would hide it.
+     - Could hide a fault
+     - Kept: the patched sizer moves R_L2 in ngspice while the patched prediction misses M4's share, which
+       is what the test must see. The baseline outn error is 0.01 to 0.03 dB against the patch's 0.59 dB.
+     - ``test_gain_of_each_path_at_0_3_ghz``; the faults ``balance_term`` and ``balance_factor``.
+   * - L9
+     - Replica currents of 6.4 and 13.6 mirror units.
+     - Cosmetic
+     - The sizer rounds each source to whole units and carries the rounding into the branch currents.
+     - ``test_every_mirror_source_is_whole_units`` in ``tests/test_sizing.py``.
+
+Checked and found sound by the reviewer: node M at 0.40 V or more at every DC corner; the Q1 replica source
+keeps 97 % of its current; every npn stays inside its model's range; start-up from a 100 ns ramp at five
+corners settles with no second state; the VB2, G3 and VB4 lines show no peaking; idd of 2.40 to 2.84 mA.

@@ -40,6 +40,14 @@ temperature and terminal voltage and in the logarithm of the current, and refuse
      - cmim squares as the netlister writes them
      - sides 5 to 30 um
      - capacitance
+   * - ``nmirror.csv``
+     - the bias mirror's nMOS unit, 2 x 1 um by 4 um, at 25 uA, five MOS corners
+     - the copy's V_DS 0.05 to 0.9 V
+     - copy over reference current, and the reference's V_GS
+   * - ``pmirror.csv``
+     - the bias mirror's pMOS unit, 2 x 5 um by 2 um, at 3.125 uA, source at 1.2 V
+     - the copy's V_SD 0.05 to 0.9 V
+     - copy over reference current, and the reference's V_SG
 
 Each operating point is set by its current: a DC loop drives the base or gate through a 1 GH choke until the
 output current meets its target within 0.1 %, and the AC source enters through 1 F, so the loop is open at

@@ -33,7 +33,7 @@ Checks
      - Limit
    * - Q2 base source, M3 gate source, Q1 replica source
      - vdd less the node each pMOS source feeds
-     - at least the source drop, 80 mV by default
+     - at least the source drop, 125 mV by default
    * - M4 gate sink
      - M4's gate voltage, across the nMOS sink of its replica
      - at least the source drop
@@ -50,8 +50,14 @@ Checks
      - collector current a unit
      - under 3 mA, the model's range
 
-The source drop of 80 mV is the drop with which the plan's probe found a 200/2 um pMOS keeping 93 % of its
-current at ss, -40 C. It stands until the bias sources are drawn and characterised.
+The source drop of 125 mV is the drop with which the bias mirror's pMOS unit keeps 93 % of its current at
+ss, -40 C (``pmirror.csv``). The plan's 80 mV kept only 84 %, and the review of the LNA's bias plan found
+that it hid a source out of saturation. The first cut below is held to the plan's 80 mV, and misses 125 mV
+at the cold corner (``test_the_first_cut_misses_a_125_mv_source_drop_at_the_cold_corner``).
+
+Node M is held at 0.45 V for the first cut. A sizing gives node M's replica as a divider from vdd to vss
+that also carries the M3 replica's current, and the module then computes node M at each corner from the
+divider's resistors at that corner and the supply.
 
 The first cut over every corner
 -------------------------------

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # Use the package of this tree, as the tests do, even where the venv's editable install names another copy.
 sys.path.insert(0, str(ROOT / "src"))
 
-from cauldron_lna import devices, netlist  # noqa: E402
+from cauldron_lna import devices, netlist, sizing  # noqa: E402
 from cauldron_lna.arrays import Array  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "ngspice")
@@ -40,7 +40,13 @@ SETTLING = 10  # moves of the loop's offset
 
 # corner libraries
 LIBRARIES = {"npn13g2": ("cornerHBT.lib", "hbt_"), "nmos": ("cornerMOSlv.lib", "mos_"),
-             "pmos": ("cornerMOSlv.lib", "mos_"), "rppd": ("cornerRES.lib", "res_"), "cmim": ("cornerCAP.lib", "cap_")}
+             "pmos": ("cornerMOSlv.lib", "mos_"), "rppd": ("cornerRES.lib", "res_"), "cmim": ("cornerCAP.lib", "cap_"),
+             "nmirror": ("cornerMOSlv.lib", "mos_"), "pmirror": ("cornerMOSlv.lib", "mos_")}
+
+# mirror units
+MIRRORS = {"nmirror": ("nmos", sizing.NMOS_MIRROR), "pmirror": ("pmos", sizing.PMOS_MIRROR)}
+MIRROR_FINGERS = 2
+MIRROR_GATE = 0.7  # V, V_GS or V_SG to start from
 
 # OUTPUT OF NGSPICE
 RESULT = re.compile(r"^(\S+) = (\S+?)(?:,(\S+))?$")
@@ -181,7 +187,37 @@ def passive_deck(job):
     return "\n".join(lines)
 
 
-DECKS = {"npn13g2": npn_deck, "nmos": nmos_deck, "pmos": pmos_deck, "rppd": passive_deck, "cmim": passive_deck}
+MIRROR_PRINTS = ["v(g)", "v(d)", "i(vsd)", "i(vsr)"]
+
+
+def mirror_deck(job):
+    """A diode-connected reference unit fed its unit current and a copy on its gate, the copy's drain stepped
+    through the drain voltages."""
+    polarity, unit = MIRRORS[job.kind]
+    source = "0" if polarity == "nmos" else "s"
+    size = f"w={MIRROR_FINGERS * unit['finger_width']:g}u l={unit['length']:g}u ng={MIRROR_FINGERS}"
+    lines = header(job, f"lv {'nMOS' if polarity == 'nmos' else 'pMOS'} mirror unit and its copy")
+    lines += [f"XMR r g {source} {source} sg13_lv_{polarity} {size}",
+              f"XMC d g {source} {source} sg13_lv_{polarity} {size}", "", "* BIAS"]
+
+    # The sense source VSR carries the reference's drain current, without the gate currents of either unit.
+    if polarity == "nmos":
+        lines += [f"IREF 0 g dc {unit['current'] / 1000:g}", "VSR g r dc 0", *held("d", devices.MIRROR_VDS[0]), ""]
+    else:
+        lines += [f"IREF g 0 dc {unit['current'] / 1000:g}", "VSR g r dc 0", f"VSUPPLY s 0 dc {PMOS_SOURCE:g}",
+                  *held("d", PMOS_SOURCE - devices.MIRROR_VDS[0]), ""]
+
+    # Start every operating point from a gate near its answer, because from 0 V each one needs gmin stepping.
+    gate = MIRROR_GATE if polarity == "nmos" else PMOS_SOURCE - MIRROR_GATE
+    lines += [f".nodeset v(g)={gate:g} v(r)={gate:g}", "", ".control", "set numdgt=12"]
+    for k, volts in enumerate(devices.MIRROR_VDS):
+        drain = volts if polarity == "nmos" else PMOS_SOURCE - volts
+        lines += ["", f"alter @vd[dc] = {drain:g}", "op", f"echo \"point {k}\"", f"print {' '.join(MIRROR_PRINTS)}"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+DECKS = {"npn13g2": npn_deck, "nmos": nmos_deck, "pmos": pmos_deck, "rppd": passive_deck, "cmim": passive_deck,
+         "nmirror": mirror_deck, "pmirror": mirror_deck}
 
 
 # RUNS
@@ -323,7 +359,20 @@ def passive_rows(job, points):
     return [(array.side, -current.imag / OMEGA) for array, current in zip(arrays, currents)]
 
 
-ROWS = {"npn13g2": npn_rows, "nmos": nmos_rows, "pmos": pmos_rows, "rppd": passive_rows, "cmim": passive_rows}
+def mirror_rows(job, points):
+    polarity, unit = MIRRORS[job.kind]
+    rows = []
+    for k, volts in enumerate(devices.MIRROR_VDS):
+        gate, drain, copy, reference = values(job, points.get(str(k), {}).get("dc", {}), MIRROR_PRINTS)
+        if polarity == "pmos":
+            gate, drain, copy, reference = PMOS_SOURCE - gate, PMOS_SOURCE - drain, -copy, -reference
+        check(job, unit["current"] / 1000, reference, volts, drain)
+        rows.append((volts, copy / reference, gate))
+    return rows
+
+
+ROWS = {"npn13g2": npn_rows, "nmos": nmos_rows, "pmos": pmos_rows, "rppd": passive_rows, "cmim": passive_rows,
+        "nmirror": mirror_rows, "pmirror": mirror_rows}
 
 
 def characterise(job):

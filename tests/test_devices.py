@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from cauldron_lna import devices, netlist
+from cauldron_lna import devices, netlist, sizing
 from cauldron_lna.arrays import Array
 from test_values_ngspice import simulate
 
@@ -37,6 +37,8 @@ GRID = {
     "pmos": (devices.MOS_CORNERS, devices.PMOS_VSD, devices.MOS_CURRENTS),
     "rppd": (devices.RES_CORNERS, devices.RPPD_WIDTHS, devices.RPPD_LENGTHS),
     "cmim": (devices.CAP_CORNERS, devices.CMIM_SIDES),
+    "nmirror": (devices.MOS_CORNERS, devices.MIRROR_VDS),
+    "pmirror": (devices.MOS_CORNERS, devices.MIRROR_VDS),
 }
 
 
@@ -51,7 +53,7 @@ def reversed_copy(source, folder):
 # GARBLED INPUTS
 @pytest.mark.parametrize("lookup, arguments", [(devices.npn_unit, (0.1,)), (devices.nmos_unit, (0.04,)),
                                                (devices.pmos_unit, (0.1,)), (devices.rppd_ohm, (2.0, 5.0)),
-                                               (devices.cmim_farad, (18.2,))])
+                                               (devices.cmim_farad, (18.2,)), (devices.mirror_ratio, ("nmirror", 0.3))])
 def test_unknown_corner_fails(lookup, arguments):
     with pytest.raises(devices.DeviceError, match="corner 'nokit'"):
         lookup(*arguments, "nokit")
@@ -89,6 +91,30 @@ def test_outside_sweep_fails():
         devices.rppd_ohm(2.0, 40.0)
     with pytest.raises(devices.DeviceError, match="side 75 um is outside"):
         devices.cmim_farad(75.0)
+
+
+@pytest.mark.parametrize("kind, name", [("nmirror", "V_DS"), ("pmirror", "V_SD")])
+@pytest.mark.parametrize("drain, shown", [(0.049, "0.049"), (0.901, "0.901")])
+def test_drain_outside_mirror_table_fails(kind, name, drain, shown):
+    with pytest.raises(devices.DeviceError, match=f"{name} {shown} V is outside the table's 0.05 to 0.9 V"):
+        devices.mirror_ratio(kind, drain)
+
+
+def test_unknown_mirror_kind_fails():
+    with pytest.raises(devices.DeviceError, match="unknown mirror kind 'nmos'"):
+        devices.mirror_ratio("nmos", 0.3)
+    with pytest.raises(devices.DeviceError, match="unknown mirror kind 'pmos'"):
+        devices.mirror_vgs("pmos", "tt", 27.0)
+
+
+def test_garbled_and_missing_mirror_table_fail(tmp_path):
+    path = tmp_path / "pmirror.csv"
+    committed = (devices.DATA / "pmirror.csv").read_text()
+    path.write_text(committed.replace("ss,-40,0.15,0.948397,", "ss,-40,0.15,0.948x97,"))
+    with pytest.raises(devices.DeviceError, match="column ratio holds '0.948x97', not a number"):
+        devices.mirror_ratio("pmirror", 0.15, "ss", -40.0, path=path)
+    with pytest.raises(devices.DeviceError, match="cannot read the nmirror table .*absent.csv"):
+        devices.mirror_ratio("nmirror", 0.3, path=tmp_path / "absent.csv")
 
 
 def test_missing_column_fails():
@@ -175,6 +201,23 @@ def test_pmos_has_no_body_terms():
     unit = devices.pmos_unit(0.1)
     assert (unit.g_mb, unit.c_sb) == (0.0, 0.0)
     assert 0.3 < unit.vgs < 0.9
+
+
+# MIRRORS
+# A copy with its drain at the reference's V_GS has every terminal voltage of the reference, so its ratio is 1
+# but for the interpolation in drain voltage (under 0.03 % here).
+@pytest.mark.parametrize("kind", ["nmirror", "pmirror"])
+def test_mirror_ratio_at_reference_drain(kind):
+    vgs = devices.mirror_vgs(kind, "tt", 27.0)
+    ratio = devices.mirror_ratio(kind, vgs, "tt", 27.0)
+    print(f"{kind}: ratio {ratio:.5f} at {vgs:.4f} V")
+    assert ratio == pytest.approx(1.0, abs=1e-3)
+
+
+# The pMOS copy at ss, -40 C crosses 0.93 between 0.1 and 0.125 V.
+def test_pmos_copy_leaves_ratio_under_125_mv():
+    low, high = (devices.mirror_ratio("pmirror", volts, "ss", -40.0) for volts in (0.1, 0.125))
+    assert low < 0.93 <= high
 
 
 # HAND CALCULATIONS
@@ -297,6 +340,26 @@ def test_m3_array_against_table_ngspice(tmp_path):
     assert found["gm"] == pytest.approx(M3_UNITS * unit.g_m, rel=0.02)
     assert found["cgs"] + found["cgd"] == pytest.approx(gate, rel=0.02)
     assert found["cgg"] == pytest.approx(gate + M3_UNITS * unit.c_gb, rel=0.02)
+
+
+# A pMOS mirror written afresh at ss, -40 C with the copy at V_SD 0.15 V, a point of the table. The ratio is
+# taken against the fed current, which differs from the reference's drain current only by the gate currents
+# (under 1e-5 of it), so 0.2 % holds.
+def test_pmos_mirror_against_table_ngspice(tmp_path):
+    unit = sizing.PMOS_MIRROR
+    size = f"w={2 * unit['finger_width']:g}u l={unit['length']:g}u ng=2"
+    current = unit["current"] / 1000
+    deck = (f"* pMOS mirror at V_SD 0.15 V\n.lib cornerMOSlv.lib mos_ss\n.temp -40\n.option reltol=1e-6\n\n"
+            f"XMR g g s s sg13_lv_pmos {size}\nXMC d g s s sg13_lv_pmos {size}\nIREF g 0 dc {current:g}\n"
+            "VSUPPLY s 0 dc 1.2\nVD d 0 dc 1.05\n.nodeset v(g)=0.7\n\n"
+            f".control\nop\nlet ratio = i(vd) / {current:g}\nlet vsg = 1.2 - v(g)\n"
+            "echo \"ratio = $&ratio\"\necho \"vsg = $&vsg\"\n.endc\n.end\n")
+    found = simulate(tmp_path, deck)
+
+    ratio, vsg = devices.mirror_ratio("pmirror", 0.15, "ss", -40.0), devices.mirror_vgs("pmirror", "ss", -40.0)
+    print(f"ratio {found['ratio']:.6f} (table {ratio:.6f}), V_SG {found['vsg']:.6f} V (table {vsg:.6f})")
+    assert found["ratio"] == pytest.approx(ratio, rel=0.002)
+    assert found["vsg"] == pytest.approx(vsg, rel=0.002)
 
 
 # The slice that the script writes again must equal the committed rows exactly.

@@ -5,9 +5,9 @@ import pytest
 from cauldron_lna import devices, headroom
 from cauldron_lna.headroom import Branches, Check, Corner
 
-# the plan's first cut
+# the plan's first cut, with the plan's 80 mV for a bias source
 FIRST_CUT = Branches(I_1=1.6, q1_units=16, I_2=0.17, q2_units=2, I_4=0.4, m4_units=4, m3_units=30,
-                     R_b=1000.0, R_L1=280.0, R_L2=110.0, R_B1=20e3)
+                     R_b=1000.0, R_L1=280.0, R_L2=110.0, R_B1=20e3, source_drop=0.08)
 COLD = Corner(mos="ss", hbt="wcs", res="wcs", cap="wcs", vdd=1.14, temperature=-40.0)
 TYPICAL = Corner()
 
@@ -126,3 +126,36 @@ def test_refuses_garbled_branches(change, message):
 def test_refuses_an_unknown_corner():
     with pytest.raises(devices.DeviceError, match="nokit"):
         headroom.budget(FIRST_CUT, Corner(mos="nokit"))
+
+
+# node M from its replica divider: 0.375 of vdd plus the replica's 0.1 V at 1.2 V, 0.45 V in all
+DIVIDER = dataclasses.replace(FIRST_CUT, divider=(8571.4, 3529.4, 0.04))
+
+
+def test_node_m_follows_its_divider_over_supply_and_resistors():
+    low, _ = headroom.budget(DIVIDER, Corner(vdd=1.14, res="bcs"))
+    high, _ = headroom.budget(DIVIDER, Corner(vdd=1.26, res="wcs"))
+    typical, _ = headroom.budget(DIVIDER, TYPICAL)
+    assert typical["M"] == pytest.approx(0.45, abs=0.002)
+    assert low["M"] < typical["M"] < high["M"]
+
+
+def test_a_divider_that_drops_node_m_under_0_4_v_fails_q1_v_ce():
+    # R_M1 of 10.7 kOhm puts node M at 0.389 V at 1.14 V
+    low = dataclasses.replace(FIRST_CUT, divider=(10700.0, 3529.4, 0.04))
+    nodes, checks = headroom.budget(low, Corner(vdd=1.14))
+    by_name = {check.name: check for check in checks}
+    print(f"node M {nodes['M']:.3f} V")
+    assert nodes["M"] < 0.4
+    assert not by_name["Q1 V_CE"].holds
+
+
+def test_a_bad_divider_is_refused():
+    with pytest.raises(ValueError, match="divider"):
+        dataclasses.replace(FIRST_CUT, divider=(8470.0, -1.0, 0.04))
+
+
+def test_the_first_cut_misses_a_125_mv_source_drop_at_the_cold_corner():
+    # the review of the LNA's bias plan: the pMOS mirror unit keeps 93 % of its current only with 125 mV
+    checks = {check.name: check for check in headroom.budget(dataclasses.replace(FIRST_CUT, source_drop=0.125), COLD)[1]}
+    assert not checks["M3 gate source"].holds and not checks["Q2 base source"].holds

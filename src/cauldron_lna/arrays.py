@@ -180,12 +180,16 @@ def parse(data, where="description"):
     return arrays
 
 
-def load(path):
+def read_toml(path, error=DescriptionError):
+    """A TOML file as a table; a missing or garbled file raises error."""
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
-        raise DescriptionError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DescriptionError(f"{path}: not valid TOML ({error})") from None
-    return parse(data, str(path))
+        raise error(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{path}: not valid TOML ({problem})") from None
+
+
+def load(path):
+    return parse(read_toml(path), str(path))

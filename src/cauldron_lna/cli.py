@@ -5,10 +5,48 @@ from . import arrays
 
 
 def _netlist(options):
-    from . import netlist
+    from . import netlist, sizing
 
     for array in arrays.load(options.arrays):
         print(netlist.write(array, options.out, options.arrays))
+    if options.sizing:
+        print(netlist.write_lna(sizing.read(options.sizing), options.out, options.sizing))
+
+
+def _size(options):
+    from . import headroom, predict, sizing
+
+    targets = sizing.load_targets(options.design)
+    sized, trail = sizing.size(targets)
+    table = [{"frequency": point.frequency, "outp_db": point.outp_db, "outn_db": point.outn_db,
+              "gain_db": point.gain_db, "imbalance_db": point.imbalance_db, "phase_error_deg": point.phase_error_deg,
+              "gamma": abs(point.gamma), "nf_db": point.nf_db}
+             for point in predict.sweep(sized, predict.FREQUENCIES)]
+    worst = headroom.worst(sizing.branches(sized), list(headroom.corners(targets.supply)))
+    margins = [{"check": name, "value": check.value, "margin": check.margin, "corner": str(corner)}
+               for name, (check, corner) in sorted(worst.items(), key=lambda item: item[1][0].margin)]
+    goals = sizing.goal_figures(sized, targets)
+    extra = {"design": options.design, "search": trail, "headroom": margins, "predicted_tt": table,
+             "goals": {name: {"nf_max_db": nf, "gain_min_db": gain} for name, (nf, gain) in goals.items()},
+             "iip3_dbm_tt": predict.iip3_dbm(sized)}
+    print(sizing.write(sized, options.out, extra))
+    print(f"Q1 {sized.q1_units} units at {sized.I_1:.3f} mA, A_VM {sized.local_loop_gain:.2f}, M3 {sized.m3_units} units, "
+          f"CG {sized.cg_device}, supply {sized.supply_current:.2f} mA")
+    print(f"  {sized.cg_reason}")
+    for name, (nf, gain) in goals.items():
+        print(f"  {name:9} predicted NF at most {nf:.2f} dB, gain at least {gain:.2f} dB over the band")
+    print(f"  least headroom margin {margins[0]['margin'] * 1e3:.0f} mV ({margins[0]['check']} at {margins[0]['corner']})")
+
+
+def _predict(options):
+    from . import predict, sizing
+
+    sized = sizing.read(options.sizing)
+    print(f"{'GHz':>5} {'outp dB':>8} {'outn dB':>8} {'gain dB':>8} {'imb dB':>7} {'phase':>6} {'|G|':>6} {'NF dB':>6}")
+    for point in predict.sweep(sized, predict.FREQUENCIES):
+        print(f"{point.frequency / 1e9:5.2f} {point.outp_db:8.2f} {point.outn_db:8.2f} {point.gain_db:8.2f} "
+              f"{point.imbalance_db:7.2f} {point.phase_error_deg:6.2f} {abs(point.gamma):6.3f} {point.nf_db:6.2f}")
+    print(f"IIP3 from Q1's cubic term at 1 GHz: {predict.iip3_dbm(sized):.1f} dBm")
 
 
 def _layout(options):
@@ -68,7 +106,16 @@ def main(argv=None):
         command = commands.add_parser(name, help=about)
         command.add_argument("--arrays", default="designs/arrays.toml", help="array description (TOML)")
         command.add_argument("--out", default=out, help="output folder")
+        if name == "netlist":
+            command.add_argument("--sizing", help="sizing record (JSON) to write the lna subcircuit from")
         command.set_defaults(run=run)
+    command = commands.add_parser("size", help="size the LNA from its design targets")
+    command.add_argument("--design", default="designs/lna.toml", help="design targets (TOML)")
+    command.add_argument("--out", default="build/lna/sizing.json", help="sizing record (JSON)")
+    command.set_defaults(run=_size)
+    command = commands.add_parser("predict", help="print the predicted figures of a sizing at tt")
+    command.add_argument("--sizing", default="build/lna/sizing.json", help="sizing record (JSON)")
+    command.set_defaults(run=_predict)
     command = commands.add_parser("paper", help="recompute the paper's worked example and its optimum local loop gain")
     command.add_argument("--facts", default="tests/fixtures/paper.toml", help="the paper's figures (TOML)")
     command.add_argument("--values", default="tests/cases/paper_0p13um.toml", help="assumed 0.13 um values (TOML)")

@@ -24,6 +24,7 @@ PMOS_VSD = (0.5, 0.75, 0.9)  # V, source and n-well at 1.2 V
 RPPD_WIDTHS = (0.5, 1.0, 2.0)  # um
 RPPD_LENGTHS = (1.0, 2.0, 5.0, 10.0, 20.0)  # um
 CMIM_SIDES = (5.0, 10.0, 18.2, 30.0)  # um
+MIRROR_VDS = (0.05, 0.075, 0.1, 0.125, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)  # V, V_SD for the pMOS
 
 # TABLES
 # columns of each kind: corner, temperature, the sweep axes, then the values
@@ -33,6 +34,8 @@ AXES = {
     "pmos": ("vsd", "current_ma"),
     "rppd": ("width", "length"),
     "cmim": ("side",),
+    "nmirror": ("vds",),
+    "pmirror": ("vds",),  # V_SD
 }
 VALUES = {
     "npn13g2": ("vbe", "beta", "g_m", "r_b", "r_e", "c_pi", "c_mu", "c_cs", "g_o"),
@@ -40,10 +43,13 @@ VALUES = {
     "pmos": ("vsg", "g_m", "g_ds", "c_gs", "c_gd", "c_db", "c_gb", "vdsat"),
     "rppd": ("ohm",),
     "cmim": ("farad",),
+    "nmirror": ("ratio", "vgs"),
+    "pmirror": ("ratio", "vgs"),  # V_SG
 }
 COLUMNS = {kind: ("corner", "temperature", *AXES[kind], *VALUES[kind]) for kind in AXES}
 CORNERS = {"npn13g2": HBT_CORNERS, "nmos": MOS_CORNERS, "pmos": MOS_CORNERS, "rppd": RES_CORNERS,
-           "cmim": CAP_CORNERS}
+           "cmim": CAP_CORNERS, "nmirror": MOS_CORNERS, "pmirror": MOS_CORNERS}
+MIRROR_DRAINS = {"nmirror": "V_DS", "pmirror": "V_SD"}  # the copy's drain voltage
 
 
 class DeviceError(ValueError):
@@ -298,3 +304,27 @@ def cmim_farad(side, corner="typ", temperature=27.0, *, path=None):
                                                     np.array([row["farad"] for row in squares]), rcond=None)[0]
         farad += weight * float(area_term * side**2 + perimeter_term * 4 * side)
     return farad
+
+
+def _mirror(kind):
+    if kind not in MIRROR_DRAINS:
+        raise DeviceError(f"unknown mirror kind {kind!r} (known: {', '.join(MIRROR_DRAINS)})")
+    return MIRROR_DRAINS[kind]
+
+
+def mirror_ratio(kind, drain_volts, corner="tt", temperature=27.0, *, path=None):
+    """A mirror copy's drain current over its diode-connected reference's, both units of the sizer's mirror
+    (nmirror or pmirror), with the copy's drain at V_DS (or V_SD) in V, a cornerMOSlv.lib corner and C."""
+    name = _mirror(kind)
+    ratio, _ = _unit(kind, corner, temperature, path, ((name, _number(name, drain_volts), "V"),))
+    return float(ratio)
+
+
+def mirror_vgs(kind, corner="tt", temperature=27.0, *, path=None):
+    """The reference's V_GS (V_SG for pmirror) in V, averaged over the copy's drain voltages, which move it by
+    microvolts through the copy's gate current."""
+    _mirror(kind)
+    axes, values = _grid(kind, _source(kind, path), _corner(kind, corner))
+    index, upper = _bracket("temperature", axes[0], _number("temperature", temperature), "C")
+    vgs = values[..., VALUES[kind].index("vgs")].mean(axis=1)
+    return float(vgs[index] + upper * (vgs[min(index + 1, len(vgs) - 1)] - vgs[index]))

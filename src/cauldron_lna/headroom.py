@@ -31,10 +31,10 @@ class Corner:
         return f"mos_{self.mos} hbt_{self.hbt} res_{self.res} cap_{self.cap} {self.vdd:.2f} V {self.temperature:g} C"
 
 
-def corners():
+def corners(supplies=SUPPLIES):
     """Every corner of the specification's ranges: each process corner of each library, supply and temperature."""
     for mos, hbt, res, cap, vdd, temperature in itertools.product(
-            devices.MOS_CORNERS, devices.HBT_CORNERS, devices.RES_CORNERS, devices.CAP_CORNERS, SUPPLIES, TEMPERATURES):
+            devices.MOS_CORNERS, devices.HBT_CORNERS, devices.RES_CORNERS, devices.CAP_CORNERS, supplies, TEMPERATURES):
         yield Corner(mos, hbt, res, cap, vdd, temperature)
 
 
@@ -53,8 +53,13 @@ class Branches:
     R_L2: float
     R_B1: float
     node_m: float = 0.45  # V, held by the replica of node M that sets M3's gate
-    # V, least drop across a bias current source; a 200/2 um pMOS kept 93 % of its current with 80 mV at ss, -40 C
-    source_drop: float = 0.08
+    # node M's replica as a divider (R_M1 from vdd, R_M2 to vss, ohm at res_typ, 27 C) carrying the M3 replica's
+    # current in mA; empty to hold node M at node_m
+    divider: tuple = ()
+    cg_device: str = "npn13g2"  # or nmos
+    # V, least drop across a bias current source: the pMOS mirror unit (10/2 um at 3.125 uA) keeps 93 % of its
+    # current with 125 mV at ss, -40 C, but only 84 % with 80 mV
+    source_drop: float = 0.125
 
     def __post_init__(self):
         for name in ("I_1", "I_2", "I_4", "R_b", "R_L1", "R_L2", "R_B1", "node_m", "source_drop"):
@@ -64,6 +69,10 @@ class Branches:
         for name in ("q1_units", "q2_units", "m4_units", "m3_units"):
             if getattr(self, name) < 1:
                 raise ValueError(f"{name} must be at least 1, not {getattr(self, name)}")
+        if self.divider and (len(self.divider) != 3 or not all(math.isfinite(v) and v > 0 for v in self.divider)):
+            raise ValueError(f"divider must be three positive numbers (R_M1, R_M2, mA), not {self.divider}")
+        if self.cg_device not in ("npn13g2", "nmos"):
+            raise ValueError(f"cg_device must be npn13g2 or nmos, not {self.cg_device!r}")
         if self.I_4 >= self.I_1:
             raise ValueError(f"M4's {self.I_4} mA leaves nothing of Q1's {self.I_1} mA for M3")
 
@@ -102,14 +111,24 @@ def budget(branches, corner=Corner()):
     vdd, temperature = corner.vdd, corner.temperature
     scale = devices.rppd_ohm(*SCALE_SEGMENT, corner.res, temperature) / devices.rppd_ohm(*SCALE_SEGMENT, "typ", 27.0)
     R_b, R_L1, R_L2, R_B1 = (scale * value for value in (branches.R_b, branches.R_L1, branches.R_L2, branches.R_B1))
-    M = branches.node_m
+    if branches.divider:
+        R_M1, R_M2, replica_ma = branches.divider
+        M = (vdd / (scale * R_M1) + replica_ma * 1e-3) / (1.0 / (scale * R_M1) + 1.0 / (scale * R_M2))
+    else:
+        M = branches.node_m
 
     # CG branch: R_L1, Q2, R_b
     outp = vdd - branches.I_2 * 1e-3 * R_L1
-    q2_trial = devices.npn_unit(branches.I_2 / branches.q2_units, corner.hbt, temperature, vce=0.9)
-    X = branches.I_2 * 1e-3 * (1.0 + 1.0 / q2_trial.beta) * R_b
-    q2 = devices.npn_unit(branches.I_2 / branches.q2_units, corner.hbt, temperature, vce=_within(outp - X, devices.NPN_VCE))
-    q2_base = X + q2.vbe
+    if branches.cg_device == "npn13g2":
+        q2_trial = devices.npn_unit(branches.I_2 / branches.q2_units, corner.hbt, temperature, vce=0.9)
+        X = branches.I_2 * 1e-3 * (1.0 + 1.0 / q2_trial.beta) * R_b
+        q2 = devices.npn_unit(branches.I_2 / branches.q2_units, corner.hbt, temperature,
+                              vce=_within(outp - X, devices.NPN_VCE))
+    else:
+        X = branches.I_2 * 1e-3 * R_b
+        q2 = devices.nmos_unit(branches.I_2 / branches.q2_units, corner.mos, temperature, vsb=_within(X, devices.NMOS_VSB),
+                               vds=_within(outp - X, devices.NMOS_VDS))
+    q2_base = X + (q2.vbe if branches.cg_device == "npn13g2" else q2.vgs)
 
     # CS branch: R_L2, M3, node M, Q1 and M4
     q1 = devices.npn_unit(branches.I_1 / branches.q1_units, corner.hbt, temperature, vce=_within(M, devices.NPN_VCE))
@@ -138,12 +157,14 @@ def budget(branches, corner=Corner()):
         Check("M4 V_SD", vdd - M, least=m4.vdsat),
         # npn13G2 model range
         Check("Q1 V_CE", M, least=NPN_VCE_LEAST),
-        Check("Q2 V_CE", outp - X, least=NPN_VCE_LEAST),
         Check("Q1 V_BE", q1.vbe, *NPN_VBE),
-        Check("Q2 V_BE", q2.vbe, *NPN_VBE),
         Check("Q1 unit current", branches.I_1 / branches.q1_units, most=NPN_CURRENT_MOST),
-        Check("Q2 unit current", branches.I_2 / branches.q2_units, most=NPN_CURRENT_MOST),
     ]
+    if branches.cg_device == "npn13g2":
+        checks += [Check("Q2 V_CE", outp - X, least=NPN_VCE_LEAST), Check("Q2 V_BE", q2.vbe, *NPN_VBE),
+                   Check("Q2 unit current", branches.I_2 / branches.q2_units, most=NPN_CURRENT_MOST)]
+    else:
+        checks.append(Check("Q2 V_DS", outp - X, least=q2.vdsat))
     return nodes, checks
 
 

@@ -51,8 +51,8 @@ def balanced_load(R_L1, g_m1, g_m4, R_s):
 
 
 def imbalance_db(error):
-    """Amplitude of outp over outn in dB for a signed balance error."""
-    return 20.0 * math.log10((2.0 + error) / (2.0 - error))
+    """Amplitude of outp over outn in dB for a signed balance error, real or complex."""
+    return 20.0 * math.log10(abs((2.0 + error) / (2.0 - error)))
 
 
 # LOCAL LOOP

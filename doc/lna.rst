@@ -1,0 +1,276 @@
+The LNA
+=======
+
+The ``lna`` cell is the CG-CS noise-cancelling amplifier with local feedback from the cascode source, with
+its bias replicas and mirrors fed from one reference current at ``iref``. The sizer
+(``cauldron_lna.sizing``) chooses every value from the design targets in ``designs/lna.toml`` and writes
+its record to ``build/lna/sizing.json``. The netlister writes ``build/spice/lna.spice`` from that record,
+and ``cells/lna.spice`` is the committed copy, which signoff's ``[[rebuilt]]`` holds equal to it.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 68
+
+   * - Port
+     - Kind
+     - Description
+   * - in
+     - RF input
+     - node X, the CG emitter; its DC level is set inside, so every bench drives it through a 10 nF DC block
+   * - outp
+     - RF output
+     - CG path, R_L1 to vdd
+   * - outn
+     - RF output
+     - CS path, the cascode drain, R_L2 to vdd
+   * - iref
+     - bias input
+     - 50 uA from vdd into the block; the pin sits at the nMOS reference's V_GS (0.76 V at tt)
+   * - vdd
+     - supply
+     - 1.14 to 1.26 V
+   * - vss
+     - ground
+     - also the substrate
+
+Signal path
+-----------
+
+- Q2 (npn13G2) is the CG device: emitter at X, collector at outp, base AC-coupled to node M through C_2 and
+  biased through R_B2. R_b runs from X to vss.
+- Q1 (npn13G2) and M4 (lv pMOS) are the CS devices, both driving node M. C_1 couples X to Q1's base, which
+  is fed through R_B1. C_4 couples X to M4's gate, which is fed through R_B4.
+- M3 (lv nMOS) is the cascode from node M to outn. Its gate is the bias node G3, decoupled to vss.
+
+Every device is an array of identical units (``lna_q1``, ``lna_m3`` and so on in the netlist), each unit its
+own instance, with the dummies of the array cells. Each cmim's bottom plate is on the quieter of its nodes.
+
+Bias
+----
+
+Every base and gate is biased from ``iref`` through a replica of its device at the device's own current
+density.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Line
+     - Arrangement
+   * - mirrors
+     - ``iref`` enters a diode-connected nMOS of 2/4 um units at 25 uA, in strong inversion, so that its copies
+       (drains at 0.6 to 0.8 V) hold their ratio. One copy feeds the pMOS reference diode, another draws M4's
+       replica. The pMOS reference and every pMOS source share one unit of 2 x 5 / 2 um at 3.125 uA, which
+       keeps 93 % of its current with 125 mV across it at ss, -40 C.
+   * - Q1's base (VB1)
+     - a pMOS source feeds a diode-connected replica of Q1 at Q1's current a unit, and also Q1's base
+       current, for which it is widened. The replica's base is fed from its collector through R_B1 scaled by
+       Q1's units over the replica's, bypassed by 0.5 pF, so that the replica's base sits one base-current
+       drop under VB1, as Q1's does. R_B1 runs from VB1 to Q1's base.
+   * - Q2's base (VB2)
+     - a pMOS source feeds a diode-connected replica of one Q2 unit with R_b times Q2's unit count in its
+       emitter and R_B2 times that count in its base, so that Q2's base sits at X plus V_BE.
+   * - M3's gate (G3)
+     - a pMOS source feeds a diode-connected replica unit of M3 whose source sits on a replica of node M, a
+       divider from vdd to vss that carries the replica's current too (0.45 V at 1.2 V). Node M then falls
+       with the supply and keeps Q1's V_CE above 0.4 V at 1.14 V.
+   * - M4's gate (VB4)
+     - an nMOS copy draws a diode-connected replica unit of M4, and R_B4 feeds M4's gate from it.
+   * - decouplers
+     - VB1, VB2 and VB4 have 2 pF of cmim each and G3 has 4 pF; no ideal element is used.
+
+Sizing
+------
+
+The sizer works from the design targets and the device tables, and uses scipy for its searches.
+
+1. Q1 runs at 0.1 mA a unit. For each unit count, from the least upward, the sizer chooses the CG device,
+   the C_1 and R_B1 pair and M3's width (and with it A_VM), and takes the least Q1 whose predicted worst NF
+   over the band at tt, slow_hot and fast_cold meets ``goals.nf_db``. A design whose supply current passes
+   ``budget.current_ma`` first fails and says so, and the least predicted gain must meet ``goals.gain_db``.
+2. M4 takes its share of Q1's current (``choices.m4_share``), for current steering and noise only, and M3
+   the rest. Q2's current is the step of its replica source nearest the least reflection over the band,
+   starting from the match (6) with the table's g_m. R_b sets node X at 0.14 V, R_L1 puts the outp pole at
+   4 GHz against the load, Q2's capacitance and 20 fF of wiring, and R_L2 comes from the balance (8)
+   through the shared balance function, with Q1's and M4's transconductances into M3's drain read from the
+   small-signal solution at the low band edge.
+3. M3's unit count is searched for the least NF at tt over both band edges, among the widths that hold
+   the headroom at every corner of -40 C and the least supply. A_VM is what node M then shows, |v(M) / v(X)|
+   at 0.3 GHz.
+4. C_1 and R_B1 are chosen together: the least C_1, then the least R_B1, for which R_B1, the Q1 replica and
+   its base resistor together add at most ``choices.r_b1_term`` to F - 1 at 0.3 GHz with res and cap at
+   bcs, and R_B1's base-current drop leaves the Q1 replica's source its room at every corner.
+5. The CG device is an npn13G2 where the headroom holds at the cold, low-supply corners, and an lv nMOS
+   otherwise. The record says which and why.
+
+The default design, from ``make sizing``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Value
+   * - Q1, Q2
+     - 14 units at 1.419 mA; 2 units at 0.163 mA (CG device npn13G2)
+   * - M3, M4
+     - 41 units at 1.019 mA; 4 units at 0.4 mA
+   * - A_VM
+     - 2.78 at 0.3 GHz
+   * - R_b, R_L1, R_L2
+     - 860, 312 and 139 Ohm
+   * - C_1, R_B1
+     - 2 pF, 25 kOhm (3 segments of 0.5 um rppd)
+   * - C_2, C_4, R_B2, R_B4
+     - 1 pF, 1 pF, 10 kOhm, 10 kOhm
+   * - supply current
+     - 2.05 mA by design, iref included
+   * - least headroom margin
+     - 3 mV, M3's gate source at ss, res wcs, -40 C, 1.14 V (125 mV of source drop)
+
+The search took Q1 from 12 units (3.69 dB at slow_hot) through 13 (3.59 dB) to 14 (3.46 dB against the goal
+of 3.5 dB). ``make sizing`` takes about 13 s.
+
+Predictions
+-----------
+
+``cauldron_lna.predict`` solves the LNA's small-signal circuit at each frequency: every device at its
+operating point from the tables, with each mirror copy at the ratio of the mirror tables for its drain
+voltage and each replica's current carried to its device. It gives the gain of each path, the differential
+gain, the imbalance, the input reflection and the noise figure with the source at 290 K (one adjoint solve
+a frequency), and IIP3 from Q1's cubic term.
+
+The outn path is formed from the outp path and the path ratio that the shared balance function gives, with
+the complex load impedances, Q1's and M4's effective transconductances into M3's drain, and the reciprocal
+of the CG transconductance in place of R_s. In a correct tree that is the nodal solution's own outn (a test
+holds the two equal), and the predicted imbalance rests on the same function that sized R_L2.
+
+Known omissions, each argued in ``tests/test_agreement_ngspice.py``:
+
+- the VBIC's parasitic pnp base resistance and the PSP's induced gate and flicker noise, so NF reads about
+  0.2 dB low;
+- the rppd's capacitance to the substrate, and the devices' capacitance read at 100 MHz;
+- every nonlinearity but Q1's cubic term, so the predicted IIP3 (-6.7 dBm at tt) lies about 8 dB above the
+  iip3 bench's -14.6 dBm.
+
+Agreement with ngspice at tt
+----------------------------
+
+``pytest -s tests/test_agreement_ngspice.py`` on the default design, each run in its own folder with one
+thread:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Figure
+     - Predicted
+     - ngspice
+     - Difference
+     - Tolerance
+   * - outp path at 0.3 GHz
+     - 15.971 dB
+     - 15.894 dB
+     - 0.077 dB
+     - 0.2 dB
+   * - outn path at 0.3 GHz
+     - 15.905 dB
+     - 15.946 dB
+     - -0.041 dB
+     - 0.2 dB
+   * - differential gain at 0.3, 1.0, 2.4 GHz
+     - 21.95, 21.47, 19.45 dB
+     - 21.94, 21.46, 19.48 dB
+     - 0.03 dB at most
+     - 1 dB
+   * - abs(Gamma) at 0.3, 1.0, 2.4 GHz
+     - 0.044, 0.026, 0.036
+     - 0.042, 0.021, 0.033
+     - 0.005 at most
+     - 0.05
+   * - NF at 0.3, 1.0, 2.4 GHz
+     - 2.71, 2.52, 2.68 dB
+     - 2.88, 2.69, 2.85 dB
+     - -0.18 dB at most
+     - 0.5 dB
+   * - phase error at 2.4 GHz
+     - 10.66 degrees
+     - 10.52 degrees
+     - 0.14 degrees
+     - 1 degree
+
+The planted faults shift the compared figures as their patches state. ``balance_term`` drops g_m4 from the
+balance: M4 gives 6.5 % of the CS transconductance, so R_L2 comes out 7 % high and the predicted outn lies
+about 0.6 dB under ngspice's. ``balance_factor`` writes the balance with the factor 2 of (9): R_L2 halves
+and the predicted outn lies about 6 dB over. signoff's faults check catches both.
+
+Schematic figures at the CI corners
+-----------------------------------
+
+``signoff run signoff/lna.toml`` on the default design, with the rows held to the schematic until the layout
+exists (cload 100 fF, cpad 150 fF):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 14 14 22
+
+   * - Row
+     - tt
+     - slow_hot
+     - fast_cold
+     - Limit
+   * - gain_db
+     - 19.48
+     - 17.56
+     - 22.04
+     - at least 16
+   * - s11_db
+     - -27.56
+     - -14.59
+     - -12.57
+     - at most -10
+   * - nf_db
+     - 2.88
+     - 3.67
+     - 2.19
+     - at most 4.5
+   * - idd_ma
+     - 2.02
+     - 1.93
+     - 2.08
+     - at most 6
+   * - iip3_dbm (stretch)
+     - -14.57
+     - -12.18
+     - -17.28
+     - at least -4, missed
+   * - imbalance_db (stretch)
+     - 0.42
+     - 0.83
+     - 1.73
+     - at most 1, missed at fast_cold
+   * - phase_error_deg (stretch)
+     - 10.52
+     - 11.97
+     - 9.47
+     - at most 10, missed at tt and slow_hot
+
+The 20 mismatch samples at tt give gain of 19.04 to 20.03 dB and NF of 2.81 to 2.95 dB.
+
+The phase error rose from the plan's 2 to 3 degrees to 9 to 12 degrees because M3 grew to 41 units: with
+125 mV for its gate source at the cold corner, M3 needs a low V_GS, and its gate capacitance at node M
+delays the CG path's drive. With Q1 as sized, a 30-unit M3 predicts 5.3 degrees at 2.4 GHz at tt and a
+24-unit one 2.0 degrees, but their gate sources miss the headroom by 12 and 24 mV. The fast_cold
+imbalance comes from fixed bias currents at -40 C, as the plan's run found.
+
+Known weaknesses
+----------------
+
+- The lv nMOS CG fallback is sized and netlisted, but its design misses the 17 dB gain goal at slow_hot
+  (15.4 dB with ``tests/cases/lna_high_x.toml``), so the sizer refuses it
+  (``test_the_nmos_cg_design_misses_the_gain_goal``).
+- The headroom module's source drop is a fixed 125 mV; the mirror tables would give each source's ratio at
+  its own drain voltage instead.

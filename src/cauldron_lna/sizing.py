@@ -1,0 +1,672 @@
+import json
+import math
+from dataclasses import asdict, dataclass, field, fields, replace
+from pathlib import Path
+
+from scipy import optimize
+
+from . import devices, headroom, paper
+from .arrays import KIT, Array, read_toml
+
+# UNITS
+# core MOS units are the tables' unit, w=10u l=0.13u ng=2
+CORE_FINGER = 5.0  # um
+CORE_LENGTH = 0.13  # um
+# In strong inversion (V_GS 0.76 V at tt), so that its copies, with their drains at 0.6 to 0.8 V, hold their
+# ratio; a copy at 0.45 V would read 4 % low.
+NMOS_MIRROR = {"finger_width": 1.0, "length": 4.0, "current": 0.025}  # um, um, mA a unit
+# Long and wide, so that a source keeps 93 % of its current with 125 mV across it at ss, -40 C.
+PMOS_MIRROR = {"finger_width": 5.0, "length": 2.0, "current": 0.003125}
+
+# passive units
+LOAD_WIDTH = 2.0  # um, rppd of the loads and R_b
+BIAS_WIDTH = 0.5  # um, rppd of the bias resistors
+SEGMENT_MOST = 20.0  # um, longest rppd segment
+LOAD_SEGMENT_MA = 0.4  # most current a load segment carries
+CMIM_SIDE_MOST = 20.0  # um
+
+# Terminal currents are stated with room for the spread of the mirrors and replicas over the corners.
+CURRENT_MARGIN = 1.3
+
+PREDICTED_TEMPERATURE = 27.0
+
+
+class DesignError(ValueError):
+    pass
+
+
+class HeadroomError(DesignError):
+    pass
+
+
+# TARGETS
+
+@dataclass(frozen=True)
+class Targets:
+    band: tuple  # Hz, low and high edge
+    supply: tuple  # V, least, nominal and most
+    source: float  # ohm
+    output_load: float  # F
+    input_load: float  # F
+    current_ma: float  # budget
+    reference_ua: float
+    nf_goal_db: float
+    gain_goal_db: float
+    choices: dict = field(default_factory=dict)
+
+    def choice(self, name):
+        return self.choices[name]
+
+
+SECTIONS = {
+    "band": ("low", "high"),
+    "supply": ("least", "nominal", "most"),
+    "load": ("source", "output", "input"),
+    "budget": ("current_ma", "reference_ua"),
+    "goals": ("nf_db", "gain_db"),
+    "choices": ("q1_unit_ma", "q1_least_units", "q1_most_units", "q1_replica_units", "q2_units", "m4_share",
+                "m4_unit_ma", "x_level", "outp_pole", "outp_wiring", "r_b1_term", "c_1_least", "r_b1_least",
+                "c_2", "c_4", "r_b2", "r_b4", "decoupler", "gate_decoupler", "replica_bypass", "node_m", "node_m_replica_share"),
+}
+WHOLE = ("q1_least_units", "q1_most_units", "q1_replica_units", "q2_units")
+
+
+def parse_targets(data, where="design"):
+    if not isinstance(data, dict):
+        raise DesignError(f"{where}: expected a table")
+    if data.get("kit") != KIT:
+        raise DesignError(f"{where}: 'kit' must be {KIT!r}, not {data.get('kit')!r}")
+    unknown = set(data) - set(SECTIONS) - {"kit"}
+    if unknown:
+        raise DesignError(f"{where}: unknown section(s) {', '.join(sorted(unknown))}")
+    values = {}
+    for section, keys in SECTIONS.items():
+        table = data.get(section)
+        if not isinstance(table, dict):
+            raise DesignError(f"{where}: missing section [{section}]")
+        extra = set(table) - set(keys)
+        if extra:
+            raise DesignError(f"{where}: unknown key(s) {', '.join(f'{section}.{key}' for key in sorted(extra))}")
+        for key in keys:
+            name = f"{section}.{key}"
+            if key not in table:
+                raise DesignError(f"{where}: missing key {name}")
+            value = table[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise DesignError(f"{where}: {name} must be a positive number, not {value!r}")
+            if key in WHOLE and not isinstance(value, int):
+                raise DesignError(f"{where}: {name} must be a whole number, not {value!r}")
+            values[name] = value
+    low, high = values["band.low"], values["band.high"]
+    if not low < high:
+        raise DesignError(f"{where}: band.low {low:g} Hz must be under band.high {high:g} Hz")
+    supply = (values["supply.least"], values["supply.nominal"], values["supply.most"])
+    if not supply[0] <= supply[1] <= supply[2]:
+        raise DesignError(f"{where}: supply.least, supply.nominal and supply.most must rise, not {supply}")
+    if values["choices.m4_share"] >= 1:
+        raise DesignError(f"{where}: choices.m4_share {values['choices.m4_share']:g} leaves M3 no current")
+    if values["choices.q1_least_units"] > values["choices.q1_most_units"]:
+        raise DesignError(f"{where}: choices.q1_least_units is above choices.q1_most_units")
+    if values["choices.node_m_replica_share"] >= values["choices.node_m"]:
+        raise DesignError(f"{where}: choices.node_m_replica_share must be under choices.node_m")
+    return Targets(band=(low, high), supply=supply, source=values["load.source"], output_load=values["load.output"],
+                   input_load=values["load.input"], current_ma=values["budget.current_ma"],
+                   reference_ua=values["budget.reference_ua"], nf_goal_db=values["goals.nf_db"],
+                   gain_goal_db=values["goals.gain_db"],
+                   choices={key: values[f"choices.{key}"] for key in SECTIONS["choices"]})
+
+
+def load_targets(path):
+    return parse_targets(read_toml(path, DesignError), str(path))
+
+
+# RECORD
+
+@dataclass(frozen=True)
+class Sizing:
+    """Every value of the LNA, in mA, ohm, F and unit counts."""
+    source: float
+    output_load: float
+    input_load: float
+    vdd: float
+    local_loop_gain: float
+    cg_device: str  # npn13g2 or nmos
+    cg_reason: str
+    q1_units: int
+    q2_units: int
+    m3_units: int
+    m4_units: int
+    R_b: float
+    R_L1: float
+    R_L2: float
+    R_B1: float
+    R_B2: float
+    R_B4: float
+    C_1: float
+    C_2: float
+    C_4: float
+    decoupler: float
+    gate_decoupler: float
+    replica_bypass: float  # F across the Q1 replica's base resistor, which damps the replica's loop
+    reference: float  # mA into iref
+    q1_replica_units: int
+    q2_replica_units: int
+    m3_replica_units: int
+    m4_replica_units: int
+    # mirror unit counts: pMOS sources of the Q1, Q2 and M3 replicas, nMOS sink of M4's replica
+    q1_source_units: int
+    q2_source_units: int
+    m3_source_units: int
+    m4_sink_units: int
+    R_M1: float  # node M replica, vdd to the replica node
+    R_M2: float  # replica node to vss
+    q1_beta: float  # at tt, 27 C, for the base current that Q1's replica source also feeds
+
+    # replica and mirror currents, in mA
+    @property
+    def q1_replica_current(self):
+        return self.q1_source_units * PMOS_MIRROR["current"]
+
+    @property
+    def q2_replica_current(self):
+        return self.q2_source_units * PMOS_MIRROR["current"]
+
+    @property
+    def m3_replica_current(self):
+        return self.m3_source_units * PMOS_MIRROR["current"]
+
+    @property
+    def m4_replica_current(self):
+        return self.m4_sink_units * NMOS_MIRROR["current"]
+
+    # branch currents that the replicas set, in mA
+    @property
+    def I_1(self):
+        """Q1 at its replica's density, once the base currents that the replica's source also feeds are taken off."""
+        unit = self.q1_replica_current / (self.q1_replica_units + self.q1_units / self.q1_beta)
+        return unit * self.q1_units
+
+    @property
+    def I_2(self):
+        return self.q2_replica_current * self.q2_units / self.q2_replica_units
+
+    @property
+    def I_4(self):
+        return self.m4_replica_current * self.m4_units / self.m4_replica_units
+
+    @property
+    def I_3(self):
+        return self.I_1 - self.I_4
+
+    @property
+    def reference_units(self):
+        """Unit counts of the nMOS reference diode, its copy that feeds the pMOS reference, and that diode."""
+        return (_whole(self.reference / NMOS_MIRROR["current"], "the nMOS reference"),
+                _whole(self.reference / PMOS_MIRROR["current"], "the pMOS reference"))
+
+    @property
+    def R_Q1_replica(self):
+        """The replica's base resistor: R_B1 scaled by Q1's units over the replica's."""
+        return self.R_B1 * self.q1_units / self.q1_replica_units
+
+    @property
+    def R_Q2_replica_base(self):
+        return self.R_B2 * self.q2_units / self.q2_replica_units
+
+    @property
+    def R_Q2_replica_emitter(self):
+        return self.R_b * self.q2_units / self.q2_replica_units
+
+    @property
+    def supply_current(self):
+        """mA from vdd and into iref at the design currents: the core, every replica and mirror branch, the divider."""
+        bias = (self.reference * 2 + self.q1_replica_current + self.q2_replica_current + self.m3_replica_current
+                + self.m4_replica_current)
+        return self.I_1 + self.I_2 + bias + self.vdd / (self.R_M1 + self.R_M2) * 1e3
+
+    def to_json(self):
+        record = asdict(self)
+        record["derived"] = {"I_1": self.I_1, "I_2": self.I_2, "I_3": self.I_3, "I_4": self.I_4,
+                             "supply_current": self.supply_current,
+                             "R_Q1_replica": self.R_Q1_replica, "R_Q2_replica_base": self.R_Q2_replica_base,
+                             "R_Q2_replica_emitter": self.R_Q2_replica_emitter}
+        return record
+
+
+def _whole(value, what):
+    count = round(value)
+    if count < 1 or abs(count - value) > 1e-6 * max(1.0, value):
+        raise DesignError(f"{what} needs {value:.4g} mirror units, not a whole number")
+    return count
+
+
+def from_json(record):
+    names = {item.name for item in fields(Sizing)}
+    missing = names - set(record)
+    if missing:
+        raise DesignError(f"sizing record: missing {', '.join(sorted(missing))}")
+    return Sizing(**{key: record[key] for key in names if key in record})
+
+
+def read(path):
+    path = Path(path)
+    try:
+        return from_json(json.loads(path.read_text()))
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no such file; run cauldron-lna size first") from None
+    except json.JSONDecodeError as error:
+        raise DesignError(f"{path}: not valid JSON ({error})") from None
+
+
+def write(sizing, path, extra=None):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    record = {"generator": "cauldron-lna size", **sizing.to_json(), **(extra or {})}
+    path.write_text(json.dumps(record, indent=2) + "\n")
+    return path
+
+
+# ARRAYS
+
+def _rppd(name, ohm, width, current, parallel=1):
+    """An rppd array of equal segments for a resistance at res_typ and 27 C."""
+    from . import netlist
+
+    heads = 2 * netlist.RPPD_HEAD / width
+    sheet = netlist.RPPD_SHEET[netlist.RESISTOR_CORNER]
+    if parallel > 1:
+        segment, connection, units = ohm * parallel, "parallel", parallel
+    else:
+        longest = sheet * SEGMENT_MOST / (width + netlist.RPPD_WIDTH_GAIN) + heads
+        units = max(1, math.ceil(ohm / longest))
+        segment, connection = ohm / units, "series"
+    length = round((segment - heads) * (width + netlist.RPPD_WIDTH_GAIN) / sheet / 0.005) * 0.005
+    if length < 0.5:
+        raise DesignError(f"{name}: {ohm:.4g} ohm needs segments under the kit's 0.5 um")
+    return Array(name=name, kind="rppd", units=units, width=width, length=round(length, 3), connection=connection,
+                 current=(("a", current), ("b", current)))
+
+
+def _cmim(name, farad):
+    from . import netlist
+
+    unit_most = netlist.CMIM_AREA * CMIM_SIDE_MOST**2 + netlist.CMIM_PERIMETER * 4 * CMIM_SIDE_MOST
+    units = max(1, math.ceil(farad * 1e15 / unit_most - 1e-9))
+    unit = farad * 1e15 / units
+    side = (-4 * netlist.CMIM_PERIMETER + math.sqrt((4 * netlist.CMIM_PERIMETER) ** 2 + 4 * netlist.CMIM_AREA * unit)) / (
+        2 * netlist.CMIM_AREA)
+    return Array(name=name, kind="cmim", units=units, side=round(round(side / 0.005) * 0.005, 3))
+
+
+def _mos(name, kind, units, current, finger_width=CORE_FINGER, length=CORE_LENGTH):
+    return Array(name=name, kind=kind, units=units, finger_width=finger_width, length=length,
+                 current=(("d", current), ("s", current)))
+
+
+def _npn(name, units, current, beta_least=40.0):
+    base = current / beta_least
+    return Array(name=name, kind="npn13g2", units=units, current=(("c", current), ("b", base), ("e", current + base)))
+
+
+def arrays(sizing):
+    """Every array of the LNA, by its role, with its terminals' stated currents in mA."""
+    margin = CURRENT_MARGIN
+    n_reference, p_reference = sizing.reference_units
+    if sizing.cg_device == "npn13g2":
+        q2 = _npn("lna_q2", sizing.q2_units, sizing.I_2 * margin)
+        q2_replica = _npn("lna_q2r", sizing.q2_replica_units, sizing.q2_replica_current * margin)
+    else:
+        q2 = _mos("lna_q2", "nmos", sizing.q2_units, sizing.I_2 * margin)
+        q2_replica = _mos("lna_q2r", "nmos", sizing.q2_replica_units, sizing.q2_replica_current * margin)
+    nmos = {key: NMOS_MIRROR[key] for key in ("finger_width", "length")}
+    pmos = {key: PMOS_MIRROR[key] for key in ("finger_width", "length")}
+    found = {
+        # signal path
+        "q1": _npn("lna_q1", sizing.q1_units, sizing.I_1 * margin),
+        "q2": q2,
+        "m3": _mos("lna_m3", "nmos", sizing.m3_units, sizing.I_3 * margin),
+        "m4": _mos("lna_m4", "pmos", sizing.m4_units, sizing.I_4 * margin),
+        "rl1": _rppd("lna_rl1", sizing.R_L1, LOAD_WIDTH, sizing.I_2 * margin,
+                     parallel=max(4, math.ceil(sizing.I_2 * margin / LOAD_SEGMENT_MA))),
+        "rl2": _rppd("lna_rl2", sizing.R_L2, LOAD_WIDTH, sizing.I_3 * margin,
+                     parallel=max(4, math.ceil(sizing.I_3 * margin / LOAD_SEGMENT_MA))),
+        "rb": _rppd("lna_rb", sizing.R_b, LOAD_WIDTH, sizing.I_2 * margin),
+        "c1": _cmim("lna_c1", sizing.C_1),
+        "c2": _cmim("lna_c2", sizing.C_2),
+        "c4": _cmim("lna_c4", sizing.C_4),
+        "rb1": _rppd("lna_rb1", sizing.R_B1, BIAS_WIDTH, sizing.I_1 / 40.0),
+        "rb2": _rppd("lna_rb2", sizing.R_B2, BIAS_WIDTH, sizing.I_2 / 40.0),
+        "rb4": _rppd("lna_rb4", sizing.R_B4, BIAS_WIDTH, 0.0),
+        # mirrors
+        "nref": _mos("lna_nref", "nmos", n_reference, sizing.reference * margin, **nmos),
+        "npf": _mos("lna_npf", "nmos", n_reference, sizing.reference * margin, **nmos),
+        "n4": _mos("lna_n4", "nmos", sizing.m4_sink_units, sizing.m4_replica_current * margin, **nmos),
+        "pref": _mos("lna_pref", "pmos", p_reference, sizing.reference * margin, **pmos),
+        "pq1": _mos("lna_pq1", "pmos", sizing.q1_source_units, sizing.q1_replica_current * margin, **pmos),
+        "pq2": _mos("lna_pq2", "pmos", sizing.q2_source_units, sizing.q2_replica_current * margin, **pmos),
+        "pm3": _mos("lna_pm3", "pmos", sizing.m3_source_units, sizing.m3_replica_current * margin, **pmos),
+        # replicas
+        "q1r": _npn("lna_q1r", sizing.q1_replica_units, sizing.q1_replica_current * margin),
+        "rq1r": _rppd("lna_rq1r", sizing.R_Q1_replica, BIAS_WIDTH, sizing.q1_replica_current / 40.0),
+        "q2r": q2_replica,
+        "rq2re": _rppd("lna_rq2re", sizing.R_Q2_replica_emitter, BIAS_WIDTH, sizing.q2_replica_current * margin),
+        "m3r": _mos("lna_m3r", "nmos", sizing.m3_replica_units, sizing.m3_replica_current * margin),
+        "rm1": _rppd("lna_rm1", sizing.R_M1, BIAS_WIDTH, sizing.vdd / sizing.R_M1 * 1e3 * margin),
+        "rm2": _rppd("lna_rm2", sizing.R_M2, BIAS_WIDTH, (sizing.vdd / sizing.R_M1 * 1e3 + sizing.m3_replica_current) * margin),
+        "m4r": _mos("lna_m4r", "pmos", sizing.m4_replica_units, sizing.m4_replica_current * margin),
+        # decouplers
+        "cd1": _cmim("lna_cd1", sizing.decoupler),
+        "cd2": _cmim("lna_cd2", sizing.decoupler),
+        "cd4": _cmim("lna_cd4", sizing.decoupler),
+        "cg3": _cmim("lna_cg3", sizing.gate_decoupler),
+        "cq1r": _cmim("lna_cq1r", sizing.replica_bypass),
+    }
+    if sizing.cg_device == "npn13g2":
+        found["rq2rb"] = _rppd("lna_rq2rb", sizing.R_Q2_replica_base, BIAS_WIDTH, sizing.q2_replica_current / 40.0)
+    return found
+
+
+# SIZER
+
+NMOS_CG_UNIT_MA = 0.03  # most current a unit of an nMOS CG device, so that it runs near weak inversion
+BALANCE_TOLERANCE = 0.005  # most |balance error| of (8) that the sized loads leave
+R_B1_STEP = 1.25
+R_B1_MOST_STEPS = 12
+C_1_STEPS = (1.0, 1.5, 2.0, 3.0)
+M3_UNIT_RANGE = (8, 80)
+HEADROOM_PENALTY_DB = 100.0
+FIRST_M3_UNITS = 30
+
+
+def branches(sizing):
+    """The sizing as the headroom module's branches."""
+    return headroom.Branches(I_1=sizing.I_1, q1_units=sizing.q1_units, I_2=sizing.I_2, q2_units=sizing.q2_units,
+                             I_4=sizing.I_4, m4_units=sizing.m4_units, m3_units=sizing.m3_units, R_b=sizing.R_b,
+                             R_L1=sizing.R_L1, R_L2=sizing.R_L2, R_B1=sizing.R_B1,
+                             divider=(sizing.R_M1, sizing.R_M2, sizing.m3_replica_current), cg_device=sizing.cg_device)
+
+
+def headroom_failures(sizing, supplies):
+    return headroom.failures(branches(sizing), list(headroom.corners(supplies)))
+
+
+def cold_corner(targets):
+    return headroom.Corner(mos="ss", hbt="wcs", res="wcs", cap="wcs", vdd=targets.supply[0], temperature=-40.0)
+
+
+def _first(targets, q1_units, cg_device):
+    """A starting point at the nominal supply, before the loop, the match and the loads are solved."""
+    choose = targets.choice
+    q1_unit = choose("q1_unit_ma")
+    I_1 = q1_unit * q1_units
+    m4_units = max(1, round(choose("m4_share") * I_1 / choose("m4_unit_ma")))
+    # Q1's replica source also feeds the base currents of Q1 and the replica
+    beta = devices.npn_unit(q1_unit, "typ", PREDICTED_TEMPERATURE, vce=choose("node_m")).beta
+    q1_source = q1_unit * (choose("q1_replica_units") + q1_units / beta) / PMOS_MIRROR["current"]
+    m4_sink = choose("m4_unit_ma") / NMOS_MIRROR["current"]
+    if abs(m4_sink - round(m4_sink)) > 1e-6 or round(m4_sink) < 1:
+        raise DesignError("choices.m4_unit_ma must be a whole number of mirror units")
+    q2_units = choose("q2_units")
+    return Sizing(
+        source=targets.source, output_load=targets.output_load, input_load=targets.input_load, vdd=targets.supply[1],
+        local_loop_gain=2.5, cg_device=cg_device, cg_reason="", q1_units=q1_units, q2_units=q2_units, m3_units=30,
+        m4_units=m4_units, R_b=1000.0, R_L1=280.0, R_L2=110.0, R_B1=choose("r_b1_least"), R_B2=choose("r_b2"),
+        R_B4=choose("r_b4"), C_1=choose("c_1_least"), C_2=choose("c_2"), C_4=choose("c_4"),
+        decoupler=choose("decoupler"), gate_decoupler=choose("gate_decoupler"),
+        replica_bypass=choose("replica_bypass"), reference=targets.reference_ua * 1e-3,
+        q1_replica_units=choose("q1_replica_units"), q2_replica_units=1, m3_replica_units=1, m4_replica_units=1,
+        q1_source_units=round(q1_source), q2_source_units=27, m3_source_units=13, m4_sink_units=round(m4_sink),
+        R_M1=8445.0, R_M2=3477.0, q1_beta=beta)
+
+
+def _node_m(sizing, targets):
+    """M3's replica source and node M's divider for M3's current a unit."""
+    choose = targets.choice
+    source_units = max(1, round(sizing.I_3 / sizing.m3_units * sizing.m3_replica_units / PMOS_MIRROR["current"]))
+    replica = source_units * PMOS_MIRROR["current"] * 1e-3
+    parallel = choose("node_m_replica_share") / replica
+    R_M1 = parallel * sizing.vdd / (choose("node_m") - choose("node_m_replica_share"))
+    R_M2 = 1.0 / (1.0 / parallel - 1.0 / R_M1)
+    return replace(sizing, m3_source_units=source_units, R_M1=R_M1, R_M2=R_M2)
+
+
+def _cg_current(sizing, g_m2):
+    """Q2's replica source units for a CG transconductance, from the tables at 27 C."""
+    units = sizing.q2_units
+    if sizing.cg_device == "npn13g2":
+        table = lambda current: devices.npn_unit(current, "typ", PREDICTED_TEMPERATURE, vce=0.9).g_m * units
+        low, high = devices.NPN_CURRENTS[0], devices.NPN_CURRENTS[-1]
+    else:
+        table = lambda current: devices.nmos_unit(current, "tt", PREDICTED_TEMPERATURE, vsb=0.17, vds=0.8).g_m * units
+        low, high = devices.MOS_CURRENTS[0], devices.MOS_CURRENTS[-1]
+    if not table(low) < g_m2 < table(high):
+        raise DesignError(f"{units} CG units cannot give {g_m2 * 1e3:.3g} mS within the tables")
+    current = optimize.brentq(lambda i: table(i) - g_m2, low, high, xtol=1e-9)
+    return max(1, round(current * sizing.q2_replica_units / PMOS_MIRROR["current"]))
+
+
+def _nmos_cg_units(g_m2):
+    for units in range(1, 200):
+        most = devices.nmos_unit(NMOS_CG_UNIT_MA, "tt", PREDICTED_TEMPERATURE, vsb=0.17, vds=0.8).g_m * units
+        if most >= g_m2:
+            return units
+    raise DesignError(f"no nMOS CG device of up to 200 units gives {g_m2 * 1e3:.3g} mS")
+
+
+def _loads(sizing, targets):
+    """R_b for node X's level, R_L1 for the outp pole, and R_L2 from the balance (8)."""
+    from . import predict
+
+    choose = targets.choice
+    point = predict.operating_point(sizing)
+    q2 = point.units["q2"]
+    if sizing.cg_device == "npn13g2":
+        R_b = choose("x_level") / (sizing.I_2 * 1e-3 * (1 + 1 / q2.beta))
+        outp_device = (q2.c_cs + q2.c_mu) * sizing.q2_units
+    else:
+        R_b = choose("x_level") / (sizing.I_2 * 1e-3)
+        outp_device = (q2.c_gd + q2.c_db) * sizing.q2_units
+    C_outp = targets.output_load + outp_device + choose("outp_wiring")
+    R_L1 = 1.0 / (2 * math.pi * choose("outp_pole") * C_outp)
+    sizing = replace(sizing, R_b=R_b, R_L1=R_L1)
+    for _ in range(3):
+        _, _, y_1, y_4, _ = predict.paths(predict.Solution(predict.small_signal(sizing), targets.band[0]))
+        sizing = replace(sizing, R_L2=float(paper.balanced_load(sizing.R_L1, abs(y_1), abs(y_4), sizing.source)))
+    return sizing
+
+
+def node_m_gain(sizing, frequency):
+    """|v(M) / v(X)| in the small-signal circuit, the local loop gain A_VM as built."""
+    from . import predict
+
+    solution = predict.Solution(predict.small_signal(sizing), frequency)
+    return abs(solution.v("m") / solution.v("in"))
+
+
+def _match(sizing, targets):
+    """Q2's current for the match (6), the units nearest the least reflection over the band."""
+    from . import predict
+
+    g_m2 = paper.matching_transconductance(sizing.source, sizing.local_loop_gain)
+    if sizing.cg_device == "nmos":
+        sizing = replace(sizing, q2_units=_nmos_cg_units(g_m2))
+    guess = _cg_current(sizing, g_m2)
+    reflections = {}
+    for units in range(max(1, guess - 2), guess + 3):
+        circuit = predict.small_signal(replace(sizing, q2_source_units=units))
+        reflections[units] = max(abs(predict.point(predict.Solution(circuit, f)).gamma) for f in targets.band)
+    return replace(sizing, q2_source_units=paper.least(reflections.items())[0])
+
+
+def design(targets, q1_units, m3_units, cg_device="npn13g2", bias=None):
+    """Every value for one Q1 and one M3, with the C_1 and R_B1 pair given as bias = (C_1, R_B1) or the least
+    ones. The local loop gain is what node M then shows at the low band edge."""
+    sizing = _first(targets, q1_units, cg_device)
+    if bias:
+        sizing = replace(sizing, C_1=bias[0], R_B1=bias[1])
+    sizing = replace(sizing, m3_units=m3_units)
+    for _ in range(3):
+        sizing = _node_m(sizing, targets)
+        sizing = _match(sizing, targets)
+        sizing = _loads(sizing, targets)
+        sizing = replace(sizing, local_loop_gain=float(node_m_gain(sizing, targets.band[0])))
+    return sizing
+
+
+# the specification's corners, at which the goals hold
+CORNERS = {
+    "tt": headroom.Corner(),
+    "slow_hot": headroom.Corner(mos="ss", hbt="wcs", res="wcs", cap="wcs", vdd=1.14, temperature=85.0),
+    "fast_cold": headroom.Corner(mos="ff", hbt="bcs", res="bcs", cap="bcs", vdd=1.26, temperature=-40.0),
+}
+GOAL_FREQUENCIES = 22  # from the low band edge to the high one, as the benches
+
+
+def worst_noise(goals):
+    """(corner, NF) of the highest NF among goal_figures' corners."""
+    corner, negated = paper.least((name, -nf) for name, (nf, _) in goals.items())
+    return corner, -negated
+
+
+def least_gain_of(goals):
+    """(corner, gain) of the lowest gain among goal_figures' corners."""
+    return paper.least((name, gain) for name, (_, gain) in goals.items())
+
+
+def worst_nf_db(sizing, targets, corner=None):
+    from . import predict
+
+    corner = corner or headroom.Corner(vdd=targets.supply[1])
+    return max(point.nf_db for point in predict.sweep(sizing, targets.band, corner))
+
+
+def goal_figures(sizing, targets):
+    """The worst predicted NF and the least predicted gain over the band at each of the corners, in dB."""
+    from . import predict
+
+    low, high = targets.band
+    frequencies = [low + (high - low) * k / (GOAL_FREQUENCIES - 1) for k in range(GOAL_FREQUENCIES)]
+    found = {}
+    for name, corner in CORNERS.items():
+        points = predict.sweep(sizing, frequencies, corner)
+        found[name] = (max(point.nf_db for point in points), min(point.gain_db for point in points))
+    return found
+
+
+def bias_term(sizing, targets):
+    """F - 1 that R_B1 and Q1's bias line bring at the low band edge, with res and cap at bcs."""
+    from . import predict
+
+    corner = headroom.Corner(res="bcs", cap="bcs", vdd=targets.supply[1])
+    terms = predict.noise_terms(sizing, targets.band[0], corner)
+    return sum(terms.get(role, 0.0) for role in ("rb1", "rq1r", "q1r"))
+
+
+def bias_pair(targets, q1_units, cg_device):
+    """The least C_1, then the least R_B1, whose bias-line term meets choices.r_b1_term with room for Q1's
+    replica source at every corner."""
+    choose = targets.choice
+    tried = []
+    for step in C_1_STEPS:
+        C_1 = choose("c_1_least") * step
+        R_B1 = choose("r_b1_least")
+        for _ in range(R_B1_MOST_STEPS):
+            trial = design(targets, q1_units, FIRST_M3_UNITS, cg_device, bias=(C_1, R_B1))
+            term = bias_term(trial, targets)
+            tried.append((C_1, R_B1, term))
+            if term <= choose("r_b1_term"):
+                failed = [check.name for check, _ in headroom_failures(trial, targets.supply)]
+                if "Q1 replica source" not in failed:
+                    return C_1, R_B1, term
+                break
+            R_B1 *= R_B1_STEP
+    raise DesignError(f"no C_1 and R_B1 pair meets choices.r_b1_term {choose('r_b1_term'):g}: tried "
+                      + ", ".join(f"{c * 1e12:.3g} pF with {r / 1e3:.3g} kOhm ({t:.3f})" for c, r, t in tried))
+
+
+def optimum(targets, q1_units, cg_device, bias):
+    """M3's units, and so A_VM, that minimise the predicted NF over the band, the worse of its two edges,
+    among the designs that hold the headroom at the cold, low-supply corners."""
+    cold = [corner for corner in headroom.corners((targets.supply[0],)) if corner.temperature == -40.0]
+    found, held = {}, {}
+
+    def nf_db(units):
+        units = max(1, round(units))
+        if units not in found:
+            sizing = design(targets, q1_units, units, cg_device, bias)
+            found[units] = sizing
+            if not headroom.failures(branches(sizing), cold):
+                held[units] = worst_nf_db(sizing, targets)
+        # a design that fails the headroom is out of the search, behind a penalty the search can compare
+        return held.get(units, HEADROOM_PENALTY_DB)
+
+    optimize.minimize_scalar(nf_db, bounds=M3_UNIT_RANGE, method="bounded", options={"xatol": 0.5})
+    if held:
+        best, _ = paper.least(held.items())
+        for units in (best - 1, best + 1):
+            if M3_UNIT_RANGE[0] <= units <= M3_UNIT_RANGE[1]:
+                nf_db(units)
+    if not held:
+        # the design nearest to holding: the least shortfall at the cold, low-supply corners
+        shortfall = {units: -min(check.margin for check, _ in headroom.failures(branches(sizing), cold))
+                     for units, sizing in found.items()}
+        nearest = found[paper.least(shortfall.items())[0]]
+        misses = headroom.failures(branches(nearest), cold)
+        raise HeadroomError(f"no M3 of {M3_UNIT_RANGE[0]} to {M3_UNIT_RANGE[1]} units holds the headroom with Q1 in "
+                            f"{q1_units} units; with M3 in {nearest.m3_units} units "
+                            + ", ".join(f"{check.name} misses by {-check.margin * 1e3:.0f} mV" for check, _ in misses)
+                            + f" at {misses[0][1]}")
+    best, nf = paper.least(held.items())
+    return found[best], nf
+
+
+def choose_cg_device(targets, q1_units):
+    """The npn13G2 CG device where the headroom holds at the cold, low-supply corners, else an lv nMOS.
+
+    Returns (device, reason, the C_1 and R_B1 pair with its bias-line term, (sizing, NF at tt)).
+    """
+    cold = cold_corner(targets)
+    try:
+        pair = bias_pair(targets, q1_units, "npn13g2")
+        found = optimum(targets, q1_units, "npn13g2", pair[:2])
+        least = min(headroom.budget(branches(found[0]), cold)[1], key=lambda check: check.margin)
+        reason = (f"the npn13G2 CG device holds every check at {cold}, the least margin "
+                  f"{least.margin * 1e3:.0f} mV ({least.name})")
+        return "npn13g2", reason, pair, found
+    except HeadroomError as error:
+        pair = bias_pair(targets, q1_units, "nmos")
+        return "nmos", f"the npn13G2 CG device cannot hold the headroom: {error}", pair, \
+            optimum(targets, q1_units, "nmos", pair[:2])
+
+
+def size(targets):
+    """The least Q1 that meets the NF goal, with its A_VM at the noise optimum.
+
+    Returns (sizing, record of the search).
+    """
+    choose = targets.choice
+    trail = []
+    for q1_units in range(choose("q1_least_units"), choose("q1_most_units") + 1):
+        cg_device, reason, (C_1, R_B1, term), (sizing, nf_db) = choose_cg_device(targets, q1_units)
+        sizing = replace(sizing, cg_reason=reason)
+        goals = goal_figures(sizing, targets)
+        worst_corner, worst_nf = worst_noise(goals)
+        trail.append({"q1_units": q1_units, "local_loop_gain": sizing.local_loop_gain, "nf_db_tt": nf_db,
+                      "nf_db": worst_nf, "nf_corner": worst_corner, "supply_current_ma": sizing.supply_current,
+                      "C_1": C_1, "R_B1": R_B1, "bias_term": term})
+        if sizing.supply_current > targets.current_ma:
+            raise DesignError(f"budget.current_ma {targets.current_ma:g} mA is passed at {sizing.supply_current:.3f} mA "
+                              f"with Q1 in {q1_units} units, before the NF goal of {targets.nf_goal_db:g} dB is met "
+                              f"(predicted {worst_nf:.2f} dB at {worst_corner})")
+        if worst_nf <= targets.nf_goal_db:
+            failed = headroom_failures(sizing, targets.supply)
+            if failed:
+                check, corner = failed[0]
+                raise DesignError(f"headroom: {check.name} misses by {-check.margin * 1e3:.0f} mV at {corner}")
+            gain_corner, least_gain = least_gain_of(goals)
+            if least_gain < targets.gain_goal_db:
+                raise DesignError(f"goals.gain_db {targets.gain_goal_db:g} dB is not met: the least predicted gain "
+                                  f"is {least_gain:.2f} dB at {gain_corner}")
+            return sizing, trail
+    raise DesignError(f"goals.nf_db {targets.nf_goal_db:g} dB is not met with Q1 of up to {choose('q1_most_units')} "
+                      f"units (best {min(entry['nf_db'] for entry in trail):.2f} dB at the worst corner)")

@@ -1,0 +1,170 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from cauldron_lna import netlist, predict, sizing
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZING = ROOT / "build" / "lna" / "sizing.json"
+NETLIST = ROOT / "build" / "spice" / "lna.spice"
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "ngspice")
+
+# 0.1 GHz steps from 0.3 to 2.4 GHz, and the compared points among them
+SWEEP = "lin 22 0.3e9 2.4e9"
+POINTS = {0.3e9: 0, 1.0e9: 7, 2.4e9: 21}
+
+# TOLERANCES
+# Gain of each path at 0.3 GHz. The model leaves out the rppd's capacitance to the substrate (a few fF at
+# each load against 100 fF), the VBIC's quasi-saturation and excess phase, and the mirrors' own errors
+# (1 to 2 % at tt, which move Q2's g_m and so the CG path). Together they come to about 2 %.
+PATH_DB = 0.2
+# Differential gain. The paths' errors are partly common and the load poles add the devices' capacitance
+# read at 100 MHz.
+GAIN_DB = 1.0
+# |Gamma|: node X's conductance comes from Q2's g_m at its table point and from R_b, each within 2 to 3 %.
+GAMMA = 0.05
+# NF. The model leaves out the VBIC's parasitic pnp base resistance (rbp, about 0.06 of F - 1 at 0.3 GHz),
+# the PSP's induced gate noise and flicker noise in M4 (about 0.02) and takes gamma of 1, so it reads about
+# 0.2 dB low at every frequency.
+NF_DB = 0.5
+# Phase error at 2.4 GHz: the CG path's lag through node M is modelled; what is left out moves both paths.
+PHASE_DEG = 1.0
+
+HEADER = """* agreement of the sized LNA at tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include lna.spice
+vdd vdd 0 {vdd}
+iref vdd iref {reference}u
+xdut in outp outn iref vdd 0 lna
+cblk in src 10n
+cl1 outp 0 {load}
+cl2 outn 0 {load}
+cpad in 0 {pad}
+"""
+
+DRIVEN = """rsrc src drive {source} noisy=0
+vsrc drive 0 dc 0 ac 1
+.control
+ac {sweep}
+let path_p = db(v(outp)/v(in))
+let path_n = db(v(outn)/v(in))
+let diff = db((v(outp)-v(outn))/v(in))
+let skew = 180/pi*cph(-v(outp)/v(outn))
+{ac_prints}
+noise v(outp,outn) vsrc {sweep}
+setplot noise1
+let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*{source}))
+{noise_prints}
+.endc
+.end
+"""
+
+PORTED = """vport src 0 dc 0 ac 1 portnum 1 z0 {source}
+* ngspice's sp wants two ports, so the second ends in its own impedance
+vdummy dummy 0 dc 0 ac 0 portnum 2 z0 {source}
+rdummy dummy 0 {source}
+.control
+sp {sweep}
+let gamma = mag(S_1_1)
+{sp_prints}
+.endc
+.end
+"""
+
+
+def run(folder, deck):
+    """One ngspice deck in its own folder with one thread; its 'name = value' lines."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    assert (KIT / ".spiceinit").is_file(), f"no kit ngspice setup at {KIT}"
+    shutil.copy(KIT / ".spiceinit", folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck)
+    environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True,
+                            timeout=600)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    assert "rror" not in result.stdout + result.stderr, result.stdout[-2000:] + result.stderr[-2000:]
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+
+
+def prints(names):
+    return "\n".join(f"let {name}_{k} = {name}[{index}]\nprint {name}_{k}" for name in names
+                     for k, index in enumerate(POINTS.values()))
+
+
+@pytest.fixture(scope="module")
+def measured(tmp_path_factory):
+    """ngspice .ac, .noise and .sp of build/spice/lna.spice at tt, each deck in its own run folder."""
+    assert SIZING.is_file(), f"{SIZING} is missing; run make build"
+    assert NETLIST.is_file(), f"{NETLIST} is missing; run make build"
+    sized = sizing.read(SIZING)
+    # the netlist on test is the one this tree writes from the record
+    assert NETLIST.read_text().split("\n", 1)[1] == netlist.lna(sized), f"{NETLIST} is not the netlist of {SIZING}"
+    values = {"vdd": sized.vdd, "reference": sized.reference * 1e3, "load": sized.output_load,
+              "pad": sized.input_load, "source": sized.source, "sweep": SWEEP}
+    header = HEADER.format(**values)
+    found = {}
+    for name, body in (("driven", DRIVEN), ("ported", PORTED)):
+        folder = tmp_path_factory.mktemp(name)
+        shutil.copy(NETLIST, folder / "lna.spice")
+        text = body.format(ac_prints=prints(("path_p", "path_n", "diff", "skew")), noise_prints=prints(("nf",)),
+                           sp_prints=prints(("gamma",)), **values)
+        found.update(run(folder, header + text))
+    return sized, found
+
+
+@pytest.fixture(scope="module")
+def predicted(measured):
+    sized, _ = measured
+    return {point.frequency: point for point in predict.sweep(sized, list(POINTS))}
+
+
+def figure(found, name, k):
+    key = f"{name}_{k}"
+    assert key in found, f"ngspice printed no {key}"
+    value = found[key]
+    assert math.isfinite(value), f"{key} = {value}"
+    return value
+
+
+def test_gain_of_each_path_at_0_3_ghz(measured, predicted):
+    _, found = measured
+    point = predicted[0.3e9]
+    outp, outn = figure(found, "path_p", 0), figure(found, "path_n", 0)
+    print(f"0.3 GHz: outp {point.outp_db:.3f} dB predicted, {outp:.3f} dB in ngspice; "
+          f"outn {point.outn_db:.3f} and {outn:.3f} dB")
+    assert point.outp_db == pytest.approx(outp, abs=PATH_DB)
+    assert point.outn_db == pytest.approx(outn, abs=PATH_DB)
+
+
+# (name in ngspice, the prediction's figure, tolerance)
+FIGURES = {
+    "differential gain": ("diff", lambda point: point.gain_db, GAIN_DB),
+    "|Gamma|": ("gamma", lambda point: abs(point.gamma), GAMMA),
+    "NF": ("nf", lambda point: point.nf_db, NF_DB),
+}
+
+
+@pytest.mark.parametrize("frequency", list(POINTS))
+@pytest.mark.parametrize("name", list(FIGURES))
+def test_figure_at_each_frequency(measured, predicted, name, frequency):
+    _, found = measured
+    printed, figure_of, tolerance = FIGURES[name]
+    value = figure(found, printed, list(POINTS).index(frequency))
+    ours = figure_of(predicted[frequency])
+    print(f"{frequency / 1e9:g} GHz: {name} {ours:.4f} predicted, {value:.4f} in ngspice")
+    assert ours == pytest.approx(value, abs=tolerance)
+
+
+def test_phase_error_at_2_4_ghz(measured, predicted):
+    _, found = measured
+    phase = figure(found, "skew", 2)
+    print(f"2.4 GHz: phase error {predicted[2.4e9].phase_error_deg:.2f} degrees predicted, {phase:.2f} in ngspice")
+    assert predicted[2.4e9].phase_error_deg == pytest.approx(phase, abs=PHASE_DEG)

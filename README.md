@@ -4,7 +4,9 @@ cauldron-lna sizes, draws and verifies one amplifier: the inductorless common-ga
 
 This release holds the central cells: unit arrays of every device kind the LNA uses (npn13G2, lv nMOS and pMOS, rppd, cmim), each netlisted and laid out from `designs/arrays.toml` and signed off as its own cell. Each array states the DC current of its terminals, and its bars and via stacks are sized and checked against it.
 
-It also holds the tool's equations and data: the paper's equations (`paper`), the noise factor with Q1 an npn13G2 (`noise`), device tables made with ngspice (`devices`, from `scripts/characterise.py`) and the DC budget of every branch at every corner of the specification's ranges (`headroom`). `cauldron-lna paper` recomputes the paper's worked headroom example and its optimum local loop gain. The sizer, the LNA itself and its benches follow.
+It also holds the tool's equations and data: the paper's equations (`paper`), the noise factor with Q1 an npn13G2 (`noise`), device tables made with ngspice (`devices`, from `scripts/characterise.py`) and the DC budget of every branch at every corner of the specification's ranges (`headroom`). `cauldron-lna paper` recomputes the paper's worked headroom example and its optimum local loop gain.
+
+The sizer (`sizing`) turns the design targets of `designs/lna.toml` into every current, unit count and value of the `lna` cell, its bias replicas and mirrors included, and writes the record to `build/lna/sizing.json`. The netlister writes the cell to `build/spice/lna.spice` (committed as `cells/lna.spice`), and `predict` gives its gain, imbalance, reflection, noise figure and IIP3 from a small-signal solution of the same circuit. A test holds the predictions to ngspice, and the benches in `benches/` measure the specification's rows. The LNA's layout follows.
 
 ## Setting up and running
 
@@ -13,7 +15,7 @@ On a fresh machine with the EDA tools below:
     make          # build the netlists and layouts of the default design, then sign off
     make test     # the tests, then one sign-off run
 
-`make` creates a virtual environment in `.venv` on first use and installs the package with its test extra from PyPI (numpy, scipy, klayout, pytest). `make build` builds without sign-off, and `make test` builds before it tests. `cauldron-lna ratings` prints each array net's stated current, its wiring resistance and its tightest bar and via array. `.venv/bin/python scripts/characterise.py` remakes the device tables in about 7 s (the tables are committed, so neither the build nor the tests run it whole). `.ci/run` is what CI runs.
+`make` sizes the LNA, writes every netlist and layout, and signs off; it creates a virtual environment in `.venv` on first use and installs the package with its test extra from PyPI (numpy, scipy, klayout, pytest). `make build` builds without sign-off, and `make test` builds before it tests. `cauldron-lna size` sizes the LNA and `cauldron-lna predict` prints its predicted figures at tt. `cauldron-lna ratings` prints each array net's stated current, its wiring resistance and its tightest bar and via array. `.venv/bin/python scripts/characterise.py` remakes the device tables, the bias mirror units included, in about 10 s (the tables are committed, so neither the build nor the tests run it whole). `.ci/run` is what CI runs.
 
 ## Tools needed
 
@@ -30,9 +32,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/lna.toml` is signed
 
 | folder | contents |
 |---|---|
-| src/cauldron_lna/ | the package: the paper's equations, noise factor, device tables (`data/`), headroom, array description, netlister, tiler (`layout/`) and command line |
+| src/cauldron_lna/ | the package: the paper's equations, noise factor, device tables (`data/`), headroom, sizer, predictions, array description, netlister, tiler (`layout/`) and command line |
 | scripts/ | the characterisation that makes the device tables |
-| designs/ | design inputs, one TOML file each |
+| designs/ | design inputs, one TOML file each: the arrays and the LNA's targets |
+| benches/ | the LNA's ngspice benches, run by `signoff` |
 | cells/ | committed schematic netlists, held equal to the ones rebuilt in build/spice/ |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
 | tests/ | pytest cases; tests/cases/ holds our own inputs, tests/fixtures/ the paper's figures |
