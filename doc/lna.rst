@@ -201,6 +201,11 @@ thread:
      - 10.52 degrees
      - 0.14 degrees
      - 1 degree
+   * - A_VM, abs(v(M) / v(X)) at 0.3 GHz
+     - 2.784
+     - 2.788
+     - -0.1 %
+     - 3 %
 
 The planted faults shift the compared figures as their patches state. ``balance_term`` drops g_m4 from the
 balance: M4 gives 6.5 % of the CS transconductance, so R_L2 comes out 7 % high and the predicted outn lies

@@ -32,6 +32,9 @@ GAMMA = 0.05
 # the PSP's induced gate noise and flicker noise in M4 (about 0.02) and takes gamma of 1, so it reads about
 # 0.2 dB low at every frequency.
 NF_DB = 0.5
+# The local loop gain as built, |v(M) / v(X)| at 0.3 GHz, which the sizer records as A_VM: node M's
+# conductance is M3's g_m, g_mb and g_ds from the tables, each within about 1 %.
+LOOP = 0.03
 # Phase error at 2.4 GHz: the CG path's lag through node M is modelled; what is left out moves both paths.
 PHASE_DEG = 1.0
 
@@ -58,6 +61,7 @@ let path_p = db(v(outp)/v(in))
 let path_n = db(v(outn)/v(in))
 let diff = db((v(outp)-v(outn))/v(in))
 let skew = 180/pi*cph(-v(outp)/v(outn))
+let loop = mag(v(xdut.m)/v(in))
 {ac_prints}
 noise v(outp,outn) vsrc {sweep}
 setplot noise1
@@ -114,7 +118,7 @@ def measured(tmp_path_factory):
     for name, body in (("driven", DRIVEN), ("ported", PORTED)):
         folder = tmp_path_factory.mktemp(name)
         shutil.copy(NETLIST, folder / "lna.spice")
-        text = body.format(ac_prints=prints(("path_p", "path_n", "diff", "skew")), noise_prints=prints(("nf",)),
+        text = body.format(ac_prints=prints(("path_p", "path_n", "diff", "skew", "loop")), noise_prints=prints(("nf",)),
                            sp_prints=prints(("gamma",)), **values)
         found.update(run(folder, header + text))
     return sized, found
@@ -168,3 +172,10 @@ def test_phase_error_at_2_4_ghz(measured, predicted):
     phase = figure(found, "skew", 2)
     print(f"2.4 GHz: phase error {predicted[2.4e9].phase_error_deg:.2f} degrees predicted, {phase:.2f} in ngspice")
     assert predicted[2.4e9].phase_error_deg == pytest.approx(phase, abs=PHASE_DEG)
+
+
+def test_local_loop_gain_as_built(measured):
+    sized, found = measured
+    loop = figure(found, "loop", 0)
+    print(f"0.3 GHz: A_VM {sized.local_loop_gain:.3f} in the record, {loop:.3f} in ngspice")
+    assert sized.local_loop_gain == pytest.approx(loop, rel=LOOP)

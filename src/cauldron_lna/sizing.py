@@ -407,6 +407,7 @@ def _first(targets, q1_units, cg_device):
     if abs(m4_sink - round(m4_sink)) > 1e-6 or round(m4_sink) < 1:
         raise DesignError("choices.m4_unit_ma must be a whole number of mirror units")
     q2_units = choose("q2_units")
+    # the plan's first cut where the loop, the match and the loads will set the value
     return Sizing(
         source=targets.source, output_load=targets.output_load, input_load=targets.input_load, vdd=targets.supply[1],
         local_loop_gain=2.5, cg_device=cg_device, cg_reason="", q1_units=q1_units, q2_units=q2_units, m3_units=30,
@@ -430,14 +431,14 @@ def _node_m(sizing, targets):
     return replace(sizing, m3_source_units=source_units, R_M1=R_M1, R_M2=R_M2)
 
 
-def _cg_current(sizing, g_m2):
+def _cg_current(sizing, g_m2, x_level):
     """Q2's replica source units for a CG transconductance, from the tables at 27 C."""
     units = sizing.q2_units
     if sizing.cg_device == "npn13g2":
         table = lambda current: devices.npn_unit(current, "typ", PREDICTED_TEMPERATURE, vce=0.9).g_m * units
         low, high = devices.NPN_CURRENTS[0], devices.NPN_CURRENTS[-1]
     else:
-        table = lambda current: devices.nmos_unit(current, "tt", PREDICTED_TEMPERATURE, vsb=0.17, vds=0.8).g_m * units
+        table = lambda current: devices.nmos_unit(current, "tt", PREDICTED_TEMPERATURE, vsb=x_level, vds=0.8).g_m * units
         low, high = devices.MOS_CURRENTS[0], devices.MOS_CURRENTS[-1]
     if not table(low) < g_m2 < table(high):
         raise DesignError(f"{units} CG units cannot give {g_m2 * 1e3:.3g} mS within the tables")
@@ -445,9 +446,9 @@ def _cg_current(sizing, g_m2):
     return max(1, round(current * sizing.q2_replica_units / PMOS_MIRROR["current"]))
 
 
-def _nmos_cg_units(g_m2):
+def _nmos_cg_units(g_m2, x_level):
     for units in range(1, 200):
-        most = devices.nmos_unit(NMOS_CG_UNIT_MA, "tt", PREDICTED_TEMPERATURE, vsb=0.17, vds=0.8).g_m * units
+        most = devices.nmos_unit(NMOS_CG_UNIT_MA, "tt", PREDICTED_TEMPERATURE, vsb=x_level, vds=0.8).g_m * units
         if most >= g_m2:
             return units
     raise DesignError(f"no nMOS CG device of up to 200 units gives {g_m2 * 1e3:.3g} mS")
@@ -489,8 +490,8 @@ def _match(sizing, targets):
 
     g_m2 = paper.matching_transconductance(sizing.source, sizing.local_loop_gain)
     if sizing.cg_device == "nmos":
-        sizing = replace(sizing, q2_units=_nmos_cg_units(g_m2))
-    guess = _cg_current(sizing, g_m2)
+        sizing = replace(sizing, q2_units=_nmos_cg_units(g_m2, targets.choice("x_level")))
+    guess = _cg_current(sizing, g_m2, targets.choice("x_level"))
     reflections = {}
     for units in range(max(1, guess - 2), guess + 3):
         circuit = predict.small_signal(replace(sizing, q2_source_units=units))
