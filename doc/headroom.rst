@@ -56,8 +56,15 @@ that it hid a source out of saturation. The first cut below is held to the plan'
 at the cold corner (``test_the_first_cut_misses_a_125_mv_source_drop_at_the_cold_corner``).
 
 Node M is held at 0.45 V for the first cut. A sizing gives node M's replica as a divider from vdd to vss
-that also carries the M3 replica's current, and the module then computes node M at each corner from the
-divider's resistors at that corner and the supply.
+that also carries the M3 replica's current. The module then computes the divider's level at each corner
+from its resistors there and the supply, puts M3's gate one replica V_GS above it (the replica's V_DS is its
+V_GS), and finds node M one V_GS of M3 at its own V_DS under the gate, about 8 mV above the divider at tt.
+
+The module takes every bias current as designed. ``tests/test_op_ngspice.py`` holds its node voltages for
+the sized LNA to an ngspice operating point within 20 mV at tt and at ss, wcs, -40 C, 1.14 V. At that cold
+corner the pMOS sources give about 7 % less than designed, which lowers X, node M, Q2's base and M3's gate
+by 7 to 12 mV in ngspice, so the module errs toward less room there; the test refuses it reading more than
+2 mV under ngspice at Q2's base, M3's gate or the Q1 replica.
 
 The first cut over every corner
 -------------------------------

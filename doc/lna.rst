@@ -129,7 +129,7 @@ The default design, from ``make sizing``:
    * - supply current
      - 2.05 mA by design, iref included
    * - least headroom margin
-     - 3 mV, M3's gate source at ss, res wcs, -40 C, 1.14 V (125 mV of source drop)
+     - 4 mV, M3's gate source at ss, res wcs, -40 C, 1.14 V (125 mV of source drop); ngspice puts that gate 11 mV lower
 
 The search took Q1 from 12 units (3.69 dB at slow_hot) through 13 (3.59 dB) to 14 (3.46 dB against the goal
 of 3.5 dB). ``make sizing`` takes about 13 s.

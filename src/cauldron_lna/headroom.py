@@ -136,8 +136,21 @@ def budget(branches, corner=Corner()):
     outn = vdd - branches.I_3 * 1e-3 * R_L2
     m3 = devices.nmos_unit(branches.I_3 / branches.m3_units, corner.mos, temperature, vsb=_within(M, devices.NMOS_VSB),
                            vds=_within(outn - M, devices.NMOS_VDS))
-    m4 = devices.pmos_unit(branches.I_4 / branches.m4_units, corner.mos, temperature, vsd=_within(vdd - M, devices.PMOS_VSD))
     m3_gate = M + m3.vgs
+    if branches.divider:
+        # M3's gate is the diode-connected replica's, on the divider; M3 itself, at a higher V_DS, then needs
+        # less V_GS, so node M settles above the divider
+        replica = devices.nmos_unit(replica_ma, corner.mos, temperature, vsb=_within(M, devices.NMOS_VSB), vds=0.55)
+        replica = devices.nmos_unit(replica_ma, corner.mos, temperature, vsb=_within(M, devices.NMOS_VSB),
+                                    vds=_within(replica.vgs, devices.NMOS_VDS))
+        m3_gate = M + replica.vgs
+        for _ in range(3):
+            M = m3_gate - m3.vgs
+            m3 = devices.nmos_unit(branches.I_3 / branches.m3_units, corner.mos, temperature,
+                                   vsb=_within(M, devices.NMOS_VSB), vds=_within(outn - M, devices.NMOS_VDS))
+        q1 = devices.npn_unit(branches.I_1 / branches.q1_units, corner.hbt, temperature, vce=_within(M, devices.NPN_VCE))
+        q1_base_current = branches.I_1 * 1e-3 / q1.beta
+    m4 = devices.pmos_unit(branches.I_4 / branches.m4_units, corner.mos, temperature, vsd=_within(vdd - M, devices.PMOS_VSD))
     m4_gate = vdd - m4.vgs
     # the replica carries a scaled copy of R_B1, so its collector sits one base-current drop above Q1's base
     q1_replica = q1.vbe + q1_base_current * R_B1
