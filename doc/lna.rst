@@ -4,8 +4,10 @@ The LNA
 The ``lna`` cell is the CG-CS noise-cancelling amplifier with local feedback from the cascode source, with
 its bias replicas and mirrors fed from one reference current at ``iref``. The sizer
 (``cauldron_lna.sizing``) chooses every value from the design targets in ``designs/lna.toml`` and writes
-its record to ``build/lna/sizing.json``. The netlister writes ``build/spice/lna.spice`` from that record,
-and ``cells/lna.spice`` is the committed copy, which signoff's ``[[rebuilt]]`` holds equal to it.
+its record to ``build/lna/sizing.json``. The record and the arrays it implies live in ``cauldron_lna.cell``,
+which the sizer, the predictions and the netlister all read. The netlister writes ``build/spice/lna.spice``
+from that record, and ``cells/lna.spice`` is the committed copy, which signoff's ``[[rebuilt]]`` holds equal
+to it.
 
 Ports
 -----

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # Use the package of this tree, as the tests do, even where the venv's editable install names another copy.
 sys.path.insert(0, str(ROOT / "src"))
 
-from cauldron_lna import devices, netlist, sizing  # noqa: E402
+from cauldron_lna import cell, devices, netlist  # noqa: E402
 from cauldron_lna.arrays import Array  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "ngspice")
@@ -44,7 +44,7 @@ LIBRARIES = {"npn13g2": ("cornerHBT.lib", "hbt_"), "nmos": ("cornerMOSlv.lib", "
              "nmirror": ("cornerMOSlv.lib", "mos_"), "pmirror": ("cornerMOSlv.lib", "mos_")}
 
 # mirror units
-MIRRORS = {"nmirror": ("nmos", sizing.NMOS_MIRROR), "pmirror": ("pmos", sizing.PMOS_MIRROR)}
+MIRRORS = {"nmirror": ("nmos", cell.NMOS_MIRROR), "pmirror": ("pmos", cell.PMOS_MIRROR)}
 MIRROR_FINGERS = 2
 MIRROR_GATE = 0.7  # V, V_GS or V_SG to start from
 

@@ -1,3 +1,7 @@
+import os
+import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +14,7 @@ import pytest  # noqa: E402
 from cauldron_lna import arrays  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "ngspice")
 DESIGN = ROOT / "designs" / "arrays.toml"
 MORE_SIZES = CASES / "arrays_more_sizes.toml"
 
@@ -42,3 +47,25 @@ def tiled_more(more_sizes):
     from cauldron_lna import layout
 
     return {name: layout.tile(array)[1] for name, array in more_sizes.items()}
+
+
+def simulate(folder, deck, files=(), timeout=600):
+    """Run one ngspice deck in its own folder, with one thread, beside copies of files; its 'name = value' lines.
+
+    A run that exits with an error, prints an error or prints no value fails.
+    """
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    assert (KIT / ".spiceinit").is_file(), f"no kit ngspice setup at {KIT}"
+    shutil.copy(KIT / ".spiceinit", folder / ".spiceinit")
+    for path in files:
+        shutil.copy(path, folder / Path(path).name)
+    (folder / "deck.sp").write_text(deck)
+    environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True,
+                         timeout=timeout)
+    output = run.stdout[-2000:] + run.stderr[-2000:]
+    assert run.returncode == 0, output
+    assert "Error" not in run.stdout + run.stderr, output
+    found = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M))
+    assert found, output
+    return {key: float(value) for key, value in found.items()}

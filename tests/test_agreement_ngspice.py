@@ -1,18 +1,15 @@
 import math
-import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from cauldron_lna import netlist, predict, sizing
+from cauldron_lna import cell, netlist, predict
+
+from conftest import simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "build" / "lna" / "sizing.json"
 NETLIST = ROOT / "build" / "spice" / "lna.spice"
-KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "ngspice")
 
 # 0.1 GHz steps from 0.3 to 2.4 GHz, and the compared points among them
 SWEEP = "lin 22 0.3e9 2.4e9"
@@ -84,20 +81,6 @@ let gamma = mag(S_1_1)
 """
 
 
-def run(folder, deck):
-    """One ngspice deck in its own folder with one thread; its 'name = value' lines."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    assert (KIT / ".spiceinit").is_file(), f"no kit ngspice setup at {KIT}"
-    shutil.copy(KIT / ".spiceinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck)
-    environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True,
-                            timeout=600)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    assert "rror" not in result.stdout + result.stderr, result.stdout[-2000:] + result.stderr[-2000:]
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
-
-
 def prints(names):
     return "\n".join(f"let {name}_{k} = {name}[{index}]\nprint {name}_{k}" for name in names
                      for k, index in enumerate(POINTS.values()))
@@ -108,19 +91,18 @@ def measured(tmp_path_factory):
     """ngspice .ac, .noise and .sp of build/spice/lna.spice at tt, each deck in its own run folder."""
     assert SIZING.is_file(), f"{SIZING} is missing; run make build"
     assert NETLIST.is_file(), f"{NETLIST} is missing; run make build"
-    sized = sizing.read(SIZING)
+    sized = cell.read(SIZING)
     # the netlist on test is the one this tree writes from the record
-    assert NETLIST.read_text().split("\n", 1)[1] == netlist.lna(sized), f"{NETLIST} is not the netlist of {SIZING}"
+    assert NETLIST.read_text().split("\n", 1)[1] == netlist.lna(cell.arrays(sized), sized.summary), \
+        f"{NETLIST} is not the netlist of {SIZING}"
     values = {"vdd": sized.vdd, "reference": sized.reference * 1e3, "load": sized.output_load,
               "pad": sized.input_load, "source": sized.source, "sweep": SWEEP}
     header = HEADER.format(**values)
     found = {}
     for name, body in (("driven", DRIVEN), ("ported", PORTED)):
-        folder = tmp_path_factory.mktemp(name)
-        shutil.copy(NETLIST, folder / "lna.spice")
         text = body.format(ac_prints=prints(("path_p", "path_n", "diff", "skew", "loop")), noise_prints=prints(("nf",)),
                            sp_prints=prints(("gamma",)), **values)
-        found.update(run(folder, header + text))
+        found.update(simulate(tmp_path_factory.mktemp(name), header + text, files=(NETLIST,)))
     return sized, found
 
 

@@ -1,7 +1,7 @@
 import pytest
 
 from cauldron_lna.layout import wiring
-from test_values_ngspice import simulate
+from conftest import simulate
 
 BOLTZMANN = 1.380649e-23  # J/K
 KELVIN = 300.15  # 27 C

@@ -1,17 +1,15 @@
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from cauldron_lna import sizing
+from cauldron_lna import cell
 from cauldron_lna.measure import step_overshoot
+
+from conftest import simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "build" / "lna" / "sizing.json"
 NETLIST = ROOT / "build" / "spice" / "lna.spice"
-KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "ngspice")
 
 # Most overshoot of a bias line's step response. The review of the bias plan found 69 % on the Q1 line at tt
 # and 194 % at fast_cold without the bypass across the replica's base resistor; a line with 20 % still has
@@ -44,25 +42,20 @@ istep xdut.{line} 0 pulse(0 {step} {delay} 1n 1n 10u 20u)
 .control
 tran 0.5n 1.6u
 wrdata line.txt v(xdut.{line})
+let line_end = v(xdut.{line})[length(time) - 1]
+print line_end
 .endc
 .end
 """
 
 
 def response(folder, line, corner):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
     assert SIZING.is_file() and NETLIST.is_file(), "run make build first"
-    sized = sizing.read(SIZING)
+    sized = cell.read(SIZING)
     mos, hbt, res, cap, temperature, vdd = CORNERS[corner]
-    shutil.copy(KIT / ".spiceinit", folder / ".spiceinit")
-    shutil.copy(NETLIST, folder / "lna.spice")
-    (folder / "deck.sp").write_text(DECK.format(line=line, corner=corner, mos=mos, hbt=hbt, res=res, cap=cap,
-                                                temperature=temperature, vdd=vdd, reference=sized.reference * 1e3,
-                                                step=STEP, delay=STEP_TIME))
-    environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True,
-                         timeout=600)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    deck = DECK.format(line=line, corner=corner, mos=mos, hbt=hbt, res=res, cap=cap, temperature=temperature, vdd=vdd,
+                       reference=sized.reference * 1e3, step=STEP, delay=STEP_TIME)
+    simulate(folder, deck, files=(NETLIST,))
     rows = [line.split() for line in (folder / "line.txt").read_text().splitlines() if line.strip()]
     assert rows and all(len(row) == 2 for row in rows), "wrdata wrote no two-column table"
     times, values = zip(*((float(time), float(value)) for time, value in rows))

@@ -6,9 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from cauldron_lna import devices, netlist, sizing
+from cauldron_lna import cell, devices, netlist
 from cauldron_lna.arrays import Array
-from test_values_ngspice import simulate
+from conftest import simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -346,7 +346,7 @@ def test_m3_array_against_table_ngspice(tmp_path):
 # taken against the fed current, which differs from the reference's drain current only by the gate currents
 # (under 1e-5 of it), so 0.2 % holds.
 def test_pmos_mirror_against_table_ngspice(tmp_path):
-    unit = sizing.PMOS_MIRROR
+    unit = cell.PMOS_MIRROR
     size = f"w={2 * unit['finger_width']:g}u l={unit['length']:g}u ng=2"
     current = unit["current"] / 1000
     deck = (f"* pMOS mirror at V_SD 0.15 V\n.lib cornerMOSlv.lib mos_ss\n.temp -40\n.option reltol=1e-6\n\n"

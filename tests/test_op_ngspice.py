@@ -1,18 +1,15 @@
-import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from cauldron_lna import headroom, predict, sizing
+from cauldron_lna import cell, headroom, predict, sizing
 from cauldron_lna.headroom import Corner
+
+from conftest import simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "build" / "lna" / "sizing.json"
 NETLIST = ROOT / "build" / "spice" / "lna.spice"
-KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "ngspice")
 
 CORNERS = {
     "tt": Corner(),
@@ -52,20 +49,12 @@ op
 
 @pytest.fixture(scope="module", params=list(CORNERS))
 def simulated(request, tmp_path_factory):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
     assert SIZING.is_file() and NETLIST.is_file(), "run make build first"
-    sized = sizing.read(SIZING)
+    sized = cell.read(SIZING)
     corner = CORNERS[request.param]
-    folder = tmp_path_factory.mktemp(request.param)
-    shutil.copy(KIT / ".spiceinit", folder / ".spiceinit")
-    shutil.copy(NETLIST, folder / "lna.spice")
     prints = "\n".join(f"let node_{k} = v({node})\nprint node_{k}" for k, node in enumerate(NODES))
-    (folder / "deck.sp").write_text(DECK.format(corner=corner, reference=sized.reference * 1e3, prints=prints))
-    environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True,
-                         timeout=300)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    found = {name: float(value) for name, value in re.findall(r"^(node_\d+) = (\S+)$", run.stdout, re.M)}
+    deck = DECK.format(corner=corner, reference=sized.reference * 1e3, prints=prints)
+    found = simulate(tmp_path_factory.mktemp(request.param), deck, files=(NETLIST,))
     measured = {}
     for k, node in enumerate(NODES):
         assert f"node_{k}" in found, f"ngspice printed no v({node})"

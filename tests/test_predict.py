@@ -55,15 +55,9 @@ def test_iip3_of_a_bare_junction_by_hand():
     # a junction's cubic term puts IIP3 at an amplitude of sqrt(8) V_T, and the source's available power of
     # an EMF E is E^2 / (8 R_s); the source's 50 ohm carries no base current here
     hand = 10 * math.log10((8 * V_T**2) / (8 * 50.0) / 1e-3)
-    found = _iip3(_single_npn())
+    found = predict.circuit_iip3_dbm(_single_npn(), 1e6)
     print(f"IIP3 {found:.2f} dBm against {hand:.2f} dBm by hand")
     assert found == pytest.approx(hand, abs=0.05)
-
-
-def _iip3(circuit):
-    class Source:
-        source = 50.0
-    return predict.iip3_dbm(Source, 1e6, circuit=circuit)
 
 
 def test_iip3_of_the_design_is_near_the_plans_estimate(sized):

@@ -3,7 +3,7 @@ import json
 
 import pytest
 
-from cauldron_lna import devices, paper, predict, sizing
+from cauldron_lna import cell, devices, netlist, paper, predict, sizing
 
 from conftest import CASES, ROOT
 
@@ -90,27 +90,27 @@ def test_an_nf_goal_out_of_reach_fails():
 
 
 def test_every_mirror_source_is_whole_units(sized):
-    found = sizing.arrays(sized)
+    found = cell.arrays(sized)
     for role in ("nref", "npf", "n4", "pref", "pq1", "pq2", "pm3"):
         assert isinstance(found[role].units, int) and found[role].units >= 1
 
 
 def test_record_round_trip(sized, tmp_path):
-    path = sizing.write(sized, tmp_path / "sizing.json")
-    assert sizing.read(path) == sized
+    path = cell.write(sized, tmp_path / "sizing.json")
+    assert cell.read(path) == sized
 
 
 def test_garbled_or_incomplete_record_fails(sized, tmp_path):
     (tmp_path / "garbled.json").write_text("{ not json")
-    with pytest.raises(sizing.DesignError, match="not valid JSON"):
-        sizing.read(tmp_path / "garbled.json")
+    with pytest.raises(cell.DesignError, match="not valid JSON"):
+        cell.read(tmp_path / "garbled.json")
     record = sized.to_json()
     del record["R_L2"]
     (tmp_path / "short.json").write_text(json.dumps(record))
-    with pytest.raises(sizing.DesignError, match="missing R_L2"):
-        sizing.read(tmp_path / "short.json")
-    with pytest.raises(sizing.DesignError, match="run cauldron-lna size"):
-        sizing.read(tmp_path / "none.json")
+    with pytest.raises(cell.DesignError, match="missing R_L2"):
+        cell.read(tmp_path / "short.json")
+    with pytest.raises(cell.DesignError, match="run cauldron-lna size"):
+        cell.read(tmp_path / "none.json")
 
 
 def test_a_gain_goal_out_of_reach_fails():
@@ -131,3 +131,13 @@ def test_worst_corner_of_the_goals_in_either_order(order):
     swapped = dict(list({"tt": (3.6, 17.1), "slow_hot": (3.4, 17.6)}.items())[::order])
     assert sizing.worst_noise(swapped) == ("tt", 3.6)
     assert sizing.least_gain_of(swapped) == ("tt", 17.1)
+
+
+def test_arrays_hold_the_sized_values(sized):
+    # segment lengths and square sides sit on the 5 nm grid, which moves a value by well under 0.5 %
+    found = cell.arrays(sized)
+    for role, ohm in (("rl1", sized.R_L1), ("rl2", sized.R_L2), ("rb", sized.R_b), ("rb1", sized.R_B1),
+                      ("rq1r", sized.R_Q1_replica), ("rm1", sized.R_M1), ("rm2", sized.R_M2)):
+        assert netlist.resistance(found[role]) == pytest.approx(ohm, rel=5e-3), role
+    for role, farad in (("c1", sized.C_1), ("cg3", sized.gate_decoupler), ("cq1r", sized.replica_bypass)):
+        assert netlist.capacitance(found[role]) * 1e-15 == pytest.approx(farad, rel=5e-3), role

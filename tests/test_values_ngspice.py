@@ -1,29 +1,9 @@
-import os
-import re
-import shutil
-import subprocess
-from pathlib import Path
-
 import pytest
 
 from cauldron_lna import netlist
 from cauldron_lna.arrays import Array
 
-KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "ngspice")
-
-
-def simulate(folder, deck):
-    """Run one ngspice deck in its own folder and return its 'name = value' lines."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    shutil.copy(KIT / ".spiceinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck)
-    environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=120)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    found = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M))
-    assert found, run.stdout[-2000:]
-    return {key: float(value) for key, value in found.items()}
-
+from conftest import simulate
 
 CORNERS = ("res_typ", "res_bcs", "res_wcs")
 TEMPERATURES = (-40, 27, 85)  # C

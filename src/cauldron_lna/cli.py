@@ -5,16 +5,17 @@ from . import arrays
 
 
 def _netlist(options):
-    from . import netlist, sizing
+    from . import cell, netlist
 
     for array in arrays.load(options.arrays):
         print(netlist.write(array, options.out, options.arrays))
     if options.sizing:
-        print(netlist.write_lna(sizing.read(options.sizing), options.out, options.sizing))
+        sized = cell.read(options.sizing)
+        print(netlist.write_lna(cell.arrays(sized), sized.summary, options.out, options.sizing))
 
 
 def _size(options):
-    from . import headroom, predict, sizing
+    from . import cell, headroom, predict, sizing
 
     targets = sizing.load_targets(options.design)
     sized, trail = sizing.size(targets)
@@ -29,7 +30,7 @@ def _size(options):
     extra = {"design": options.design, "search": trail, "headroom": margins, "predicted_tt": table,
              "goals": {name: {"nf_max_db": nf, "gain_min_db": gain} for name, (nf, gain) in goals.items()},
              "iip3_dbm_tt": predict.iip3_dbm(sized)}
-    print(sizing.write(sized, options.out, extra))
+    print(cell.write(sized, options.out, extra))
     print(f"Q1 {sized.q1_units} units at {sized.I_1:.3f} mA, A_VM {sized.local_loop_gain:.2f}, M3 {sized.m3_units} units, "
           f"CG {sized.cg_device}, supply {sized.supply_current:.2f} mA")
     print(f"  {sized.cg_reason}")
@@ -39,9 +40,9 @@ def _size(options):
 
 
 def _predict(options):
-    from . import predict, sizing
+    from . import cell, predict
 
-    sized = sizing.read(options.sizing)
+    sized = cell.read(options.sizing)
     print(f"{'GHz':>5} {'outp dB':>8} {'outn dB':>8} {'gain dB':>8} {'imb dB':>7} {'phase':>6} {'|G|':>6} {'NF dB':>6}")
     for point in predict.sweep(sized, predict.FREQUENCIES):
         print(f"{point.frequency / 1e9:5.2f} {point.outp_db:8.2f} {point.outn_db:8.2f} {point.gain_db:8.2f} "

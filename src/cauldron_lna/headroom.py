@@ -131,14 +131,15 @@ def budget(branches, corner=Corner()):
     q2_base = X + (q2.vbe if branches.cg_device == "npn13g2" else q2.vgs)
 
     # CS branch: R_L2, M3, node M, Q1 and M4
-    q1 = devices.npn_unit(branches.I_1 / branches.q1_units, corner.hbt, temperature, vce=_within(M, devices.NPN_VCE))
-    q1_base_current = branches.I_1 * 1e-3 / q1.beta
     outn = vdd - branches.I_3 * 1e-3 * R_L2
-    m3 = devices.nmos_unit(branches.I_3 / branches.m3_units, corner.mos, temperature, vsb=_within(M, devices.NMOS_VSB),
-                           vds=_within(outn - M, devices.NMOS_VDS))
-    m3_gate = M + m3.vgs
+
+    def cascode(node_m):
+        return devices.nmos_unit(branches.I_3 / branches.m3_units, corner.mos, temperature,
+                                 vsb=_within(node_m, devices.NMOS_VSB), vds=_within(outn - node_m, devices.NMOS_VDS))
+
+    m3 = cascode(M)
     if branches.divider:
-        # M3's gate is the diode-connected replica's, on the divider; M3 itself, at a higher V_DS, then needs
+        # M3's gate is its diode-connected replica's on the divider; M3 itself, at a higher V_DS, then needs
         # less V_GS, so node M settles above the divider
         replica = devices.nmos_unit(replica_ma, corner.mos, temperature, vsb=_within(M, devices.NMOS_VSB), vds=0.55)
         replica = devices.nmos_unit(replica_ma, corner.mos, temperature, vsb=_within(M, devices.NMOS_VSB),
@@ -146,10 +147,11 @@ def budget(branches, corner=Corner()):
         m3_gate = M + replica.vgs
         for _ in range(3):
             M = m3_gate - m3.vgs
-            m3 = devices.nmos_unit(branches.I_3 / branches.m3_units, corner.mos, temperature,
-                                   vsb=_within(M, devices.NMOS_VSB), vds=_within(outn - M, devices.NMOS_VDS))
-        q1 = devices.npn_unit(branches.I_1 / branches.q1_units, corner.hbt, temperature, vce=_within(M, devices.NPN_VCE))
-        q1_base_current = branches.I_1 * 1e-3 / q1.beta
+            m3 = cascode(M)
+    else:
+        m3_gate = M + m3.vgs
+    q1 = devices.npn_unit(branches.I_1 / branches.q1_units, corner.hbt, temperature, vce=_within(M, devices.NPN_VCE))
+    q1_base_current = branches.I_1 * 1e-3 / q1.beta
     m4 = devices.pmos_unit(branches.I_4 / branches.m4_units, corner.mos, temperature, vsd=_within(vdd - M, devices.PMOS_VSD))
     m4_gate = vdd - m4.vgs
     # the replica carries a scaled copy of R_B1, so its collector sits one base-current drop above Q1's base

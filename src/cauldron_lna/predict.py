@@ -1,11 +1,11 @@
 import cmath
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 from scipy import optimize
 
-from . import devices, netlist, paper, sizing as sizer
+from . import cell, devices, netlist, paper
 from .headroom import Corner
 from .paper import BOLTZMANN, CHARGE, SOURCE_KELVIN
 
@@ -36,6 +36,12 @@ class OperatingPoint:
     units: dict  # role: devices.Bipolar or devices.Mosfet of one unit
 
 
+def resistances(sizing, corner):
+    """Every rppd array's resistance in ohm at the corner's resistor corner and temperature, by role."""
+    return {role: netlist.resistance(array, f"res_{corner.res}", corner.temperature)
+            for role, array in cell.arrays(sizing).items() if array.kind == "rppd"}
+
+
 def operating_point(sizing, corner=Corner()):
     """The DC point that the mirrors and replicas set, read from the device tables.
 
@@ -44,8 +50,7 @@ def operating_point(sizing, corner=Corner()):
     node M. The Q1 and Q2 replicas' sources also feed their devices' base currents.
     """
     vdd, T, mos = corner.vdd, corner.temperature, corner.mos
-    found = sizer.arrays(sizing)
-    ohm = {role: netlist.resistance(array, f"res_{corner.res}", T) for role, array in found.items() if array.kind == "rppd"}
+    ohm = resistances(sizing, corner)
 
     # mirrors: the pMOS reference diode is fed by an nMOS copy with its drain on the pMOS gate line
     gate_line = vdd - devices.mirror_vgs("pmirror", mos, T)
@@ -53,7 +58,7 @@ def operating_point(sizing, corner=Corner()):
     scale = feed / sizing.reference
 
     def source(units, node):
-        return units * sizer.PMOS_MIRROR["current"] * scale * devices.mirror_ratio(
+        return units * cell.PMOS_MIRROR["current"] * scale * devices.mirror_ratio(
             "pmirror", _within(vdd - node, devices.MIRROR_VDS), mos, T)
 
     # node M's replica and M3's gate
@@ -80,7 +85,7 @@ def operating_point(sizing, corner=Corner()):
     m4_sink = 0.0
     m4_replica = devices.pmos_unit(sizing.m4_replica_current / sizing.m4_replica_units, mos, T, vsd=0.6)
     for _ in range(3):
-        m4_sink = sizing.m4_sink_units * sizer.NMOS_MIRROR["current"] * scale * devices.mirror_ratio(
+        m4_sink = sizing.m4_sink_units * cell.NMOS_MIRROR["current"] * scale * devices.mirror_ratio(
             "nmirror", _within(vdd - m4_replica.vgs, devices.MIRROR_VDS), mos, T)
         m4_replica = devices.pmos_unit(m4_sink / sizing.m4_replica_units, mos, T, vsd=_within(m4_replica.vgs, devices.PMOS_VSD))
 
@@ -145,6 +150,7 @@ def operating_point(sizing, corner=Corner()):
 class Circuit:
     elements: list
     kelvin: float
+    junctions: dict = field(default_factory=dict)  # npn role: (intrinsic g_m in S, collector current in A)
 
     def add(self, role, *element):
         self.elements.append((role, element))
@@ -168,7 +174,7 @@ def _npn(circuit, role, c, b, e, unit, units):
     circuit.add(role, "G", c, inner_emitter, inner_base, inner_emitter, g)
     circuit.add(role, "N", c, inner_emitter, 2 * CHARGE * current)
     circuit.add(role, "N", inner_base, inner_emitter, 2 * CHARGE * current / unit.beta)
-    return g, current
+    circuit.junctions[role] = (g, current)
 
 
 def _mos(circuit, role, d, g, s, unit, units, bulk=GROUND):
@@ -189,10 +195,9 @@ def small_signal(sizing, corner=Corner(), point=None):
     point = point or operating_point(sizing, corner)
     T = corner.temperature
     circuit = Circuit([], T + 273.15)
-    found = sizer.arrays(sizing)
-    ohm = {role: netlist.resistance(array, f"res_{corner.res}", T) for role, array in found.items() if array.kind == "rppd"}
+    ohm = resistances(sizing, corner)
     farad = {role: devices.cmim_farad(array.side, corner.cap, T) * array.units
-             for role, array in found.items() if array.kind == "cmim"}
+             for role, array in cell.arrays(sizing).items() if array.kind == "cmim"}
 
     # bench
     circuit.add("source", "R", "src", GROUND, sizing.source, False)
@@ -427,29 +432,24 @@ def noise_terms(sizing, frequency, corner=Corner()):
 
 # LINEARITY
 
-def iip3_dbm(sizing, frequency=1.0e9, corner=Corner(), circuit=None):
-    """IIP3 in dBm of available source power, from Q1's cubic term alone.
+def iip3_dbm(sizing, frequency=1.0e9, corner=Corner()):
+    """IIP3 in dBm of available source power, from Q1's cubic term alone."""
+    return circuit_iip3_dbm(small_signal(sizing, corner), frequency)
 
-    Q1's junction current is I_S exp(v / V_T) with the table's g, so its cubic coefficient is
-    g^3 / (6 I_C^2). Two equal tones of amplitude E at the source give an IM3 current of 3/4 a_3 |v_be|^3,
-    which reaches the output through the same circuit as a current from Q1's collector to its inner emitter.
+
+def circuit_iip3_dbm(circuit, frequency):
+    """IIP3 of a circuit from the cubic term of its npn "q1".
+
+    The junction current is I_S exp(v / V_T) with the table's g, so its cubic coefficient is g^3 / (6 I_C^2).
+    Two equal tones of amplitude E at the source give an IM3 current of 3/4 a_3 |v_be|^3, which reaches the
+    output through the same circuit as a current from Q1's collector to its inner emitter.
     """
-    circuit = circuit or small_signal(sizing, corner)
     solution = Solution(circuit, frequency)
-    g, current = _junction(circuit, "q1")
+    g, current = circuit.junctions["q1"]
     a_3 = g**3 / (6 * current**2)
     v_be = solution.v("q1.b") - solution.v("q1.e")
     output = solution.v("outp") - solution.v("outn")
     transfer = solution._z("m") - solution._z("q1.e")  # per amp from Q1's collector into its inner emitter
     amplitude = math.sqrt(abs(output) / (0.75 * a_3 * abs(v_be) ** 3 * abs(transfer)))
-    watts = amplitude**2 / (8 * sizing.source)
+    watts = amplitude**2 / (8 * solution._source_resistance())
     return 10 * math.log10(watts / 1e-3)
-
-
-def _junction(circuit, role):
-    for element_role, element in circuit.elements:
-        if element_role == role and element[0] == "G":
-            g = element[5]
-        if element_role == role and element[0] == "N" and element[2] == f"{role}.e" and element[1] != f"{role}.b":
-            current = element[3] / (2 * CHARGE)
-    return g, current

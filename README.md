@@ -32,7 +32,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/lna.toml` is signed
 
 | folder | contents |
 |---|---|
-| src/cauldron_lna/ | the package: the paper's equations, noise factor, device tables (`data/`), headroom, sizer, predictions, array description, netlister, tiler (`layout/`) and command line |
+| src/cauldron_lna/ | the package: the paper's equations, noise factor, device tables (`data/`), headroom, sizer, the LNA's record and arrays (`cell`), predictions, array description, netlister, tiler (`layout/`) and command line |
 | scripts/ | the characterisation that makes the device tables |
 | designs/ | design inputs, one TOML file each: the arrays and the LNA's targets |
 | benches/ | the LNA's ngspice benches, run by `signoff` |
