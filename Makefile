@@ -25,8 +25,8 @@ $(VENV)/installed: pyproject.toml
 netlists: sizing
 	$(TOOL) netlist --arrays $(ARRAYS) --sizing $(SIZING) --out build/spice
 
-layouts: $(VENV)/installed
-	$(TOOL) layout --arrays $(ARRAYS) --out build/gds
+layouts: sizing
+	$(TOOL) layout --arrays $(ARRAYS) --sizing $(SIZING) --out build/gds
 
 signoff:
 	signoff run $(CONFIG)

@@ -51,10 +51,13 @@ def _predict(options):
 
 
 def _layout(options):
-    from . import layout
+    from . import cell, layout
+    from .layout import lna
 
     for array in arrays.load(options.arrays):
         print(layout.write(array, options.out))
+    if options.sizing:
+        print(lna.write(cell.arrays(cell.read(options.sizing)), options.out))
 
 
 def _ratings(options):
@@ -107,8 +110,7 @@ def main(argv=None):
         command = commands.add_parser(name, help=about)
         command.add_argument("--arrays", default="designs/arrays.toml", help="array description (TOML)")
         command.add_argument("--out", default=out, help="output folder")
-        if name == "netlist":
-            command.add_argument("--sizing", help="sizing record (JSON) to write the lna subcircuit from")
+        command.add_argument("--sizing", help=f"sizing record (JSON) to {name.replace('list', 'list the')} lna cell from")
         command.set_defaults(run=run)
     command = commands.add_parser("size", help="size the LNA from its design targets")
     command.add_argument("--design", default="designs/lna.toml", help="design targets (TOML)")
