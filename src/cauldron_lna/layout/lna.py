@@ -2,24 +2,34 @@ import heapq
 import math
 from dataclasses import dataclass, field
 
+from pathlib import Path
+
 import klayout.db as db
 import numpy as np
 
-from . import cmim, kit, mos, npn, rppd, tiles
+from . import cmim, kit, mos, npn, rppd, spacing, tiles, wiring
 from .tiles import VIA_IN_METAL, VIA_SIZE, VIA_SPACE
-from .wiring import CUT_RATING, RATING
+from .wiring import CUT_RATING, RATING, Wiring
 
 TILERS = {"nmos": mos.tile, "pmos": mos.tile, "npn13g2": npn.tile, "rppd": rppd.tile, "cmim": cmim.tile}
 
 # FLOORPLAN
-# Shelves from the bottom, each filled left to right. The core shelf keeps X (in) and M short: C_4, C_1
-# and R_b beside Q2's emitter, C_2 between Q2's base and Q1.
+# Shelves from the bottom, each filled left to right. An entry is a role, or (role, turn, anchor): the
+# turn (in quarters, anticlockwise) is for a cmim, whose plates then leave sideways, and the anchor
+# (edge, role, offset) puts the array's left or right edge, or its centre, at that offset from the
+# anchor's centre, never further left than the shelf has reached.
+# The npn13G2 pins leave downwards (b and e) and upwards (c), and a cmim's plates at its bottom and top, so
+# the core is drawn round them. C_1's bottom plate, R_b and C_4's bottom plate land beside Q2's emitter,
+# below their shelf, which keeps X short; Q1 stands over C_1, so its base lands beside C_1's top plate.
+# M4 and M3 stand over Q1 with node M's landings in the gap between them, over Q1's collector, and C_2
+# stands over that gap. Each load stands over its driver.
 SHELVES = (
     ("cg3", "cd1", "cd2", "cd4", "cq1r"),
     ("q1r", "rq1r", "q2r", "rq2rb", "rq2re", "rb1", "rb2", "rb4", "m3r", "rm1", "rm2"),
-    ("c4", "c1", "rb", "q2", "c2", "q1"),
-    ("rl1", "rl2", "m3", "m4", "m4r"),
-    ("nref", "npf", "n4"),
+    ("c4", "c1", "q2", "rb"),
+    (("q1", 0, ("centre", "c1", 0)), ("rl1", 0, ("centre", "q2", 0))),
+    (("m4", 0, ("right", "q1", -8000)), ("m3", 0, ("left", "q1", 8000)), "rl2"),
+    (("c2", 0, ("centre", "q1", 0)), "m4r", "nref", "npf", "n4"),
     ("pm3", "pref"),
     ("pq2",),
     ("pq1",),
@@ -58,18 +68,26 @@ MOS_TERMINALS = {"c": "d", "b": "g", "e": "s"}
 # the block's ports, each labelled on the landing of one array terminal
 PORTS = {"in": ("q2", "e"), "outp": ("rl1", "b"), "outn": ("rl2", "b"), "iref": ("nref", "d"), "vdd": ("rl2", "a"),
          "vss": ("q1", "e")}
+# Magic joins an npn13G2's terminals to its net's named node, so each inner net of Q1 and Q2 is named on the
+# landing of that terminal; unnamed, the node falls wherever Magic puts it (on b1, at R_B1's far end).
+NAMED = {"b1": ("q1", "b"), "m": ("q1", "c"), "b2": ("q2", "b")}
 CLOSED = ("c1", "c2", "c4")  # RF coupling capacitors, which no route passes under
 ROUTE_ORDER = ("in", "m", "b2", "outp", "outn", "b1", "g4", "g3", "vb1", "b1r", "vb2", "b2r", "e2r", "mr", "vb4",
                "pg", "iref", "vdd", "vss")
 
 # ROUTING
+# X, Q1's base and node M carry the signal at low impedance, where a route's resistance adds noise in series
+# with the source or with Q1's r_b (9.8 ohm for 14 units), so they are wide; the outputs, where capacitance
+# costs more than resistance, stay narrow.
+WIDTHS = {"in": 4000, "b1": 4000, "m": 4000, "b2": 2000, "g4": 2000, "vdd": 2000, "vss": 2000}
+# A bias resistor's end joins its wide net with a narrow route, which adds less capacitance.
+BIAS_FEEDS = {("rb1", "b"), ("rb2", "b"), ("rb4", "b")}
 PITCH = 1000  # nm, the router's grid
 SPACE = 500  # nm between wires of two nets, over twice Mn.e
 NARROW = 1000  # nm, a signal or bias route
 WIDE = 2000  # nm, a supply route or one of a net carrying over CURRENT_MA_NARROW
-REACH = 3000  # nm from an array's edge to the centre of a landing
 STUB = 600  # nm, width of a Metal2 escape from a Metal1 or gate pin
-EMITTER_DROP = 4000
+NPN_ESCAPE = 4000  # nm, least width of an npn base's or collector's escape
 LATERAL = 3000  # nm sideways for each landing of a pair that leaves one side a segment pitch apart  # nm further out for an npn emitter's landing, past the base's
 TOP_VIA = (125, 0)  # TopVia1
 TV_SIZE, TV_SPACE, TV_IN_TM1 = 420, 420, 420
@@ -91,6 +109,9 @@ class Landing:
     layer: int  # index into ROUTER_LAYERS
     point: db.Point
     current: float  # mA
+    metal: tuple = None  # the escape's own metal at the point
+    width: int = NARROW  # nm, of the pad and the route that joins it
+    bars: list = field(default_factory=list)  # (metal, Box) the escape drew on the pin's own metal
 
 
 @dataclass
@@ -98,8 +119,31 @@ class Route:
     net: str
     width: int
     current: float
-    paths: list = field(default_factory=list)  # each a list of (layer, j, i)
+    paths: list = field(default_factory=list)  # each (a list of (layer, j, i), its width)
     ends: list = field(default_factory=list)  # the node of each landing
+
+
+@dataclass
+class Drawn:
+    """The lna cell and what drew it."""
+    layout: db.Layout
+    cell: db.Cell
+    found: dict  # role: Array
+    sheets: dict  # role: the array's Sheet
+    origins: dict  # role: Trans of its placement
+    landings: dict  # net: [Landing]
+    routes: dict  # net: Route
+
+    def joins(self):
+        """(landing, its npn wiring in the lna cell, the array's limit) of every npn terminal."""
+        found = []
+        for landings in self.landings.values():
+            for landing in landings:
+                array = self.found[landing.role]
+                if array.kind == "npn13g2" and landing.terminal in ("b", "c", "e"):
+                    wired = npn_wiring(self.sheets[landing.role], self.origins[landing.role], landing)
+                    found.append((landing, wired, npn.wiring_limit(array)))
+        return found
 
 
 # DRAWING
@@ -142,8 +186,9 @@ class Top:
         for index in range(lower, upper):
             self.cuts(VIAS[index - 1], box, VIA_SIZE, VIA_SPACE, VIA_IN_METAL, least)
 
-    def label(self, name, spec, box):
-        self.box((spec[0], kit.PIN), box.left, box.bottom, box.right, box.top)
+    def label(self, name, spec, box, pin=True):
+        if pin:
+            self.box((spec[0], kit.PIN), box.left, box.bottom, box.right, box.top)
         self.cell.shapes(self.layout.layer(spec[0], kit.LABEL)).insert(db.Text(name, db.Trans(box.center().to_v())))
 
 
@@ -167,70 +212,87 @@ def pins(layout, cell):
 
 # FLOORPLAN
 
+def entries(shelf):
+    """(role, turn, anchor) of each entry of a shelf."""
+    return [(entry, 0, None) if isinstance(entry, str) else entry for entry in shelf]
+
+
 def placement(found, sheets):
-    """The origin of each array's cell, shelf by shelf, so that its bounding box stands in its slot."""
-    known = {role for shelf in SHELVES for role in shelf}
+    """The placement (Trans) of each array's cell, shelf by shelf, with its bounding box in its slot."""
+    known = {role for shelf in SHELVES for role, _, _ in entries(shelf)}
     unplaced = set(found) - known
     if unplaced:
         raise LayoutError(f"the floorplan has no place for {', '.join(sorted(unplaced))}")
-    shelves = [[role for role in shelf if role in found] for shelf in SHELVES]
-    shelves = [shelf for shelf in shelves if shelf]
-    widths = [sum(sheets[role].cell.bbox().width() for role in shelf) + GAP * (len(shelf) - 1) for shelf in shelves]
-    widest = max(widths)
-    origins, y = {}, 0
-    for shelf, width in zip(shelves, widths):
-        x = (widest - width) // 2
-        height = max(sheets[role].cell.bbox().height() for role in shelf)
-        for role in shelf:
-            box = sheets[role].cell.bbox()
-            origins[role] = db.Vector(tiles.grid(x - box.left), tiles.grid(y - box.bottom))
-            x += box.width() + GAP
+    placed, y = {}, 0
+    for shelf in SHELVES:
+        shelf = [entry for entry in entries(shelf) if entry[0] in found]
+        if not shelf:
+            continue
+        x, height = 0, 0
+        for role, turn, anchor in shelf:
+            if turn and found[role].kind != "cmim":
+                raise LayoutError(f"{found[role].name}: only a cmim array may be turned")
+            box = sheets[role].cell.bbox().transformed(db.Trans(turn, False, 0, 0))
+            left = x
+            if anchor and anchor[1] in placed:
+                edge, other, offset = anchor
+                centre = placed[other][1].center().x + offset
+                left = max(x, {"left": centre, "right": centre - box.width(), "centre": centre - box.width() // 2}[edge])
+            trans = db.Trans(turn, False, tiles.grid(left - box.left), tiles.grid(y - box.bottom))
+            placed[role] = (trans, sheets[role].cell.bbox().transformed(trans))
+            x = placed[role][1].right + GAP
+            height = max(height, box.height())
         y += height + GAP
-    return origins
+    return {role: trans for role, (trans, _) in placed.items()}
 
 
 # ESCAPES
 
-def escape(top, array, role, terminal, pin, bbox, net, width, current, pins_of_array):
+def escape(top, array, role, terminal, pin, bbox, net, width, current, turned=False):
     """Draw the terminal's way out of its array and return its Landing. bbox is the placed array's box, and
-    pins_of_array all its placed pins."""
+    turned says whether the array stands turned."""
     spec, box = pin
     kind = array.kind
     layer = METALS.index(spec) + 1 if spec in METALS else 6
     center = box.center()
     half = width // 2
+    reach = landing_reach(width)
 
     def land_m2(x, y):
         """A Metal2 landing at (x, y): its pad, Via2 and the router's Metal3."""
         pad = db.Box(x - half, y - half, x + half, y + half)
         top.stack(pad, 2, 3, current)
-        return Landing(net, role, terminal, 0, db.Point(x, y), current)
+        return Landing(net, role, terminal, 0, db.Point(x, y), current, kit.METAL2)
 
     def m1_pin_up_or_down(x, upward, stub=STUB):
         """A Metal1 pin: Via1 at x on the pin, then Metal2 out through the ring."""
         y = center.y
         cut = db.Box(x - stub // 2, box.bottom, x + stub // 2, box.top)
         top.cuts(kit.VIA1, cut, VIA_SIZE, VIA_SPACE, VIA_IN_METAL, max(1, math.ceil(current / CUT_RATING - 1e-9)))
-        end = bbox.top + REACH if upward else bbox.bottom - REACH
+        end = bbox.top + reach if upward else bbox.bottom - reach
         top.box(kit.METAL2, x - stub // 2, box.bottom if upward else box.top, x + stub // 2, end)
         return land_m2(x, end)
 
     if terminal == "vss":
-        if kind in ("nmos", "pmos"):
-            # the ring's bottom bar, out downwards below the row
-            return m1_pin_up_or_down(bbox.center().x, False)
-        # the ring's left bar at mid-height, out leftwards; nothing else leaves these kinds on the left
-        y = bbox.center().y
-        x = bbox.left + tiles.RING_WIDTH // 2
+        # The ring leaves on a side that no other pin of the array uses: below a MOS row or a turned cmim,
+        # else on the left at mid-height. Its Via1 sits on the middle of the ring's bar.
+        ring = tiles.RING_WIDTH // 2
+        if kind in ("nmos", "pmos") or turned:
+            x, y = bbox.center().x, bbox.bottom + ring
+            top.cuts(kit.VIA1, db.Box(x - STUB, y - STUB // 2, x + STUB, y + STUB // 2), VIA_SIZE, VIA_SPACE, VIA_IN_METAL)
+            end = bbox.bottom - reach
+            top.box(kit.METAL2, x - STUB // 2 - 250, end, x + STUB // 2 + 250, y + STUB // 2)
+            return land_m2(x, end)
+        x, y = bbox.left + ring, bbox.center().y
         top.cuts(kit.VIA1, db.Box(x - STUB // 2, y - STUB, x + STUB // 2, y + STUB), VIA_SIZE, VIA_SPACE, VIA_IN_METAL)
-        end = bbox.left - REACH
+        end = bbox.left - reach
         top.box(kit.METAL2, end, y - STUB // 2 - 250, x + STUB // 2, y + STUB // 2 + 250)
         return land_m2(end, y)
     if kind in ("nmos", "pmos"):
         if terminal in ("d", "s"):
             # the Metal2 bus, run out through the ring's side
             rightward = terminal == "d"
-            end = bbox.right + REACH if rightward else bbox.left - REACH
+            end = bbox.right + reach if rightward else bbox.left - reach
             top.box(kit.METAL2, box.right if not rightward else box.left, box.bottom, end, box.top)
             return land_m2(end, center.y)
         if terminal == "g":
@@ -238,13 +300,13 @@ def escape(top, array, role, terminal, pin, bbox, net, width, current, pins_of_a
             # enclosure there and clears the drain bus.
             x, y = center.x, center.y
             top.box(kit.VIA1, x - VIA_SIZE // 2, y - VIA_SIZE // 2, x + VIA_SIZE // 2, y + VIA_SIZE // 2)
-            top.box(kit.METAL2, x - STUB // 2, y - VIA_SIZE // 2 - 5, x + STUB // 2, bbox.top + REACH)
-            return land_m2(x, bbox.top + REACH)
+            top.box(kit.METAL2, x - STUB // 2, y - VIA_SIZE // 2 - 5, x + STUB // 2, bbox.top + reach)
+            return land_m2(x, bbox.top + reach)
         if terminal == "vdd":
             # the n-well tie, out leftwards beside the source, which is vdd too
             x, y = box.left + STUB, center.y
             top.cuts(kit.VIA1, db.Box(x - STUB // 2, box.bottom, x + STUB // 2, box.top), VIA_SIZE, VIA_SPACE, VIA_IN_METAL)
-            end = bbox.left - REACH
+            end = bbox.left - reach
             top.box(kit.METAL2, end, box.bottom, x + STUB // 2, box.top)
             return land_m2(end, y)
     if kind == "rppd":
@@ -253,7 +315,7 @@ def escape(top, array, role, terminal, pin, bbox, net, width, current, pins_of_a
         if array.connection == "series" and array.units % 2 == 0:
             # Both ends of an even series chain sit at the bottom, a segment pitch apart, so each landing
             # moves out sideways, a to the left and b to the right.
-            x, y = center.x, bbox.bottom - REACH
+            x, y = center.x, bbox.bottom - reach
             lateral = -LATERAL if terminal == "a" else LATERAL
             top.cuts(kit.VIA1, db.Box(x - stub // 2, box.bottom, x + stub // 2, box.top), VIA_SIZE, VIA_SPACE,
                      VIA_IN_METAL, max(1, math.ceil(current / CUT_RATING - 1e-9)))
@@ -262,41 +324,62 @@ def escape(top, array, role, terminal, pin, bbox, net, width, current, pins_of_a
             return land_m2(x + lateral, y)
         return m1_pin_up_or_down(center.x, upward, stub)
     if kind == "npn13g2":
+        # Wide escapes keep each terminal's added wiring small against the array's own r_b + r_e. The emitter's
+        # is a Metal5 plate under the whole first row, which nothing else inside the ring uses.
+        x = (box.left + box.right) // 2
+        wide = max(NPN_ESCAPE, box.width()) // 2
         if terminal == "b":
-            end = bbox.bottom - REACH
-            top.box(kit.METAL3, box.left, end - half, box.right, box.bottom)
-            x = (box.left + box.right) // 2
-            top.box(kit.METAL3, x - half, end - half, x + half, end + half)
-            return Landing(net, role, terminal, 0, db.Point(x, end), current)
+            end = bbox.bottom - reach
+            bars = [(kit.METAL3, top.box(kit.METAL3, x - wide, end - half, x + wide, box.bottom)),
+                    (kit.METAL3, top.box(kit.METAL3, x - half, end - half, x + half, end + half))]
+            return Landing(net, role, terminal, 0, db.Point(x, end), current, kit.METAL3, bars=bars)
         if terminal == "c":
-            end = bbox.top + REACH
-            top.box(kit.METAL4, box.left, box.top, box.right, end + half)
-            x = (box.left + box.right) // 2
-            top.box(kit.METAL4, x - half, end - half, x + half, end + half)
-            return Landing(net, role, terminal, 1, db.Point(x, end), current)
+            end = bbox.top + reach
+            bars = [(kit.METAL4, top.box(kit.METAL4, x - wide, box.top, x + wide, end + half)),
+                    (kit.METAL4, top.box(kit.METAL4, x - half, end - half, x + half, end + half))]
+            return Landing(net, role, terminal, 1, db.Point(x, end), current, kit.METAL4, bars=bars)
         if terminal == "e":
-            end = bbox.bottom - REACH - EMITTER_DROP
-            top.box(kit.METAL5, box.left, end - half, box.right, box.bottom)
-            x = (box.left + box.right) // 2
-            top.stack(db.Box(x - half, end - half, x + half, end + half), 4, 5, current)
-            return Landing(net, role, terminal, 1, db.Point(x, end), current)
-    if kind == "cmim":
-        x = center.x
+            # the plate's landing at its left end, clear of the base's at the middle
+            end = bbox.bottom - reach
+            inset = tiles.RING_WIDTH + tiles.RING_GAP
+            plate = db.Box(bbox.left + inset, end - half, bbox.right - inset, box.bottom)
+            x = min(plate.left + half, x - 2 * (half + NPN_ESCAPE))
+            pad = db.Box(x - half, end - half, x + half, end + half)
+            bars = [(kit.METAL5, top.box(kit.METAL5, min(plate.left, pad.left), plate.bottom, plate.right, plate.top)),
+                    (kit.METAL5, pad)]
+            top.stack(pad, 4, 5, current)
+            return Landing(net, role, terminal, 1, db.Point(x, end), current, kit.METAL5, bars=bars)
+    if kind == "cmim" and terminal in ("top", "bot"):
+        # out through the nearest side of the ring, the array turned or not
+        end, across = outward(box, bbox, reach)
         stub = max(width, kit.rule("TM1_a") + 360)
+        run = db.Box(center, end).enlarged(*((0, stub // 2) if across == "y" else (stub // 2, 0)))
+        pad = db.Box(end.x - stub // 2, end.y - stub // 2, end.x + stub // 2, end.y + stub // 2)
         if terminal == "bot":
-            end = bbox.bottom - REACH
-            top.box(kit.METAL5, x - stub // 2, end - half, x + stub // 2, box.top)
-            top.stack(db.Box(x - half, end - half, x + half, end + half), 4, 5, current)
-            return Landing(net, role, terminal, 1, db.Point(x, end), current)
-        if terminal == "top":
-            end = bbox.top + REACH
-            pad = db.Box(x - stub // 2, end - stub // 2, x + stub // 2, end + stub // 2)
-            top.box(kit.TOPMETAL1, x - stub // 2, box.bottom, x + stub // 2, pad.top)
+            top.box(kit.METAL5, run.left, run.bottom, run.right, run.top)
+        else:
+            top.box(kit.TOPMETAL1, run.left, run.bottom, run.right, run.top)
+            top.box(kit.TOPMETAL1, pad.left, pad.bottom, pad.right, pad.top)
             top.box(kit.METAL5, pad.left, pad.bottom, pad.right, pad.top)
             top.cuts(TOP_VIA, pad, TV_SIZE, TV_SPACE, TV_IN_TM1)
-            top.stack(db.Box(x - half, end - half, x + half, end + half), 4, 5, current)
-            return Landing(net, role, terminal, 1, db.Point(x, end), current)
+        top.stack(db.Box(end.x - half, end.y - half, end.x + half, end.y + half), 4, 5, current)
+        return Landing(net, role, terminal, 1, end, current, kit.METAL5)
     raise LayoutError(f"{array.name}: no way out for terminal {terminal!r} of kind {kind} (pin on layer {layer})")
+
+
+def landing_reach(width):
+    """How far beyond its array a landing of a route of width nm stands, so that legal() leaves its node free of
+    the array: the array's claim, then the route's own reach and one node more, on the half-pitch grid."""
+    return SPACE + PITCH // 2 + (Grid.reach(width) + 1) * PITCH + PITCH // 2
+
+
+def outward(box, bbox, reach):
+    """The landing reach beyond the side of bbox that a pin box faces, and the axis the run to it crosses."""
+    centre, middle = box.center(), bbox.center()
+    dx, dy = centre.x - middle.x, centre.y - middle.y
+    if abs(dy) * bbox.width() >= abs(dx) * bbox.height():
+        return db.Point(centre.x, bbox.top + reach if dy > 0 else bbox.bottom - reach), "x"
+    return db.Point(bbox.right + reach if dx > 0 else bbox.left - reach, centre.y), "y"
 
 
 def array_middle(bbox):
@@ -342,9 +425,14 @@ class Grid:
         else:
             region[region == 0] = owner
 
+    @staticmethod
+    def reach(width):
+        """Nodes on each side of a route of width nm that must hold no other net's metal."""
+        return math.ceil(SPACE / PITCH + 0.5 + width / (2 * PITCH)) - 1
+
     def legal(self, number, width):
         """Nodes where a route of net number and width keeps SPACE from every other net's metal."""
-        reach = math.ceil(SPACE / PITCH + 0.5 + width / (2 * PITCH)) - 1
+        reach = self.reach(width)
         foreign = (self.owner != 0) & (self.owner != number)
         blocked = foreign.copy()
         for layer in range(len(ROUTER_LAYERS)):
@@ -420,7 +508,10 @@ def draw_path(top, grid, path, width, current):
 
 
 def route_width(net, current):
-    return WIDE if net in ("vdd", "vss") or current > RATING[kit.METAL3] * NARROW / 1000 / 1.5 else NARROW
+    """A net's route width: its own where WIDTHS names one, else wide enough for its current with room."""
+    if net in WIDTHS:
+        return WIDTHS[net]
+    return WIDE if current > RATING[kit.METAL3] * NARROW / 1000 / 1.5 else NARROW
 
 
 class RoutingError(LayoutError):
@@ -433,28 +524,37 @@ ATTEMPTS = 12
 
 
 def route_net(grid, net, number, width, current, landings):
-    """Join every landing of one net on the grid, claiming its nodes as it goes."""
+    """Join every landing of one net on the grid, each at its own width, claiming its nodes as it goes."""
     route = Route(net, width, current)
-    allowed = grid.legal(number, width)
     route.ends = [(landing.layer, *grid.node(landing.point)) for landing in landings]
-    for end in route.ends:
-        if not allowed[end]:
+    legal = {}
+
+    def allowed(at):
+        if at not in legal:
+            legal[at] = grid.legal(number, at)
+        return legal[at]
+
+    for end, landing in zip(route.ends, landings):
+        if not allowed(landing.width)[end]:
             raise RoutingError(net, f"the landing at {grid.point(end[1], end[2])} is boxed in by another net")
     first = route.ends[0]
     tree = {first}
-    for end in sorted(route.ends[1:], key=lambda e: abs(e[1] - first[1]) + abs(e[2] - first[2])):
+    # the net's own width first, then its narrow feeds, each from the nearest
+    order = sorted(zip(route.ends[1:], landings[1:]),
+                   key=lambda pair: (pair[1].width < width, abs(pair[0][1] - first[1]) + abs(pair[0][2] - first[2])))
+    for end, landing in order:
         if end in tree:
             continue
-        path = search(grid, allowed, [end], list(tree))
+        path = search(grid, allowed(landing.width), [end], list(tree))
         if path is None:
             raise RoutingError(net, f"no route from {grid.point(end[1], end[2])} to the rest of the net")
-        route.paths.append(path)
+        route.paths.append((path, landing.width))
         tree |= set(path)
-        half = width // 2
+        half = landing.width // 2
         for layer, j, i in path:
             p = grid.point(j, i)
             grid.claim(layer, db.Box(p.x - half, p.y - half, p.x + half, p.y + half), number, grow=0)
-        allowed = grid.legal(number, width)
+        legal.clear()
     return route
 
 
@@ -494,8 +594,8 @@ def build(found):
     top = Top(layout)
     placed = {}
     for role, sheet in sheets.items():
-        top.cell.insert(db.CellInstArray(sheet.cell.cell_index(), db.Trans(origins[role])))
-        placed[role] = sheet.cell.bbox().moved(origins[role])
+        top.cell.insert(db.CellInstArray(sheet.cell.cell_index(), origins[role]))
+        placed[role] = sheet.cell.bbox().transformed(origins[role])
 
     nets = nets_of(found)
     total = supply_current(found)
@@ -511,13 +611,16 @@ def build(found):
         width = route_width(net, currents[net])
         for role, terminal in terminals:
             sheet = sheets[role]
-            found_pins = {name: (spec, box.moved(origins[role])) for name, (spec, box) in pins(layout, sheet.cell).items()}
+            found_pins = {name: (spec, box.transformed(origins[role])) for name, (spec, box) in pins(layout, sheet.cell).items()}
             if terminal not in found_pins:
                 raise LayoutError(f"{found[role].name}: no pin {terminal!r}")
             pin = found_pins[terminal]
             current = found[role].current_of(terminal)
+            own = NARROW if (role, terminal) in BIAS_FEEDS else width
             top.net = net
-            landing = escape(top, found[role], role, terminal, pin, placed[role], net, width, current, found_pins)
+            landing = escape(top, found[role], role, terminal, pin, placed[role], net, own, current,
+                             origins[role].rot % 2 == 1)
+            landing.width = own
             landings.setdefault(net, []).append(landing)
     top.net = None
 
@@ -533,15 +636,15 @@ def build(found):
                     grid.claim(layer, box.enlarged(SPACE, SPACE), -1)
                     continue
                 # routes may pass over an array on a metal it does not use
-                drawn = db.Region(sheets[role].cell.begin_shapes_rec(layout.layer(*spec))).moved(origins[role])
+                drawn = db.Region(sheets[role].cell.begin_shapes_rec(layout.layer(*spec))).transformed(origins[role])
                 for polygon in drawn.merged().each():
                     grid.claim(layer, polygon.bbox().enlarged(SPACE, SPACE), -1)
         for layer, box, net in top.owned:
             grid.claim(layer, box, numbers[net])
         for net, found_landings in landings.items():
-            # a pitch more than the pad, so that no other route boxes the landing in
-            reserve = widths[net] // 2 + PITCH
             for landing in found_landings:
+                # a pitch more than the pad, so that no other route boxes the landing in
+                reserve = landing.width // 2 + PITCH
                 p = landing.point
                 grid.claim(landing.layer, db.Box(p.x - reserve, p.y - reserve, p.x + reserve, p.y + reserve), numbers[net])
         try:
@@ -549,45 +652,75 @@ def build(found):
             break
         except RoutingError as error:
             if attempt == ATTEMPTS - 1:
-                raise LayoutError(f"{error}, after {ATTEMPTS} orders of the nets") from None
+                failure = LayoutError(f"{error}, after {ATTEMPTS} orders of the nets")
+                failure.cell = top.cell  # placed and escaped, for a look at what blocked it
+                raise failure from None
             order.remove(error.net)
             order.insert(0, error.net)
 
     for net, route in routes.items():
-        half = route.width // 2
         for landing, (layer, j, i) in zip(landings[net], route.ends):
+            half = landing.width // 2
             # a short jog from the landing to its node, on the landing's layer
             node = grid.point(j, i)
             top.box(ROUTER_LAYERS[layer], min(node.x, landing.point.x) - half, min(node.y, landing.point.y) - half,
                     max(node.x, landing.point.x) + half, max(node.y, landing.point.y) + half)
-        for path in route.paths:
-            draw_path(top, grid, path, route.width, route.current)
+        for path, width in route.paths:
+            draw_path(top, grid, path, width, route.current)
 
-    # the block's ports
-    for name, (role, terminal) in PORTS.items():
-        for landing in landings.get(name, []):
-            if (landing.role, landing.terminal) == (role, terminal):
-                half = route_width(name, currents[name]) // 2
-                p = landing.point
-                top.label(name, ROUTER_LAYERS[landing.layer], db.Box(p.x - half, p.y - half, p.x + half, p.y + half))
-                break
-        else:
-            raise LayoutError(f"port {name}: no landing of {role}.{terminal}")
-    return layout, top.cell, routes, landings, sheets
+    # the block's ports, and the named inner nets
+    for names, pin in ((PORTS, True), (NAMED, False)):
+        for name, (role, terminal) in names.items():
+            if found[role].kind == "nmos":
+                terminal = MOS_TERMINALS.get(terminal, terminal)
+            for landing in landings.get(name, []):
+                if (landing.role, landing.terminal) == (role, terminal):
+                    half = landing.width // 2
+                    p = landing.point
+                    top.label(name, landing.metal, db.Box(p.x - half, p.y - half, p.x + half, p.y + half), pin)
+                    break
+            else:
+                raise LayoutError(f"{'port' if pin else 'net'} {name}: no landing of {role}.{terminal}")
+    return Drawn(layout, top.cell, found, sheets, origins, landings, routes)
+
+
+def npn_wiring(sheet, origin, landing):
+    """An npn terminal's wiring in the lna cell: the array's own, moved to its place, and its escape, fed at the
+    landing."""
+    own = sheet.route(landing.terminal)
+    moved = Wiring(landing.terminal)
+    moved.bars = [(spec, box.transformed(origin)) for spec, box in own.bars] + list(landing.bars)
+    moved.vias = [(spec, box.transformed(origin)) for spec, box in own.vias]
+    moved.taps = [(spec, origin * point) for spec, point in own.taps]
+    moved.feed = (landing.metal, landing.point)
+    return moved
+
+
+def check(drawn):
+    """Refuse a cell that breaks a wide-metal space, an array bar or via short of its current, or an npn
+    terminal whose wiring with its escape reaches a tenth of the array's r_b + r_e."""
+    close = spacing.check(drawn.cell)
+    if close:
+        rule, pair = close[0]
+        raise LayoutError(f"lna: {len(close)} wide-metal space errors, first {rule} at {pair}")
+    for role, sheet in drawn.sheets.items():
+        short = [row for row in wiring.check(drawn.found[role], sheet) if not row.ok]
+        if short:
+            raise LayoutError(f"{drawn.found[role].name}: {short[0].what} on '{short[0].terminal}' has "
+                              f"{short[0].drawn:g} {short[0].unit}, needs {short[0].needed:g}")
+    for landing, wired, limit in drawn.joins():
+        resistance = wiring.solve(drawn.cell, wired).resistance
+        if resistance >= limit:
+            raise LayoutError(f"{drawn.found[landing.role].name}: terminal {landing.terminal} with its escape has "
+                              f"{resistance:.3f} ohm of wiring, a tenth of r_b + r_e is {limit:.3f} ohm")
 
 
 def write(found, folder):
-    layout, cell, routes, landings, sheets = build(found)
-    path = tiles_path(folder)
-    options = db.SaveLayoutOptions()
-    options.select_cell(cell.cell_index())
-    layout.write(str(path), options)
-    return path
-
-
-def tiles_path(folder):
-    from pathlib import Path
-
+    drawn = build(found)
+    check(drawn)
     path = Path(folder) / "lna.gds"
     path.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.select_cell(drawn.cell.cell_index())
+    drawn.layout.write(str(path), options)
     return path

@@ -1,0 +1,166 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from conftest import CASES, ROOT
+
+from cauldron_lna import extracted
+from cauldron_lna.layout import kit
+
+GDS = ROOT / "build" / "gds" / "lna.gds"
+NETLIST = ROOT / "build" / "extracted" / "lna.spice"
+TECH = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "magic", "ihp-sg13g2.tech")
+
+
+@pytest.fixture(scope="module")
+def lna():
+    """The parasitics Magic extracts from the lna layout, extracted again when the layout is newer."""
+    assert GDS.is_file(), f"{GDS}: no layout; run make build"
+    if not NETLIST.is_file() or NETLIST.stat().st_mtime < GDS.stat().st_mtime:
+        assert shutil.which("signoff"), "signoff is not on PATH"
+        run = subprocess.run(["signoff", "extract", "signoff/lna.toml", "lna"], cwd=ROOT, capture_output=True,
+                             text=True, timeout=600)
+        assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    return extracted.read(NETLIST)
+
+
+def tech_lines(path):
+    """The Magic tech file's lines, each include read in its place."""
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] == "include":
+            yield from tech_lines(path.parent / f"{words[1]}.tech")
+        else:
+            yield line
+
+
+def magic_caps(metal):
+    """A metal's nominal area (aF/um2) and fringe (aF/um) capacitance to substrate from the kit's Magic tech file."""
+    assert TECH.is_file(), f"no Magic tech file at {TECH}"
+    variant, found = None, {}
+    for line in tech_lines(TECH):
+        words = line.split()
+        if words[:1] == ["variants"]:
+            variant = "".join(words[1:])
+        elif variant == "()" and words[:2] in (["defaultareacap", metal], ["defaultperimeter", metal]):
+            found.setdefault(words[0], float(words[-1]))
+    assert set(found) == {"defaultareacap", "defaultperimeter"}, f"{TECH}: no nominal caps of {metal}"
+    return found["defaultareacap"], found["defaultperimeter"]
+
+
+def route_of(net):
+    """The top cell's own Metal3 and Metal4 joined through Via3 to the net's port label: its route and landings."""
+    layout = db.Layout()
+    layout.read(str(GDS))
+    top = layout.cell("lna")
+
+    def drawn(spec):
+        index = layout.find_layer(*spec)
+        return db.Region(top.shapes(index)).merged() if index is not None else db.Region()
+
+    metals = {kit.METAL3: drawn(kit.METAL3), kit.METAL4: drawn(kit.METAL4)}
+    cuts = drawn(kit.VIA3)
+    reached = {spec: db.Region() for spec in metals}
+    for spec in metals:
+        index = layout.find_layer(spec[0], kit.LABEL)
+        for shape in top.shapes(index).each() if index is not None else ():
+            if shape.is_text() and shape.text.string == net:
+                point = db.Point(shape.text.x, shape.text.y)
+                reached[spec] += metals[spec].interacting(db.Region(db.Box(point, point).enlarged(1, 1)))
+    assert any(not region.is_empty() for region in reached.values()), f"no port label {net} on Metal3 or Metal4"
+
+    # grow through Via3 until nothing more joins
+    while True:
+        count = sum(region.count() for region in reached.values())
+        reached[kit.METAL4] = metals[kit.METAL4].interacting(reached[kit.METAL4] + cuts.interacting(reached[kit.METAL3]))
+        reached[kit.METAL3] = metals[kit.METAL3].interacting(reached[kit.METAL3] + cuts.interacting(reached[kit.METAL4]))
+        if sum(region.count() for region in reached.values()) == count:
+            return reached
+
+
+def hand_capacitance(shapes):
+    """Area and fringe capacitance to substrate of Metal3 and Metal4 shapes, in fF."""
+    total = 0.0
+    for spec, metal in ((kit.METAL3, "allm3"), (kit.METAL4, "allm4")):
+        area_cap, fringe_cap = magic_caps(metal)
+        region = shapes[spec]
+        total += region.area() * kit.DBU ** 2 * area_cap + region.perimeter() * kit.DBU * fringe_cap
+    return total / 1000
+
+
+# LNA
+
+def test_outp_route_matches_its_extracted_capacitance_to_ground(lna):
+    hand = hand_capacitance(route_of("outp"))
+    found = lna.to_ground("outp")
+
+    # outp is almost all router wire over bare substrate: of its 166 um2 of Metal3 and Metal4, under 5 um2 lie over
+    # other metal. The hand figure, near 11.6 fF, is 1.6 fF of area and 9.9 fF of fringe. Two effects move Magic's
+    # figure away from it, in opposite directions. Neighbouring routes take fringe out of ground, chiefly g4's beside
+    # the 108 um Metal4 run (5.6 fF of coupling), and all the fringe on that run's one side is 3.1 fF or 27%.
+    # outp's metal inside the q2 and rl1 arrays and its Metal2 stub add at most 4.3 fF or 37% by the same
+    # coefficients. The ratio must therefore lie within 0.65 and 1.45, while a reader that kept one of Magic's
+    # split halves or counted each twice would give about 0.5 or 2.
+    assert 0.65 < found / hand < 1.45, f"outp: {found:.2f} fF extracted to ground, {hand:.2f} fF by hand"
+
+
+def test_doc_figures_are_positive(lna):
+    figures = extracted.doc_figures(NETLIST)
+    assert list(figures) == list(extracted.DOC_NETS)
+    assert all(capacitance > 0 for capacitance in figures.values()), figures
+
+
+# CASES
+
+def test_small_case_sums_each_net():
+    found = extracted.read(CASES / "extracted_small.spice")
+    assert found.to_ground("in") == pytest.approx(3.5)
+    assert found.to_ground("out") == pytest.approx(0.25)
+    assert found.coupled("in") == pytest.approx({"out": 1.0})
+    assert found.coupled("out") == pytest.approx({"in": 1.0})
+
+
+def test_device_capacitance_is_not_counted():
+    found = extracted.read(CASES / "extracted_small.spice")
+    assert found.to_ground("top") == 0.0
+    assert found.coupled("top") == {}
+
+
+@pytest.mark.parametrize("text, farads", [("1.23f", 1.23e-15), ("9.40043e-16", 9.40043e-16), ("0.25fF", 0.25e-15),
+                                          ("600a", 600e-18), ("2p", 2e-12), ("1meg", 1e6)])
+def test_values_with_units(text, farads):
+    assert extracted.value(text, "here") == pytest.approx(farads)
+
+
+@pytest.mark.parametrize("case, message", [("extracted_garbled_value.spice", r":4: '1.5q' is not a value"),
+                                           ("extracted_garbled_element.spice", r":4: an element this reader")])
+def test_garbled_line_fails(case, message):
+    with pytest.raises(extracted.ExtractedError, match=message):
+        extracted.read(CASES / case)
+
+
+def test_missing_net_fails():
+    found = extracted.read(CASES / "extracted_small.spice")
+    with pytest.raises(extracted.ExtractedError, match="'outn' is not in the extracted netlist"):
+        found.to_ground("outn")
+
+
+def test_ground_net_fails():
+    found = extracted.read(CASES / "extracted_small.spice")
+    with pytest.raises(extracted.ExtractedError, match="'vss' is the ground"):
+        found.to_ground("vss")
+
+
+def test_missing_file_fails():
+    with pytest.raises(extracted.ExtractedError, match="no such file"):
+        extracted.read(CASES / "extracted_absent.spice")
+
+
+def test_largest_coupling_in_either_order():
+    found = extracted.read(CASES / "extracted_coupling.spice")
+    assert found.largest_coupling("a") == ("c", pytest.approx(3.0))
+    assert found.largest_coupling("d") == ("e", pytest.approx(3.0))
