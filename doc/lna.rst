@@ -7,7 +7,8 @@ its bias replicas and mirrors fed from one reference current at ``iref``. The si
 its record to ``build/lna/sizing.json``. The record and the arrays it implies live in ``cauldron_lna.cell``,
 which the sizer, the predictions and the netlister all read. The netlister writes ``build/spice/lna.spice``
 from that record, and ``cells/lna.spice`` is the committed copy, which signoff's ``[[rebuilt]]`` holds equal
-to it.
+to it. The tiler lays the cell out from the same record to ``build/gds/lna.gds`` (section "Layout"), and
+every row of the specification is measured on the netlist extracted from that layout.
 
 Ports
 -----
@@ -214,60 +215,179 @@ balance: M4 gives 6.5 % of the CS transconductance, so R_L2 comes out 7 % high a
 about 0.6 dB under ngspice's. ``balance_factor`` writes the balance with the factor 2 of (9): R_L2 halves
 and the predicted outn lies about 6 dB over. signoff's faults check catches both.
 
-Schematic figures at the CI corners
------------------------------------
+Layout
+------
 
-``signoff run signoff/lna.toml`` on the default design, with the rows held to the schematic until the layout
-exists (cload 100 fF, cpad 150 fF):
+The tiler (``cauldron_lna.layout.lna``) draws the whole ``lna`` cell from the sizing record to
+``build/gds/lna.gds``. It never reads the netlist, so its own table of nets and array terminals is what LVS
+compares with the netlister's instances.
+
+.. image:: lna_layout.png
+   :width: 600
+
+The picture is made by ``scripts/layout_picture.py`` from ``build/gds/lna.gds``. The cell is 332.5 by
+371.5 um (123,516 um2 of bounding box).
+
+- Every array is the tiler's own array cell, with its dummies and its ptap1 ring, so each device has a guard
+  ring and its vss is that ring. pMOS arrays also carry their n-well tie.
+- Arrays stand on shelves, 16 um apart, that leave room for the landings and the routes. The bias decouplers
+  form the bottom shelf, the replicas and bias resistors the next, and the pMOS mirrors the top three.
+- The core is drawn round the pins. An npn13G2 array's base and emitter leave downwards and its collector
+  upwards, and a cmim's plates leave at its bottom and top. C_1's bottom plate, R_b and C_4's bottom plate
+  therefore land beside Q2's emitter, in the channel below their shelf, and Q1 stands over C_1, so that its
+  base lands beside C_1's top plate. M4 and M3 stand over Q1 with node M's landings in the gap between them,
+  over Q1's collector, and C_2 stands over that gap. R_L1 stands over Q2 and R_L2 beside M3's drain.
+- Each terminal leaves its array through the ring on its own side (an escape) and lands 3.5 to 4.5 um outside
+  it, where a via stack reaches Metal3 or Metal4. MOS drains and sources run out on their Metal2 buses, gates
+  and n-well ties on Metal2 from a Via1. rppd ends and the rings leave on Metal2. An npn13G2's base leaves
+  on Metal3 and its collector on Metal4, each 4 um wide, and its emitters join a Metal5 plate under the whole
+  first row. cmim plates leave on Metal5 and TopMetal1.
+- A grid router (1 um pitch) joins the landings of each net on Metal3, which runs up, and Metal4, which runs
+  across, with Via3 between. Routes pass over an array only on a metal it does not use, and never under C_1,
+  C_2 or C_4. X, Q1's base and node M are 4 um wide, b2, g4 and the supplies 2 um and the rest 1 um. A bias
+  resistor's end joins its net with a 1 um route. If a net finds no way, it goes first and every net is
+  routed again, up to 12 times.
+- The ports are labelled with pins on the landings of Q2's emitter (in), R_L1 and R_L2 (outp, outn, vdd),
+  the nMOS reference (iref) and Q1's emitter plate (vss). Magic puts an npn13G2's terminals on its net's
+  named node, so b1, m and b2 are also named, without a pin, on the landings of Q1's and Q2's terminals.
+  Unnamed, b1's node fell at R_B1's far end, 46 Ohm of route from C_1, and NF read 4.85 dB at tt.
+
+The tiler refuses a layout in which a wide metal keeps less than Mn.e from its neighbour, an array bar or
+via falls short of its stated current, or an npn13G2 terminal's wiring with its escape reaches a tenth of
+the array's r_b + r_e. With its escapes, Q1's base, collector and emitter wiring reads 0.82, 0.78 and
+0.81 Ohm against 0.975 Ohm (``tests/test_lna_layout.py``).
+
+Extraction
+~~~~~~~~~~
+
+The ``lna`` cell is extracted with ``parasitics = "rc"``. Wire resistance is what moves the noise figure:
+in the first whole layout, with 1 um routes and C_1 two arrays away from Q1, 46 Ohm between C_1 and Q1's
+base and 22 Ohm between the input and C_1's bottom plate took NF at tt from 2.88 to 5.55 dB, while "c"
+would have shown none of it. Magic gives no resistance to the wiring inside an npn13G2 array, which the
+effective-resistance tests cover instead (``brief:pex:npn_wire_resistance`` in ``signoff/pending``).
+
+The extracted netlist needs a 1 TOhm shunt at every node (``[spice] options`` in ``signoff/lna.toml``) for
+ngspice to find its operating point in every mismatch sample. Without it, sample 9 at tt failed gmin and
+source stepping and ran for over 15 minutes. With it, the gain of that sample moved by 0.002 dB against a
+larger gmin, and the schematic's figures did not move in the printed digits.
+
+Parasitic capacitance of the signal nets in ``build/extracted/lna.spice`` (``python -m
+cauldron_lna.extracted``), without the devices' own:
 
 .. list-table::
    :header-rows: 1
-   :widths: 36 14 14 14 22
+   :widths: 16 22 22 40
 
-   * - Row
+   * - Net
+     - To ground
+     - To other nets
+     - Largest coupling
+   * - in
+     - 47.1 fF
+     - 22.1 fF
+     - 6.6 fF to b1
+   * - outp
+     - 8.7 fF
+     - 2.7 fF
+     - 2.0 fF to in
+   * - outn
+     - 11.0 fF
+     - 87.4 fF
+     - 74.1 fF to m
+   * - m
+     - 60.8 fF
+     - 101.7 fF
+     - 74.1 fF to outn
+   * - b1
+     - 45.2 fF
+     - 14.4 fF
+     - 6.6 fF to in
+   * - b2
+     - 30.2 fF
+     - 19.4 fF
+     - 6.4 fF to in
+
+in includes C_1's and C_4's Metal5 bottom plates. The 74 fF between outn and m lies inside ``lna_m3``, between
+its drain and source strips and buses, and is what moves the balance of the outputs (below).
+``tests/test_extracted.py`` holds b2's figure, which is almost all router wire, to a hand calculation from its
+drawn area and perimeter and the kit's Magic coefficients: 30.2 fF against 43.0 fF by hand, a ratio inside
+the 0.5 to 1.2 that the test argues.
+
+Figures at the CI corners
+-------------------------
+
+Schematic: ``signoff sim signoff/lna.toml op ac noise sp --corner C --schematic --samples 0`` at each corner.
+Extracted: ``signoff run signoff/lna.toml``, the run that CI makes, on the layout above. Both with cload
+100 fF and cpad 150 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - Row, schematic / extracted
      - tt
      - slow_hot
      - fast_cold
      - Limit
    * - gain_db
-     - 19.48
-     - 17.56
-     - 22.04
+     - 19.48 / 19.46
+     - 17.56 / 17.36
+     - 22.04 / 22.19
      - at least 16
    * - s11_db
-     - -27.56
-     - -14.59
-     - -12.57
+     - -27.56 / -22.48
+     - -14.59 / -15.57
+     - -12.57 / -12.54
      - at most -10
    * - nf_db
-     - 2.88
-     - 3.67
-     - 2.19
+     - 2.88 / 3.19
+     - 3.67 / 4.11
+     - 2.19 / 2.30
      - at most 4.5
    * - idd_ma
-     - 2.02
-     - 1.93
-     - 2.08
+     - 2.02 / 1.98
+     - 1.93 / 1.90
+     - 2.08 / 2.03
      - at most 6
    * - iip3_dbm (stretch)
-     - -14.57
-     - -12.18
-     - -17.28
+     - -14.57 / -14.26
+     - -12.18 / -11.96
+     - -17.28 / -16.89
      - at least -4, missed
    * - imbalance_db (stretch)
-     - 0.42
-     - 0.83
-     - 1.73
-     - at most 1, missed at fast_cold
+     - 0.42 / 3.29
+     - 0.83 / 2.52
+     - 1.73 / 4.66
+     - at most 1, missed
    * - phase_error_deg (stretch)
-     - 10.52
-     - 11.97
-     - 9.47
-     - at most 10, missed at tt and slow_hot
+     - 10.52 / 20.51
+     - 11.97 / 21.16
+     - 9.47 / 20.33
+     - at most 10, missed
 
-The 20 mismatch samples at tt give gain of 19.04 to 20.03 dB and NF of 2.81 to 2.95 dB.
+After extraction the 20 mismatch samples at tt give gain of 18.82 to 19.94 dB and NF of 3.08 to 3.30 dB
+(19.04 to 20.03 dB and 2.81 to 2.95 dB on the schematic). Every binding row holds at every CI corner.
 
-The phase error rose from the plan's 2 to 3 degrees to 9 to 12 degrees because M3 grew to 41 units: with
+Shifts over 0.5 dB:
+
+- The imbalance grows by 2.0 to 2.9 dB and the phase error by about 10 degrees. At tt after extraction
+  outp's path reads 16.24 dB at 0.3 GHz and 15.06 dB at 2.4 GHz, outn's 15.54 and 11.78 dB, so outn falls
+  away at the top of the band. ``lna_m3``'s drain and source strips and buses couple 74 fF from outn to
+  node M (54 fF in the 30-unit ``m3_array`` extracted alone, which scales to 74 fF at 41 units), about a
+  fifth more than outn's capacitance on the schematic, and the schematic's output balance does not allow
+  for it. ``brief:lna:layout:m3_bus_coupling`` holds it open for the output-balance work, which cuts C_outn.
+  At 0.3 GHz the two paths also part by 0.7 dB (outp 0.35 dB above its schematic figure, outn 0.41 dB
+  under), which was not split further.
+- S11 at tt moves from -27.6 dB (at 0.3 GHz) to -22.5 dB (at 2.4 GHz), abs(Gamma) from 0.042 to 0.075, as
+  the extracted input admittance leaves the match at the top of the band. X's 47 fF alone does not do it:
+  the schematic with cpad at 197 fF gives -27.3 dB (``signoff sim signoff/lna.toml sp --corner tt
+  --schematic --samples 0 --at cpad=197f``), so the rest comes through the CG path's drive, which was not
+  split further. At the worst corner (fast_cold) S11 moves by 0.03 dB.
+
+NF moves by 0.44 dB at slow_hot, the most of any corner. At tt the noise breakdown of the extracted
+netlist at 1 GHz gives the wire resistors 7 % of the output noise together, the largest (1.2 Ohm on X) 2 %.
+
+On the schematic, the phase error rose from the plan's 2 to 3 degrees to 9 to 12 degrees because M3 grew to 41 units: with
 125 mV for its gate source at the cold corner, M3 needs a low V_GS, and its gate capacitance at node M
 delays the CG path's drive. With Q1 as sized, a 30-unit M3 predicts 5.3 degrees at 2.4 GHz at tt and a
 24-unit one 2.0 degrees, but their gate sources miss the headroom by 12 and 24 mV. The fast_cold
@@ -281,3 +401,9 @@ Known weaknesses
   (``test_the_nmos_cg_design_misses_the_gain_goal``).
 - The headroom module's source drop is a fixed 125 mV; the mirror tables would give each source's ratio at
   its own drain voltage instead.
+- The layout's bounding box is 123,516 um2 against the 25,000 um2 stretch row. The cmim decouplers, C_1 and
+  the pMOS mirrors, each a single row, take about 22,000 um2 alone, and the shelves keep 16 um channels.
+- The sign-off netlist carries no wire resistance inside the npn13G2 arrays, which Magic leaves out
+  (``brief:lna:layout:npn_wiring_netlist``).
+- The iip3 bench takes about 15 minutes a corner on the extracted netlist, so a whole ``signoff run``
+  takes about 13 minutes for the rows on 8 cores, and several times that on 2.

@@ -52,26 +52,36 @@ def magic_caps(metal):
     return found["defaultareacap"], found["defaultperimeter"]
 
 
-def route_of(net):
-    """The top cell's own Metal3 and Metal4 joined through Via3 to the net's port label: its route and landings."""
+def read_layout():
     layout = db.Layout()
     layout.read(str(GDS))
-    top = layout.cell("lna")
+    return layout, layout.cell("lna")
 
-    def drawn(spec):
-        index = layout.find_layer(*spec)
-        return db.Region(top.shapes(index)).merged() if index is not None else db.Region()
 
-    metals = {kit.METAL3: drawn(kit.METAL3), kit.METAL4: drawn(kit.METAL4)}
-    cuts = drawn(kit.VIA3)
+def drawn(top, spec, placed=False):
+    """One layer of the top cell, merged: its own shapes, or with placed those of every array too."""
+    index = top.layout().find_layer(*spec)
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index) if placed else top.shapes(index)).merged()
+
+
+def route_of(net):
+    """The top cell's own Metal3 and Metal4 joined through Via3 to the net's port label: its route and landings."""
+    layout, top = read_layout()
+    metals = {kit.METAL3: drawn(top, kit.METAL3), kit.METAL4: drawn(top, kit.METAL4)}
+    cuts = drawn(top, kit.VIA3)
+    # The label stands on its landing, on the escape's own metal; the landing's stack reaches Metal3 or Metal4 there.
+    points = []
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype == kit.LABEL:
+            points += [db.Point(shape.text.x, shape.text.y) for shape in top.shapes(index).each()
+                       if shape.is_text() and shape.text.string == net]
     reached = {spec: db.Region() for spec in metals}
     for spec in metals:
-        index = layout.find_layer(spec[0], kit.LABEL)
-        for shape in top.shapes(index).each() if index is not None else ():
-            if shape.is_text() and shape.text.string == net:
-                point = db.Point(shape.text.x, shape.text.y)
-                reached[spec] += metals[spec].interacting(db.Region(db.Box(point, point).enlarged(1, 1)))
-    assert any(not region.is_empty() for region in reached.values()), f"no port label {net} on Metal3 or Metal4"
+        for point in points:
+            reached[spec] += metals[spec].interacting(db.Region(db.Box(point, point).enlarged(1, 1)))
+    assert any(not region.is_empty() for region in reached.values()), f"no label {net} on Metal3 or Metal4's landing"
 
     # grow through Via3 until nothing more joins
     while True:
@@ -94,18 +104,32 @@ def hand_capacitance(shapes):
 
 # LNA
 
-def test_outp_route_matches_its_extracted_capacitance_to_ground(lna):
-    hand = hand_capacitance(route_of("outp"))
-    found = lna.to_ground("outp")
+def shielded_share(net, route):
+    """The share of a net's Metal3 and Metal4 route area that lies over or under any other metal."""
+    _, top = read_layout()
 
-    # outp is almost all router wire over bare substrate: of its 166 um2 of Metal3 and Metal4, under 5 um2 lie over
-    # other metal. The hand figure, near 11.6 fF, is 1.6 fF of area and 9.9 fF of fringe. Two effects move Magic's
-    # figure away from it, in opposite directions. Neighbouring routes take fringe out of ground, chiefly g4's beside
-    # the 108 um Metal4 run (5.6 fF of coupling), and all the fringe on that run's one side is 3.1 fF or 27%.
-    # outp's metal inside the q2 and rl1 arrays and its Metal2 stub add at most 4.3 fF or 37% by the same
-    # coefficients. The ratio must therefore lie within 0.65 and 1.45, while a reader that kept one of Magic's
-    # split halves or counted each twice would give about 0.5 or 2.
-    assert 0.65 < found / hand < 1.45, f"outp: {found:.2f} fF extracted to ground, {hand:.2f} fF by hand"
+    def everything(spec):
+        return drawn(top, spec, placed=True)
+
+    lower = everything(kit.METAL1) + everything(kit.METAL2)
+    m3, m4 = route[kit.METAL3], route[kit.METAL4]
+    covered = (m3 & (lower + (everything(kit.METAL4) - m4) + everything(kit.METAL5))) + \
+        (m4 & (lower + (everything(kit.METAL3) - m3) + everything(kit.METAL5)))
+    return covered.area() / (m3.area() + m4.area())
+
+
+def test_b2_route_matches_its_extracted_capacitance_to_ground(lna):
+    # b2, from C_2's top plate to Q2's base and R_B2, is mostly router wire: over 1200 um2 of Metal3 and Metal4
+    # against a few um2 of array metal at its ends, so its capacitance to ground is nearly the route's. Where the
+    # route lies over or under other metal (shielded_share, 0.19 in the committed layout) its area capacitance
+    # goes to that net, and neighbouring routes take some fringe, which lowers Magic's figure below the bare
+    # hand figure; the ends add under a tenth. So the ratio lies within 0.5 and 1.2, while a reader that kept one
+    # of Magic's split halves, or counted each twice, would give about 0.35 or 1.4.
+    route = route_of("b2")
+    assert shielded_share("b2", route) < 0.35, "b2's route no longer runs mostly over bare substrate"
+    hand = hand_capacitance(route)
+    found = lna.to_ground("b2")
+    assert 0.5 < found / hand < 1.2, f"b2: {found:.2f} fF extracted to ground, {hand:.2f} fF by hand"
 
 
 def test_doc_figures_are_positive(lna):

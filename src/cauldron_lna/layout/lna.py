@@ -9,7 +9,7 @@ import numpy as np
 
 from . import cmim, kit, mos, npn, rppd, spacing, tiles, wiring
 from .tiles import VIA_IN_METAL, VIA_SIZE, VIA_SPACE
-from .wiring import CUT_RATING, RATING, Wiring
+from .wiring import RATING, Wiring, cuts_for
 
 TILERS = {"nmos": mos.tile, "pmos": mos.tile, "npn13g2": npn.tile, "rppd": rppd.tile, "cmim": cmim.tile}
 
@@ -148,43 +148,30 @@ class Drawn:
 
 # DRAWING
 
-class Top:
-    """The lna top cell and its drawing helpers."""
+class Top(tiles.Sheet):
+    """The lna top cell: an array sheet's drawing helpers, which also note what each escape draws on the
+    router's metals."""
 
     def __init__(self, layout):
-        self.layout = layout
-        self.cell = layout.create_cell("lna")
+        super().__init__(layout, "lna")
         self.net = None  # the net whose escape is being drawn
         self.owned = []  # (router layer, Box, net) drawn by escapes
 
     def box(self, spec, x1, y1, x2, y2):
-        box = db.Box(tiles.grid(min(x1, x2)), tiles.grid(min(y1, y2)), tiles.grid(max(x1, x2)), tiles.grid(max(y1, y2)))
-        self.cell.shapes(self.layout.layer(*spec)).insert(box)
+        box = super().box(spec, x1, y1, x2, y2)
         if self.net and spec in ROUTER_LAYERS:
             self.owned.append((ROUTER_LAYERS.index(spec), box, self.net))
         return box
 
     def cuts(self, spec, box, size, space, inset, least=1):
-        inner = box.enlarged(-inset, -inset)
-        pitch = size + space
-        nx = (inner.width() - size) // pitch + 1 if inner.width() >= size else 0
-        ny = (inner.height() - size) // pitch + 1 if inner.height() >= size else 0
-        if nx * ny < least:
-            raise LayoutError(f"room for {max(nx, 0) * max(ny, 0)} cuts of {spec} in {box}, not {least}")
-        x0 = inner.left + (inner.width() - (nx - 1) * pitch - size) // 2
-        y0 = inner.bottom + (inner.height() - (ny - 1) * pitch - size) // 2
-        for i in range(nx):
-            for k in range(ny):
-                self.box(spec, x0 + i * pitch, y0 + k * pitch, x0 + i * pitch + size, y0 + k * pitch + size)
-        return nx * ny
+        made = super().cuts(spec, box, size, space, inset)
+        if made < least:
+            raise LayoutError(f"room for {made} cuts of {spec} in {box}, not {least}")
+        return made
 
     def stack(self, box, lower, upper, current=0.0):
         """Metal from index lower to upper (1 is Metal1) over box, with cuts for current mA at each step."""
-        least = max(1, math.ceil(current / CUT_RATING - 1e-9))
-        for index in range(lower, upper + 1):
-            self.box(METALS[index - 1], box.left, box.bottom, box.right, box.top)
-        for index in range(lower, upper):
-            self.cuts(VIAS[index - 1], box, VIA_SIZE, VIA_SPACE, VIA_IN_METAL, least)
+        self.vias(box, lower, upper, cuts_for(current))
 
     def label(self, name, spec, box, pin=True):
         if pin:
@@ -268,7 +255,7 @@ def escape(top, array, role, terminal, pin, bbox, net, width, current, turned=Fa
         """A Metal1 pin: Via1 at x on the pin, then Metal2 out through the ring."""
         y = center.y
         cut = db.Box(x - stub // 2, box.bottom, x + stub // 2, box.top)
-        top.cuts(kit.VIA1, cut, VIA_SIZE, VIA_SPACE, VIA_IN_METAL, max(1, math.ceil(current / CUT_RATING - 1e-9)))
+        top.cuts(kit.VIA1, cut, VIA_SIZE, VIA_SPACE, VIA_IN_METAL, cuts_for(current))
         end = bbox.top + reach if upward else bbox.bottom - reach
         top.box(kit.METAL2, x - stub // 2, box.bottom if upward else box.top, x + stub // 2, end)
         return land_m2(x, end)
@@ -318,7 +305,7 @@ def escape(top, array, role, terminal, pin, bbox, net, width, current, turned=Fa
             x, y = center.x, bbox.bottom - reach
             lateral = -LATERAL if terminal == "a" else LATERAL
             top.cuts(kit.VIA1, db.Box(x - stub // 2, box.bottom, x + stub // 2, box.top), VIA_SIZE, VIA_SPACE,
-                     VIA_IN_METAL, max(1, math.ceil(current / CUT_RATING - 1e-9)))
+                     VIA_IN_METAL, cuts_for(current))
             top.box(kit.METAL2, x - stub // 2, y - stub // 2, x + stub // 2, box.top)
             top.box(kit.METAL2, min(x, x + lateral), y - stub // 2, max(x, x + lateral), y + stub // 2)
             return land_m2(x + lateral, y)
@@ -388,7 +375,7 @@ def array_middle(bbox):
 
 def cut_row_width(current):
     """Width of a Metal2 stub whose single row of Via1 cuts holds current mA."""
-    cuts = max(1, math.ceil(current / CUT_RATING - 1e-9))
+    cuts = cuts_for(current)
     return tiles.grid(cuts * VIA_SIZE + (cuts - 1) * VIA_SPACE + 2 * VIA_IN_METAL, 10)
 
 
