@@ -32,9 +32,10 @@ Construction
   sheet joins the bottom plates and one TopMetal1 sheet the top plates.
 - A ring of ptap1 bars, joined on Metal1, surrounds each array and carries the pin vss.
 
-Every port is labelled on metal in the top cell. The pins lie on the buses inside the ring, so the level
-above reaches them from a higher metal. The emitter pin of an npn array is its own port, and ``q1_array``'s
-is joined to vss at the level above.
+Every port is labelled on metal in the top cell. The pins lie on the buses inside the ring, and the LNA's
+tiler runs each one out through the ring to a landing of its own (``doc/lna.rst``, section "Layout"). The
+emitter pin of an npn array is its own port, and Q1's is joined to vss in the LNA, where its port label
+stands on the emitter's landing.
 
 Values
 ------

@@ -119,10 +119,12 @@ def test_npn_wiring_with_its_escape_under_a_tenth_of_r_b_plus_r_e(drawn, role, t
 
 def test_escape_moves_the_feed_to_the_landing(drawn):
     landing, wired, _ = next(row for row in drawn.joins() if (row[0].role, row[0].terminal) == ("q1", "b"))
-    alone = drawn.sheets["q1"].route("b")
     assert wired.feed == (kit.METAL3, landing.point)
-    # fed at its landing, outside the ring, the base sees more wiring than fed at its spine's middle
-    assert wiring.solve(drawn.cell, wired).resistance > wiring.solve(drawn.sheets["q1"].cell, alone).resistance
+    assert all(bar in wired.bars for bar in landing.bars)
+    # without the escape the landing is on no bar of the array's own wiring
+    alone = dataclasses.replace(wired, bars=[bar for bar in wired.bars if bar not in landing.bars])
+    with pytest.raises(wiring.WiringError, match="on no Metal3 bar"):
+        wiring.solve(drawn.cell, alone)
 
 
 def test_check_passes_the_default_design(drawn):
@@ -136,3 +138,16 @@ def test_nmos_cg_record_is_laid_out(sized):
     assert ("q2", "s") in nets["in"] and ("q2", "g") in nets["b2"]
     assert ("q2r", "g") in nets["vb2"] and "b2r" not in nets
     assert set(drawn.routes) == set(nets)
+
+
+def test_q1_of_20_units_lays_out_within_its_wiring_limit():
+    # The limit, a tenth of r_b + r_e, falls as Q1 grows, so a fixed-width escape that passes at 14 units
+    # fails here; the plates under and over the rows keep every terminal inside it.
+    targets = sizing.load_targets(ROOT / "tests" / "cases" / "lna_q1_20.toml")
+    found = cell.arrays(sizing.size(targets)[0])
+    assert found["q1"].units >= 20
+    drawn = lna.build(found)
+    lna.check(drawn)
+    for landing, wired, limit in drawn.joins():
+        if landing.role == "q1":
+            assert wiring.solve(drawn.cell, wired).resistance < limit, landing.terminal

@@ -1,7 +1,6 @@
 import heapq
 import math
 from dataclasses import dataclass, field
-
 from pathlib import Path
 
 import klayout.db as db
@@ -85,10 +84,9 @@ BIAS_FEEDS = {("rb1", "b"), ("rb2", "b"), ("rb4", "b")}
 PITCH = 1000  # nm, the router's grid
 SPACE = 500  # nm between wires of two nets, over twice Mn.e
 NARROW = 1000  # nm, a signal or bias route
-WIDE = 2000  # nm, a supply route or one of a net carrying over CURRENT_MA_NARROW
+WIDE = 2000  # nm, a route whose net carries more than two thirds of a narrow route's rating
 STUB = 600  # nm, width of a Metal2 escape from a Metal1 or gate pin
-NPN_ESCAPE = 4000  # nm, least width of an npn base's or collector's escape
-LATERAL = 3000  # nm sideways for each landing of a pair that leaves one side a segment pitch apart  # nm further out for an npn emitter's landing, past the base's
+LATERAL = 3000  # nm sideways for each landing of a pair that leaves one side a segment pitch apart
 TOP_VIA = (125, 0)  # TopVia1
 TV_SIZE, TV_SPACE, TV_IN_TM1 = 420, 420, 420
 ROUTER_LAYERS = (kit.METAL3, kit.METAL4)
@@ -311,29 +309,31 @@ def escape(top, array, role, terminal, pin, bbox, net, width, current, turned=Fa
             return land_m2(x + lateral, y)
         return m1_pin_up_or_down(center.x, upward, stub)
     if kind == "npn13g2":
-        # Wide escapes keep each terminal's added wiring small against the array's own r_b + r_e. The emitter's
-        # is a Metal5 plate under the whole first row, which nothing else inside the ring uses.
+        # Each terminal leaves through a plate joined to the first or last row's strap along its length, so its
+        # added wiring stays small against the array's own r_b + r_e at any unit count: the base on Metal3 and
+        # the emitters on Metal5 below the first row, the collector on Metal4 above the last. Nothing else
+        # inside the ring uses those metals there.
         x = (box.left + box.right) // 2
-        wide = max(NPN_ESCAPE, box.width()) // 2
+        inset = tiles.RING_WIDTH + tiles.RING_GAP
+        left, right = bbox.left + inset, bbox.right - inset
+        # The base's and collector's plates span the middle half of the rows, which keeps them inside their
+        # limit to 23 units with less capacitance on Q1's base and node M than the whole width.
+        quarter = max((right - left) // 4, (box.right - box.left) // 2)
         if terminal == "b":
             end = bbox.bottom - reach
-            bars = [(kit.METAL3, top.box(kit.METAL3, x - wide, end - half, x + wide, box.bottom)),
+            bars = [(kit.METAL3, top.box(kit.METAL3, x - quarter, end - half, x + quarter, box.bottom)),
                     (kit.METAL3, top.box(kit.METAL3, x - half, end - half, x + half, end + half))]
             return Landing(net, role, terminal, 0, db.Point(x, end), current, kit.METAL3, bars=bars)
         if terminal == "c":
             end = bbox.top + reach
-            bars = [(kit.METAL4, top.box(kit.METAL4, x - wide, box.top, x + wide, end + half)),
+            bars = [(kit.METAL4, top.box(kit.METAL4, x - quarter, box.top, x + quarter, end + half)),
                     (kit.METAL4, top.box(kit.METAL4, x - half, end - half, x + half, end + half))]
             return Landing(net, role, terminal, 1, db.Point(x, end), current, kit.METAL4, bars=bars)
         if terminal == "e":
-            # the plate's landing at its left end, clear of the base's at the middle
+            # Fed at its middle, like the base, whose landing lies on Metal3 under this one's Metal4.
             end = bbox.bottom - reach
-            inset = tiles.RING_WIDTH + tiles.RING_GAP
-            plate = db.Box(bbox.left + inset, end - half, bbox.right - inset, box.bottom)
-            x = min(plate.left + half, x - 2 * (half + NPN_ESCAPE))
             pad = db.Box(x - half, end - half, x + half, end + half)
-            bars = [(kit.METAL5, top.box(kit.METAL5, min(plate.left, pad.left), plate.bottom, plate.right, plate.top)),
-                    (kit.METAL5, pad)]
+            bars = [(kit.METAL5, top.box(kit.METAL5, left, end - half, right, box.bottom)), (kit.METAL5, pad)]
             top.stack(pad, 4, 5, current)
             return Landing(net, role, terminal, 1, db.Point(x, end), current, kit.METAL5, bars=bars)
     if kind == "cmim" and terminal in ("top", "bot"):
