@@ -377,3 +377,85 @@ entered here with what became of it.
 Checked and found sound by the reviewer: node M at 0.40 V or more at every DC corner; the Q1 replica source
 keeps 97 % of its current; every npn stays inside its model's range; start-up from a 100 ns ramp at five
 corners settles with no second state; the VB2, G3 and VB4 lines show no peaking; idd of 2.40 to 2.84 mA.
+
+Review of the whole layout
+--------------------------
+
+Once the ``lna`` cell was laid out whole and signed through DRC, LVS and extraction (commit ba82780), one
+fresh reviewer with the requirements, the plan and the landed tool tried to break it in copies of the tree:
+six other sizings laid out and signed through drc, lvs and pex, the op, ac, sp and noise benches on the
+extracted netlist at five crossings of the specification's ranges, five mismatch samples at the tightest
+crossing, and effective resistances solved on the extracted networks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Y1
+     - At ss and hbt wcs with res and cap bcs, 1.14 V, 85 C, the extracted netlist gives 16.18 dB of gain and
+       4.37 dB of NF, 0.18 and 0.13 dB inside their rows and 1.2 dB less gain than slow_hot (16.40 and
+       3.99 dB on the schematic). The npn wiring that extraction leaves out costs about as much again.
+     - Threatens a binding row at a crossing
+     - None in this part: the crossings are run once for the release, and the figures stand in the open
+       row ``brief:lna:crossings``. The sizer checks gain and NF at the three CI corners only.
+     - The reviewer's ``signoff sim`` runs at that crossing, extracted and schematic.
+   * - Y2
+     - Two of five mismatch samples at the same crossing fall under 16 dB (15.64 and 15.80 dB).
+     - No row runs mismatch there
+     - As Y1.
+     - The reviewer's sample decks, seeds 1 to 5.
+   * - Y3
+     - The tiler refused every Q1 of 18 units or more, the plan's 20-unit first cut among them: the
+       collector's 4 um escape added 0.785 Ohm against a limit of 0.758 Ohm at 18 units.
+     - The tool fails a design the sizer accepts
+     - The base, collector and emitter leave through plates joined to the first or last row's strap along
+       their length, the base's and collector's over the middle half of the rows, each fed at its middle.
+       At 18, 20 and 23 units the worst terminal reads 0.585, 0.572 and 0.541 Ohm against 0.758, 0.682 and
+       0.593 Ohm.
+     - ``test_q1_of_20_units_lays_out_within_its_wiring_limit``; the fault ``lna_emitter_strip``.
+   * - Y4
+     - The op bench reads each bias source's room from the ideal vdd, but on chip vdd drops 6 to 8 mV to the
+       mirrors (34 Ohm at most from the pin), against the sizer's 4 mV headroom margin.
+     - Degrades a margin
+     - None yet; the headroom work that reads each source from the mirror tables must allow for it.
+     - The reviewer's op at ss, res wcs, -40 C, 1.14 V on the extracted netlist.
+   * - Y5
+     - Route and escape resistance, 13 Ohm in series with R_L1 and 3.8 Ohm with R_L2, which the balance (8)
+       does not count. It is the +0.35 dB of outp at 0.3 GHz after extraction.
+     - Degrades the balance
+     - None in this part; the output-balance work counts each output's wiring.
+     - The reviewer's effective-resistance solve on the extracted network.
+   * - Y6
+     - C_2's top plate is 14.2 Ohm from Q2's base on the 2 um b2 route.
+     - Minor
+     - Kept at 2 um, because a wider route adds capacitance to b2 that the C_2 divider pays for, and
+       14 Ohm is small against C_2's 66 Ohm at 2.4 GHz.
+     - As Y5.
+   * - Y7
+     - Magic extracts the rppd bodies as 76 floating nets tied to ground through 1e15 Ohm, so about 140 fF
+       of body capacitance hangs on them instead of on the resistors' ends (14 fF of R_L1's).
+     - Modelling, under 5 fF at outp
+     - None.
+     - ``Rfloat`` lines of the extracted netlist.
+   * - Y8
+     - Magic's substrate network puts some M3 unit bulks 7.5 and 14.3 kOhm from the vss pin.
+     - Not shown to move a figure
+     - None; not verified further.
+     - As Y5.
+
+Moving Q1's emitter landing from the plate's left end to its middle (Y3) took the imbalance at tt after
+extraction from 3.25 to 4.06 dB and S11 from -21.9 to -20.5 dB, with the same sizing. Moving the vss port
+label alone moved neither, so the change comes with the routes that the new landing gives, and it was not
+split further.
+
+Checked and found sound by the reviewer: every binding row holds at the five crossings on the extracted
+netlist (gain 16.18 to 23.46 dB, S11 -12.17 dB at worst, NF 4.37 dB at worst, 1.90 to 2.02 mA); node M stays
+at 0.430 V or more; six other sizings (50 fF loads with 300 fF of pad, a 0.1 to 1 GHz band with 6 pF of C_1,
+four Q1 replica units, three Q2 units, 16 Q1 units and the default) pass drc, lvs and pex; no top-cell
+metal lies under C_1, C_2 or C_4; C_1's top plate is 0.65 Ohm from Q1's base and C_1's and C_4's bottom plates
+1.3 to 2.6 Ohm from the input; the named inner nets land where Q1's and Q2's terminals attach.

@@ -225,7 +225,7 @@ compares with the netlister's instances.
 .. image:: lna_layout.png
    :width: 600
 
-The picture is made by ``scripts/layout_picture.py`` from ``build/gds/lna.gds``. The cell is 332.5 by
+The picture, of the committed design, is made by ``scripts/layout_picture.py`` from ``build/gds/lna.gds``. The cell is 332.5 by
 371.5 um (123,516 um2 of bounding box).
 
 - Every array is the tiler's own array cell, with its dummies and its ptap1 ring, so each device has a guard
@@ -240,8 +240,9 @@ The picture is made by ``scripts/layout_picture.py`` from ``build/gds/lna.gds``.
 - Each terminal leaves its array through the ring on its own side (an escape) and lands 3.5 to 4.5 um outside
   it, where a via stack reaches Metal3 or Metal4. MOS drains and sources run out on their Metal2 buses, gates
   and n-well ties on Metal2 from a Via1. rppd ends and the rings leave on Metal2. An npn13G2's base leaves
-  on Metal3 and its collector on Metal4, each 4 um wide, and its emitters join a Metal5 plate under the whole
-  first row. cmim plates leave on Metal5 and TopMetal1.
+  through a Metal3 plate under the middle half of the first row, its collector through a Metal4 plate over
+  the middle half of the last, and its emitters through a Metal5 plate under the whole first row, each fed
+  at its middle. cmim plates leave on Metal5 and TopMetal1.
 - A grid router (1 um pitch) joins the landings of each net on Metal3, which runs up, and Metal4, which runs
   across, with Via3 between. Routes pass over an array only on a metal it does not use, and never under C_1,
   C_2 or C_4. X, Q1's base and node M are 4 um wide, b2, g4 and the supplies 2 um and the rest 1 um. A bias
@@ -250,12 +251,14 @@ The picture is made by ``scripts/layout_picture.py`` from ``build/gds/lna.gds``.
 - The ports are labelled with pins on the landings of Q2's emitter (in), R_L1 and R_L2 (outp, outn, vdd),
   the nMOS reference (iref) and Q1's emitter plate (vss). Magic puts an npn13G2's terminals on its net's
   named node, so b1, m and b2 are also named, without a pin, on the landings of Q1's and Q2's terminals.
-  Unnamed, b1's node fell at R_B1's far end, 46 Ohm of route from C_1, and NF read 4.85 dB at tt.
+  In an earlier draw with b1 unnamed, its node fell at R_B1's far end, 46 Ohm of route from C_1, and NF read
+  4.85 dB at tt.
 
 The tiler refuses a layout in which a wide metal keeps less than Mn.e from its neighbour, an array bar or
 via falls short of its stated current, or an npn13G2 terminal's wiring with its escape reaches a tenth of
-the array's r_b + r_e. With its escapes, Q1's base, collector and emitter wiring reads 0.82, 0.78 and
-0.81 Ohm against 0.975 Ohm (``tests/test_lna_layout.py``).
+the array's r_b + r_e. With its escapes, Q1's base, collector and emitter wiring reads 0.57, 0.53 and
+0.55 Ohm against 0.975 Ohm (``tests/test_lna_layout.py``), and a Q1 of 20 units lays out inside its
+0.682 Ohm.
 
 Extraction
 ~~~~~~~~~~
@@ -283,35 +286,35 @@ cauldron_lna.extracted``), without the devices' own:
      - To other nets
      - Largest coupling
    * - in
-     - 47.1 fF
-     - 22.1 fF
-     - 6.6 fF to b1
+     - 44.5 fF
+     - 24.3 fF
+     - 9.0 fF to b2
    * - outp
-     - 8.7 fF
+     - 9.6 fF
      - 2.7 fF
      - 2.0 fF to in
    * - outn
      - 11.0 fF
-     - 87.4 fF
+     - 87.0 fF
      - 74.1 fF to m
    * - m
-     - 60.8 fF
-     - 101.7 fF
+     - 63.4 fF
+     - 101.4 fF
      - 74.1 fF to outn
    * - b1
-     - 45.2 fF
-     - 14.4 fF
+     - 56.7 fF
+     - 13.0 fF
      - 6.6 fF to in
    * - b2
-     - 30.2 fF
-     - 19.4 fF
-     - 6.4 fF to in
+     - 31.5 fF
+     - 21.8 fF
+     - 9.0 fF to in
 
 in includes C_1's and C_4's Metal5 bottom plates. The 74 fF between outn and m lies inside ``lna_m3``, between
 its drain and source strips and buses, and is what moves the balance of the outputs (below).
 ``tests/test_extracted.py`` holds b2's figure, which is almost all router wire, to a hand calculation from its
-drawn area and perimeter and the kit's Magic coefficients: 30.2 fF against 43.0 fF by hand, a ratio inside
-the 0.5 to 1.2 that the test argues.
+drawn area and perimeter and the kit's Magic coefficients: 31.5 fF against 44.2 fF by hand, a ratio of 0.71
+inside the 0.5 to 1.2 that the test argues.
 
 Figures at the CI corners
 -------------------------
@@ -330,19 +333,19 @@ Extracted: ``signoff run signoff/lna.toml``, the run that CI makes, on the layou
      - fast_cold
      - Limit
    * - gain_db
-     - 19.48 / 19.46
-     - 17.56 / 17.36
-     - 22.04 / 22.19
+     - 19.48 / 19.67
+     - 17.56 / 17.52
+     - 22.04 / 22.45
      - at least 16
    * - s11_db
-     - -27.56 / -22.48
-     - -14.59 / -15.57
-     - -12.57 / -12.54
+     - -27.56 / -20.54
+     - -14.59 / -16.71
+     - -12.57 / -11.51
      - at most -10
    * - nf_db
-     - 2.88 / 3.19
-     - 3.67 / 4.11
-     - 2.19 / 2.30
+     - 2.88 / 3.22
+     - 3.67 / 4.14
+     - 2.19 / 2.33
      - at most 4.5
    * - idd_ma
      - 2.02 / 1.98
@@ -350,42 +353,44 @@ Extracted: ``signoff run signoff/lna.toml``, the run that CI makes, on the layou
      - 2.08 / 2.03
      - at most 6
    * - iip3_dbm (stretch)
-     - -14.57 / -14.26
-     - -12.18 / -11.96
-     - -17.28 / -16.89
+     - -14.57 / -14.22
+     - -12.18 / -11.89
+     - -17.28 / -16.86
      - at least -4, missed
    * - imbalance_db (stretch)
-     - 0.42 / 3.29
-     - 0.83 / 2.52
-     - 1.73 / 4.66
+     - 0.42 / 4.06
+     - 0.83 / 3.24
+     - 1.73 / 5.48
      - at most 1, missed
    * - phase_error_deg (stretch)
-     - 10.52 / 20.51
-     - 11.97 / 21.16
-     - 9.47 / 20.33
+     - 10.52 / 21.33
+     - 11.97 / 21.68
+     - 9.47 / 21.43
      - at most 10, missed
 
-After extraction the 20 mismatch samples at tt give gain of 18.82 to 19.94 dB and NF of 3.08 to 3.30 dB
+After extraction the 20 mismatch samples at tt give gain of 19.01 to 20.16 dB and NF of 3.11 to 3.34 dB
 (19.04 to 20.03 dB and 2.81 to 2.95 dB on the schematic). Every binding row holds at every CI corner.
 
 Shifts over 0.5 dB:
 
-- The imbalance grows by 2.0 to 2.9 dB and the phase error by about 10 degrees. At tt after extraction
-  outp's path reads 16.24 dB at 0.3 GHz and 15.06 dB at 2.4 GHz, outn's 15.54 and 11.78 dB, so outn falls
+- The imbalance grows by 2.4 to 3.8 dB and the phase error by about 10 degrees. At tt after extraction
+  outp's path reads 16.23 dB at 0.3 GHz and 15.59 dB at 2.4 GHz, outn's 15.50 and 11.53 dB, so outn falls
   away at the top of the band. ``lna_m3``'s drain and source strips and buses couple 74 fF from outn to
   node M (54 fF in the 30-unit ``m3_array`` extracted alone, which scales to 74 fF at 41 units), about a
   fifth more than outn's capacitance on the schematic, and the schematic's output balance does not allow
   for it. ``brief:lna:layout:m3_bus_coupling`` holds it open for the output-balance work, which cuts C_outn.
-  At 0.3 GHz the two paths also part by 0.7 dB (outp 0.35 dB above its schematic figure, outn 0.41 dB
-  under), which was not split further.
-- S11 at tt moves from -27.6 dB (at 0.3 GHz) to -22.5 dB (at 2.4 GHz), abs(Gamma) from 0.042 to 0.075, as
-  the extracted input admittance leaves the match at the top of the band. X's 47 fF alone does not do it:
-  the schematic with cpad at 197 fF gives -27.3 dB (``signoff sim signoff/lna.toml sp --corner tt
-  --schematic --samples 0 --at cpad=197f``), so the rest comes through the CG path's drive, which was not
-  split further. At the worst corner (fast_cold) S11 moves by 0.03 dB.
+  At 0.3 GHz the two paths also part by 0.7 dB (outp 0.34 dB above its schematic figure, outn 0.45 dB
+  under). The review below (Y5) puts 13 Ohm of route in series with R_L1, which is outp's share.
+- S11 at tt moves from -27.6 dB to -20.5 dB over the band (-25.4 dB at 0.3 GHz, -21.0 dB at 2.4 GHz), and
+  at fast_cold, the worst corner, from -12.6 to -11.5 dB. X's extra capacitance alone does not do it: 47 fF
+  more at the schematic's input gives -27.3 dB at tt (``signoff sim signoff/lna.toml sp --corner tt
+  --schematic --samples 0 --at cpad=197f``). Moving Q1's emitter landing from the plate's end to its middle
+  alone moved S11 at tt by 1.4 dB (``doc/design_review.rst``, review of the whole layout), so the rest comes
+  with the CG path's drive and the routes, and it was not split further.
 
-NF moves by 0.44 dB at slow_hot, the most of any corner. At tt the noise breakdown of the extracted
-netlist at 1 GHz gives the wire resistors 7 % of the output noise together, the largest (1.2 Ohm on X) 2 %.
+NF moves by 0.47 dB at slow_hot, the most of any corner. In the layout of commit ba82780 the noise breakdown
+of the extracted netlist at tt, 1 GHz, gave the wire resistors 7 % of the output noise together, the largest
+(1.2 Ohm on X) 2 %.
 
 On the schematic, the phase error rose from the plan's 2 to 3 degrees to 9 to 12 degrees because M3 grew to 41 units: with
 125 mV for its gate source at the cold corner, M3 needs a low V_GS, and its gate capacitance at node M

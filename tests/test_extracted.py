@@ -121,7 +121,7 @@ def shielded_share(net, route):
 def test_b2_route_matches_its_extracted_capacitance_to_ground(lna):
     # b2, from C_2's top plate to Q2's base and R_B2, is mostly router wire: over 1200 um2 of Metal3 and Metal4
     # against a few um2 of array metal at its ends, so its capacitance to ground is nearly the route's. Where the
-    # route lies over or under other metal (shielded_share, 0.19 in the committed layout) its area capacitance
+    # route lies over or under other metal (shielded_share, 0.20 in the committed layout) its area capacitance
     # goes to that net, and neighbouring routes take some fringe, which lowers Magic's figure below the bare
     # hand figure; the ends add under a tenth. So the ratio lies within 0.5 and 1.2, while a reader that kept one
     # of Magic's split halves, or counted each twice, would give about 0.35 or 1.4.
