@@ -444,9 +444,10 @@ crossing, and effective resistances solved on the extracted networks.
      - ``Rfloat`` lines of the extracted netlist.
    * - Y8
      - Magic's substrate network puts some M3 unit bulks 7.5 and 14.3 kOhm from the vss pin.
-     - Not shown to move a figure
-     - None; not verified further.
-     - As Y5.
+     - Unknown
+     - None. Neither the reviewer nor we compared node M's A_VM with those bulks shorted to vss, so whether
+       the substrate network moves a figure is not known.
+     - As Y5; the comparison has not been run.
 
 Moving Q1's emitter landing from the plate's left end to its middle (Y3) took the imbalance at tt after
 extraction from 3.25 to 4.06 dB and S11 from -21.9 to -20.5 dB, with the same sizing. Moving the vss port

@@ -143,7 +143,8 @@ def test_nmos_cg_record_is_laid_out(sized):
 def test_q1_of_20_units_lays_out_within_its_wiring_limit():
     # The limit, a tenth of r_b + r_e, falls as Q1 grows, so a fixed-width escape that passes at 14 units
     # fails here; the plates under and over the rows keep every terminal inside it.
-    targets = sizing.load_targets(ROOT / "tests" / "cases" / "lna_q1_20.toml")
+    targets = sizing.load_targets(ROOT / "designs" / "lna.toml")
+    targets = dataclasses.replace(targets, choices={**targets.choices, "q1_least_units": 20})
     found = cell.arrays(sizing.size(targets)[0])
     assert found["q1"].units >= 20
     drawn = lna.build(found)

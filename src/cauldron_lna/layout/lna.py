@@ -295,7 +295,7 @@ def escape(top, array, role, terminal, pin, bbox, net, width, current, turned=Fa
             top.box(kit.METAL2, end, box.bottom, x + STUB // 2, box.top)
             return land_m2(end, y)
     if kind == "rppd":
-        upward = center.y > array_middle(bbox)
+        upward = center.y > bbox.center().y
         stub = max(STUB, cut_row_width(current))
         if array.connection == "series" and array.units % 2 == 0:
             # Both ends of an even series chain sit at the bottom, a segment pitch apart, so each landing
@@ -318,15 +318,15 @@ def escape(top, array, role, terminal, pin, bbox, net, width, current, turned=Fa
         left, right = bbox.left + inset, bbox.right - inset
         # The base's and collector's plates span the middle half of the rows, which keeps them inside their
         # limit to 23 units with less capacitance on Q1's base and node M than the whole width.
-        quarter = max((right - left) // 4, (box.right - box.left) // 2)
+        spread = max((right - left) // 4, (box.right - box.left) // 2)  # half the plate
         if terminal == "b":
             end = bbox.bottom - reach
-            bars = [(kit.METAL3, top.box(kit.METAL3, x - quarter, end - half, x + quarter, box.bottom)),
+            bars = [(kit.METAL3, top.box(kit.METAL3, x - spread, end - half, x + spread, box.bottom)),
                     (kit.METAL3, top.box(kit.METAL3, x - half, end - half, x + half, end + half))]
             return Landing(net, role, terminal, 0, db.Point(x, end), current, kit.METAL3, bars=bars)
         if terminal == "c":
             end = bbox.top + reach
-            bars = [(kit.METAL4, top.box(kit.METAL4, x - quarter, box.top, x + quarter, end + half)),
+            bars = [(kit.METAL4, top.box(kit.METAL4, x - spread, box.top, x + spread, end + half)),
                     (kit.METAL4, top.box(kit.METAL4, x - half, end - half, x + half, end + half))]
             return Landing(net, role, terminal, 1, db.Point(x, end), current, kit.METAL4, bars=bars)
         if terminal == "e":
@@ -367,10 +367,6 @@ def outward(box, bbox, reach):
     if abs(dy) * bbox.width() >= abs(dx) * bbox.height():
         return db.Point(centre.x, bbox.top + reach if dy > 0 else bbox.bottom - reach), "x"
     return db.Point(bbox.right + reach if dx > 0 else bbox.left - reach, centre.y), "y"
-
-
-def array_middle(bbox):
-    return (bbox.bottom + bbox.top) // 2
 
 
 def cut_row_width(current):
