@@ -3,13 +3,14 @@ from pathlib import Path
 
 import pytest
 
-from cauldron_lna import cell, netlist, predict
+from cauldron_lna import cell, netlist, predict, sizing
 
 from conftest import simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "build" / "lna" / "sizing.json"
 NETLIST = ROOT / "build" / "spice" / "lna.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "lna.spice"
 
 # 0.1 GHz steps from 0.3 to 2.4 GHz, and the compared points among them
 SWEEP = "lin 22 0.3e9 2.4e9"
@@ -35,11 +36,12 @@ LOOP = 0.03
 # Phase error at 2.4 GHz: the CG path's lag through node M is modelled; what is left out moves both paths.
 PHASE_DEG = 1.0
 
-HEADER = """* agreement of the sized LNA at tt
-.lib cornerMOSlv.lib mos_tt
-.lib cornerHBT.lib hbt_typ
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
+HEADER = """* agreement of the sized LNA at {corner}
+.lib cornerMOSlv.lib mos_{mos}
+.lib cornerHBT.lib hbt_{hbt}
+.lib cornerRES.lib res_{res}
+.lib cornerCAP.lib cap_{cap}
+.temp {temperature}
 .include lna.spice
 vdd vdd 0 {vdd}
 iref vdd iref {reference}u
@@ -81,6 +83,23 @@ let gamma = mag(S_1_1)
 """
 
 
+# the corners of the phase agreement, as the sizer's goals take them
+LIBRARIES = {name: {"mos": corner.mos, "hbt": corner.hbt, "res": corner.res, "cap": corner.cap,
+                    "temperature": corner.temperature} for name, corner in sizing.CORNERS.items()}
+PHASE_CORNERS = ("tt", "slow_hot")
+
+SKEWED = """rsrc src drive {source}
+vsrc drive 0 dc 0 ac 1
+.control
+ac {sweep}
+let skew = 180/pi*cph(-v(outp)/v(outn))
+let skew_0 = skew[21]
+print skew_0
+.endc
+.end
+"""
+
+
 def prints(names):
     return "\n".join(f"let {name}_{k} = {name}[{index}]\nprint {name}_{k}" for name in names
                      for k, index in enumerate(POINTS.values()))
@@ -97,7 +116,7 @@ def measured(tmp_path_factory):
         f"{NETLIST} is not the netlist of {SIZING}"
     values = {"vdd": sized.vdd, "reference": sized.reference * 1e3, "load": sized.output_load,
               "pad": sized.input_load, "source": sized.source, "sweep": SWEEP}
-    header = HEADER.format(**values)
+    header = HEADER.format(corner="tt", **values, **LIBRARIES["tt"])
     found = {}
     for name, body in (("driven", DRIVEN), ("ported", PORTED)):
         text = body.format(ac_prints=prints(("path_p", "path_n", "diff", "skew", "loop")), noise_prints=prints(("nf",)),
@@ -108,8 +127,9 @@ def measured(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def predicted(measured):
+    """The prediction of the schematic netlist, without the layout's wiring that the record carries."""
     sized, _ = measured
-    return {point.frequency: point for point in predict.sweep(sized, list(POINTS))}
+    return {point.frequency: point for point in predict.sweep(sized, list(POINTS), wiring=False)}
 
 
 def figure(found, name, k):
@@ -149,11 +169,16 @@ def test_figure_at_each_frequency(measured, predicted, name, frequency):
     assert ours == pytest.approx(value, abs=tolerance)
 
 
-def test_phase_error_at_2_4_ghz(measured, predicted):
-    _, found = measured
-    phase = figure(found, "skew", 2)
-    print(f"2.4 GHz: phase error {predicted[2.4e9].phase_error_deg:.2f} degrees predicted, {phase:.2f} in ngspice")
-    assert predicted[2.4e9].phase_error_deg == pytest.approx(phase, abs=PHASE_DEG)
+@pytest.mark.parametrize("corner", PHASE_CORNERS)
+def test_phase_error_at_2_4_ghz(measured, corner, tmp_path):
+    sized, _ = measured
+    values = {"vdd": sizing.CORNERS[corner].vdd, "reference": sized.reference * 1e3, "load": sized.output_load,
+              "pad": sized.input_load, "source": sized.source, "sweep": SWEEP}
+    deck = HEADER.format(corner=corner, **values, **LIBRARIES[corner]) + SKEWED.format(**values)
+    phase = figure(simulate(tmp_path, deck, files=(NETLIST,)), "skew", 0)
+    ours = predict.sweep(sized, [2.4e9], sizing.CORNERS[corner], wiring=False)[0].phase_error_deg
+    print(f"2.4 GHz, {corner}: phase error {ours:.2f} degrees predicted, {phase:.2f} in ngspice")
+    assert ours == pytest.approx(phase, abs=PHASE_DEG)
 
 
 def test_local_loop_gain_as_built(measured):
@@ -161,3 +186,19 @@ def test_local_loop_gain_as_built(measured):
     loop = figure(found, "loop", 0)
     print(f"0.3 GHz: A_VM {sized.local_loop_gain:.3f} in the record, {loop:.3f} in ngspice")
     assert sized.local_loop_gain == pytest.approx(loop, rel=LOOP)
+
+
+@pytest.mark.parametrize("corner", PHASE_CORNERS)
+def test_phase_error_with_the_layout_wiring_at_2_4_ghz(measured, corner, tmp_path):
+    """The prediction with the record's wiring against ngspice on the extracted netlist, which also carries the
+    wire resistance that the prediction leaves out."""
+    sized, _ = measured
+    assert EXTRACTED.is_file(), f"{EXTRACTED} is missing; run signoff extract signoff/lna.toml lna"
+    values = {"vdd": sizing.CORNERS[corner].vdd, "reference": sized.reference * 1e3, "load": sized.output_load,
+              "pad": sized.input_load, "source": sized.source, "sweep": SWEEP}
+    deck = HEADER.format(corner=corner, **values, **LIBRARIES[corner]) + SKEWED.format(**values)
+    phase = figure(simulate(tmp_path, deck, files=(EXTRACTED,)), "skew", 0)
+    ours = predict.sweep(sized, [2.4e9], sizing.CORNERS[corner])[0].phase_error_deg
+    print(f"2.4 GHz, {corner}: phase error {ours:.2f} degrees predicted with the wiring, {phase:.2f} in ngspice "
+          f"on the extracted netlist")
+    assert ours == pytest.approx(phase, abs=PHASE_DEG)

@@ -188,3 +188,50 @@ def test_largest_coupling_in_either_order():
     found = extracted.read(CASES / "extracted_coupling.spice")
     assert found.largest_coupling("a") == ("c", pytest.approx(3.0))
     assert found.largest_coupling("d") == ("e", pytest.approx(3.0))
+
+
+# WIRING CAPACITANCE AGAINST THE DESIGN INPUTS
+
+SIZING = ROOT / "build" / "lna" / "sizing.json"
+
+
+@pytest.fixture(scope="module")
+def sized():
+    from cauldron_lna import cell
+
+    return cell.read(SIZING)
+
+
+def test_each_wired_net_holds_its_design_input(lna, sized):
+    for figure, (found, design) in extracted.wiring(lna, sized).items():
+        print(f"{figure:10} {found:6.1f} fF extracted, {design:6.1f} fF in the design inputs")
+    assert not extracted.wiring_misses(lna, sized)
+
+
+@pytest.mark.parametrize("net", ["outp", "outn", "m"])
+def test_an_input_just_past_the_tolerance_fails(lna, sized, net):
+    import dataclasses
+
+    key = f"{net}_wiring"
+    found, design = extracted.wiring(lna, sized)[net]
+    for step, misses in ((extracted.WIRING_TOLERANCE - 0.1, False), (extracted.WIRING_TOLERANCE + 0.1, True)):
+        for sign in (1, -1):
+            shifted = dataclasses.replace(sized, **{key: getattr(sized, key) + (found - design + sign * step) * 1e-15})
+            assert any(line.startswith(net + ":") for line in extracted.wiring_misses(lna, shifted)) == misses
+
+
+def test_a_bus_just_past_the_tolerance_fails(lna, sized):
+    import dataclasses
+
+    found, _ = extracted.wiring(lna, sized)["outn to m"]
+    per_unit = (found + extracted.WIRING_TOLERANCE + 0.1) / sized.m3_units * 1e-15
+    # outn's own input takes back what the bus gains, so that only the bus misses
+    shifted = dataclasses.replace(sized, m3_bus=per_unit,
+                                  outn_wiring=sized.outn_wiring - (per_unit - sized.m3_bus) * sized.m3_units)
+    assert [line.split(":")[0] for line in extracted.wiring_misses(lna, shifted)] == ["outn to m"]
+
+
+def test_a_wired_net_missing_from_the_netlist_fails(sized):
+    small = extracted.read(CASES / "extracted_small.spice")
+    with pytest.raises(extracted.ExtractedError, match="not in the extracted netlist"):
+        extracted.wiring_misses(small, sized)

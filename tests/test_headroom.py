@@ -1,15 +1,21 @@
 import dataclasses
+import itertools
+import math
 
 import pytest
 
 from cauldron_lna import devices, headroom
 from cauldron_lna.headroom import Branches, Check, Corner
 
-# the plan's first cut, with the plan's 80 mV for a bias source
+# the plan's first cut
 FIRST_CUT = Branches(I_1=1.6, q1_units=16, I_2=0.17, q2_units=2, I_4=0.4, m4_units=4, m3_units=30,
-                     R_b=1000.0, R_L1=280.0, R_L2=110.0, R_B1=20e3, source_drop=0.08)
+                     R_b=1000.0, R_L1=280.0, R_L2=110.0, R_B1=20e3)
 COLD = Corner(mos="ss", hbt="wcs", res="wcs", cap="wcs", vdd=1.14, temperature=-40.0)
 TYPICAL = Corner()
+
+
+def _every_mirror_ideal(monkeypatch):
+    monkeypatch.setattr(devices, "mirror_ratio", lambda *arguments, **keywords: 1.0)
 
 
 def test_every_corner_of_the_ranges():
@@ -32,21 +38,28 @@ def test_typical_nodes_match_the_plan():
     assert nodes["outn"] == pytest.approx(1.07, abs=0.01)
 
 
-def test_cold_corner_has_q2_base_and_m3_gate_tightest():
-    nodes, checks = headroom.budget(FIRST_CUT, COLD)
-    print("at ss, wcs, -40 C, 1.14 V: " + ", ".join(f"{check.name} {check.margin * 1e3:.0f} mV" for check in sorted(checks, key=lambda check: check.margin)[:4]))
+def test_cold_corner_has_q2_base_and_m3_gate_tightest(monkeypatch):
+    _, checks = headroom.budget(FIRST_CUT, COLD)
+    least = sorted(checks, key=lambda check: check.margin)[:4]
+    print("at ss, wcs, -40 C, 1.14 V: " + ", ".join(f"{check.name} {check.amount(check.margin)}" for check in least))
     assert set(headroom.tightest(FIRST_CUT, COLD)) == {"Q2 base source", "M3 gate source"}
-    # the plan's table: about 80 mV from either node to vdd
+
+    # the plan's table, at the designed currents: about 80 mV from either node to vdd
+    _every_mirror_ideal(monkeypatch)
+    nodes, _ = headroom.budget(FIRST_CUT, COLD)
     assert 1.14 - nodes["Q2 base"] == pytest.approx(0.08, abs=0.03)
     assert 1.14 - nodes["M3 gate"] == pytest.approx(0.08, abs=0.03)
 
 
-def test_first_cut_holds_at_every_corner():
+def test_first_cut_misses_only_its_m3_gate_source_over_every_corner():
     worst = headroom.worst(FIRST_CUT)
     for name, (check, corner) in sorted(worst.items(), key=lambda item: item[1][0].margin):
         print(f"{name:18} {check.value:7.3f}  margin {check.margin:7.3f}  at {corner}")
     failed = headroom.failures(FIRST_CUT)
-    assert not failed, [(check.name, round(check.margin, 3), str(corner)) for check, corner in failed]
+    assert [check.name for check, _ in failed] == ["M3 gate source"], [
+        (check.name, round(check.margin, 3), str(corner)) for check, corner in failed]
+    corner = failed[0][1]
+    assert (corner.mos, corner.vdd, corner.temperature) == ("ss", 1.14, -40.0)
 
 
 def test_worst_corner_of_the_gate_sources_is_cold_and_low():
@@ -56,14 +69,44 @@ def test_worst_corner_of_the_gate_sources_is_cold_and_low():
         assert corner.vdd == 1.14 and corner.temperature == -40.0, (name, str(corner))
 
 
-def test_a_source_drop_just_past_the_room_fails():
-    nodes, _ = headroom.budget(FIRST_CUT, COLD)
-    room = 1.14 - nodes["M3 gate"]
-    inside = dataclasses.replace(FIRST_CUT, source_drop=room - 0.001)
-    past = dataclasses.replace(FIRST_CUT, source_drop=room + 0.001)
-    assert {check.name: check.holds for check in headroom.budget(inside, COLD)[1]}["M3 gate source"]
-    failed = [check.name for check in headroom.budget(past, COLD)[1] if not check.holds]
-    assert "M3 gate source" in failed
+@pytest.mark.parametrize("name", ["M3 gate source", "Q2 base source"])
+def test_a_source_just_past_the_kept_limit_fails(name):
+    kept = {check.name: check.value for check in headroom.budget(FIRST_CUT, COLD)[1]}[name]
+    inside = dataclasses.replace(FIRST_CUT, kept_least=kept - 0.001)
+    past = dataclasses.replace(FIRST_CUT, kept_least=kept + 0.001)
+    assert {check.name: check.holds for check in headroom.budget(inside, COLD)[1]}[name]
+    assert not {check.name: check.holds for check in headroom.budget(past, COLD)[1]}[name]
+
+
+def test_kept_share_is_the_mirror_table_at_the_source_voltage():
+    nodes, checks = headroom.budget(FIRST_CUT, COLD)
+    kept = {check.name: check.value for check in checks if check.unit == "kept"}
+    volts = {"Q2 base source": 1.14 - nodes["Q2 base"], "M3 gate source": 1.14 - nodes["M3 gate"],
+             "Q1 replica source": 1.14 - nodes["Q1 replica"]}
+    for name, drop in volts.items():
+        print(f"{name:18} {drop * 1e3:.1f} mV, keeps {kept[name]:.4f}")
+        assert kept[name] == pytest.approx(devices.mirror_ratio("pmirror", drop, "ss", -40.0), abs=2e-4), name
+    assert kept["M4 gate sink"] == pytest.approx(devices.mirror_ratio("nmirror", nodes["M4 gate"], "ss", -40.0),
+                                                 abs=2e-4)
+
+    # At the M3 gate source's 97 mV every other corner and temperature of the table reads at least 0.0017
+    # away, so a swapped corner or temperature shows.
+    drop = volts["M3 gate source"]
+    for mos, temperature in itertools.product(devices.MOS_CORNERS, devices.TEMPERATURES):
+        if (mos, temperature) != ("ss", -40.0):
+            other = devices.mirror_ratio("pmirror", drop, mos, temperature)
+            assert abs(other - kept["M3 gate source"]) > 1e-3, (mos, temperature)
+
+
+def test_lost_current_lowers_the_fed_nodes_by_a_few_mv(monkeypatch):
+    kept, _ = headroom.budget(FIRST_CUT, COLD)
+    _every_mirror_ideal(monkeypatch)
+    designed, _ = headroom.budget(FIRST_CUT, COLD)
+    for name in ("Q2 base", "M3 gate", "Q1 replica"):
+        print(f"{name:10} {(designed[name] - kept[name]) * 1e3:.1f} mV lower")
+        assert 0 < designed[name] - kept[name] < 0.02, name
+    # M4's replica at less current needs less V_SG, so M4's gate rises
+    assert 0 < kept["M4 gate"] - designed["M4 gate"] < 0.02
 
 
 def test_an_outn_drop_just_past_saturation_fails():
@@ -82,6 +125,12 @@ def test_an_outn_drop_just_past_saturation_fails():
     failed = [check.name for check in headroom.budget(dataclasses.replace(FIRST_CUT, R_L2=low * 1.001), COLD)[1]
               if not check.holds]
     assert "M3 V_DS" in failed
+
+
+def test_check_amounts_in_their_units():
+    assert Check("low", 0.5, least=0.4).amount(0.015) == "15 mV"
+    assert Check("share", 0.9, least=0.92, unit="kept").amount(-0.02) == "-2.0 % of its current"
+    assert Check("current", 0.1, most=3.0, unit="mA").amount(2.9) == "2.9 mA"
 
 
 def test_check_margins_on_either_side():
@@ -106,7 +155,7 @@ def test_tightest_and_worst_in_both_orders():
 
 
 def test_failures_come_least_margin_first():
-    bad = dataclasses.replace(FIRST_CUT, source_drop=0.2)
+    bad = dataclasses.replace(FIRST_CUT, kept_least=0.99)
     failed = headroom.failures(bad, [COLD])
     margins = [check.margin for check, _ in failed]
     assert margins == sorted(margins) and len(margins) >= 2
@@ -121,6 +170,12 @@ def test_failures_come_least_margin_first():
 def test_refuses_garbled_branches(change, message):
     with pytest.raises(ValueError, match=message):
         dataclasses.replace(FIRST_CUT, **change)
+
+
+@pytest.mark.parametrize("kept_least", [1.0, 1.5, 0.0, -0.92, math.nan])
+def test_refuses_a_kept_least_outside_zero_to_one(kept_least):
+    with pytest.raises(ValueError, match="kept_least"):
+        dataclasses.replace(FIRST_CUT, kept_least=kept_least)
 
 
 def test_refuses_an_unknown_corner():
@@ -156,7 +211,16 @@ def test_a_bad_divider_is_refused():
         dataclasses.replace(FIRST_CUT, divider=(8470.0, -1.0, 0.04))
 
 
-def test_the_first_cut_misses_a_125_mv_source_drop_at_the_cold_corner():
-    # the review of the LNA's bias plan: the pMOS mirror unit keeps 93 % of its current only with 125 mV
-    checks = {check.name: check for check in headroom.budget(dataclasses.replace(FIRST_CUT, source_drop=0.125), COLD)[1]}
-    assert not checks["M3 gate source"].holds and not checks["Q2 base source"].holds
+def test_the_first_cut_at_the_cold_corner_starves_its_m3_gate_source():
+    # M3's gate source has 97 mV and keeps 0.89; Q2's base, lowered by its source's lost current, leaves
+    # that source 115 mV, and it keeps 0.920, at the limit
+    checks = {check.name: check for check in headroom.budget(FIRST_CUT, COLD)[1]}
+    assert not checks["M3 gate source"].holds
+    assert checks["M3 gate source"].value == pytest.approx(0.89, abs=0.005)
+    assert checks["Q2 base source"].value == pytest.approx(0.92, abs=0.002)
+
+
+def test_kept_currents_that_do_not_settle_fail(monkeypatch):
+    monkeypatch.setattr(headroom, "KEPT_ROUNDS", 1)
+    with pytest.raises(headroom.SettleError, match="did not settle"):
+        headroom.budget(FIRST_CUT, COLD)

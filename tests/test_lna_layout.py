@@ -152,3 +152,16 @@ def test_q1_of_20_units_lays_out_within_its_wiring_limit():
     for landing, wired, limit in drawn.joins():
         if landing.role == "q1":
             assert wiring.solve(drawn.cell, wired).resistance < limit, landing.terminal
+
+
+def test_a_trimmed_record_lays_out():
+    # 50 fF loads: the cut alone leaves outp leading, and the sizer adds the trim from outp to vss
+    targets = dataclasses.replace(sizing.load_targets(ROOT / "designs" / "lna.toml"), output_load=50e-15)
+    sized = sizing.size(targets)[0]
+    assert sized.C_trim > 0
+    found = cell.arrays(sized)
+    drawn = lna.build(found)
+    lna.check(drawn)
+    nets = lna.nets_of(found)
+    assert ("ct", "top") in nets["outp"] and ("ct", "bot") in nets["vss"]
+    assert set(drawn.routes) == set(nets)

@@ -41,11 +41,20 @@ def test_a_missing_design_file_fails():
         sizing.load_targets(CASES / "nothing.toml")
 
 
-def test_matching_holds(sized):
-    q2 = devices.npn_unit(sized.I_2 / sized.q2_units, "typ", 27.0, vce=0.9)
-    product = q2.g_m * sized.q2_units * (1 + sized.local_loop_gain) * sized.source
-    print(f"g_m2 (1 + A_VM) R_s = {product:.3f} with A_VM {sized.local_loop_gain:.3f}")
+def test_matching_holds(sized, targets):
+    # The sizer takes the step of least reflection with the layout's capacitance at X, which asks more g_m
+    # at the top of the band; matched on the schematic's circuit, the same design holds (6) to a step.
+    schematic = sizing._match(sized, targets, wiring=False)
+    for name, design in (("with the layout's capacitance", sized), ("on the schematic", schematic)):
+        q2 = devices.npn_unit(design.I_2 / design.q2_units, "typ", 27.0, vce=0.9)
+        product = q2.g_m * design.q2_units * (1 + design.local_loop_gain) * design.source
+        print(f"{name}: g_m2 (1 + A_VM) R_s = {product:.3f} with A_VM {design.local_loop_gain:.3f}")
     assert product == pytest.approx(1.0, abs=MATCH_TOLERANCE)
+
+    def reflection(design):
+        return max(abs(point.gamma) for point in predict.sweep(design, targets.band))
+
+    assert reflection(sized) <= reflection(schematic)
 
 
 def test_balance_holds_at_the_low_band_edge(sized, targets):
@@ -119,18 +128,114 @@ def test_a_gain_goal_out_of_reach_fails():
 
 
 def test_goals_hold_at_every_corner(sized, targets):
-    for name, (nf, gain) in sizing.goal_figures(sized, targets).items():
-        assert nf <= targets.nf_goal_db and gain >= targets.gain_goal_db, name
+    for name, found in sizing.goal_figures(sized, targets).items():
+        print(f"{name:15} {found}")
+        assert found.gain_db >= targets.gain_goal_db, name
+        if name in sizing.CORNERS:
+            assert found.nf_db <= targets.nf_goal_db and found.phase_deg <= targets.phase_goal_deg, name
+
+
+def figures(*rows):
+    return {name: sizing.Figures(*values) for name, values in rows}
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_corner_of_the_goals_in_either_order(order):
-    goals = dict(list({"tt": (2.7, 19.4), "slow_hot": (3.4, 17.6), "fast_cold": (2.1, 22.0)}.items())[::order])
+    goals = figures(*[("tt", (2.7, 19.4, 4.2, 0.3)), ("slow_hot", (3.4, 17.6, 4.9, 1.2)),
+                      ("fast_cold", (2.1, 22.0, 3.9, 1.3))][::order])
     assert sizing.worst_noise(goals) == ("slow_hot", 3.4)
     assert sizing.least_gain_of(goals) == ("slow_hot", 17.6)
-    swapped = dict(list({"tt": (3.6, 17.1), "slow_hot": (3.4, 17.6)}.items())[::order])
+    assert sizing.worst_phase(goals) == ("slow_hot", 4.9)
+    assert sizing.worst_imbalance(goals) == ("fast_cold", 1.3)
+    swapped = figures(*[("tt", (3.6, 17.1, 5.1, 1.4)), ("slow_hot", (3.4, 17.6, 4.9, 1.2))][::order])
     assert sizing.worst_noise(swapped) == ("tt", 3.6)
     assert sizing.least_gain_of(swapped) == ("tt", 17.1)
+    assert sizing.worst_phase(swapped) == ("tt", 5.1)
+    assert sizing.worst_imbalance(swapped) == ("tt", 1.4)
+
+
+# OUTPUT BALANCE
+
+def test_the_cut_keeps_the_headroom_and_meets_the_phase_goal(sized, targets):
+    goals = sizing.goal_figures(sized, targets)
+    assert sizing.worst_phase(goals)[1] <= targets.phase_goal_deg
+    assert not sizing.headroom.failures(sizing.branches(sized), sizing.cold_corners(targets))
+    # one unit fewer fails the headroom at the cold corners, or one unit more misses the phase goal
+    fewer = sizing.design(targets, sized.q1_units, sized.m3_units - 1, bias=(sized.C_1, sized.R_B1))
+    more = sizing.design(targets, sized.q1_units, sized.m3_units + 1, bias=(sized.C_1, sized.R_B1))
+    assert (sizing.headroom.failures(sizing.branches(fewer), sizing.cold_corners(targets))
+            or sizing.worst_phase(sizing.goal_figures(more, targets))[1] > targets.phase_goal_deg)
+
+
+def phased(*pairs):
+    return {units: (units, figures(("tt", (3.0, 19.0, phase, 0.5)))) for units, phase in pairs}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_cut_picks_the_most_units_meeting_the_goal_in_either_order(order):
+    tried = dict(list(phased((30, 6.0), (28, 4.9), (26, 4.0)).items())[::order])
+    assert sizing.pick_balanced(tried, 5.0)[0] == 28
+    # none meets it: the least phase error, whichever way round
+    tried = dict(list(phased((30, 7.0), (28, 6.1), (26, 6.5)).items())[::order])
+    assert sizing.pick_balanced(tried, 5.0)[0] == 28
+
+
+@pytest.fixture(scope="module")
+def light(targets):
+    """50 fF loads, where the cut alone leaves outp leading: the design, its targets and its untrimmed figures."""
+    light_targets = dataclasses.replace(targets, output_load=50e-15)
+    found, _ = sizing.size(light_targets)
+    return found, light_targets, sizing.goal_figures(dataclasses.replace(found, C_trim=0.0), light_targets)
+
+
+def test_a_trim_within_its_bounds_where_the_cut_falls_short(light):
+    found, targets, untrimmed = light
+    goals = sizing.goal_figures(found, targets)
+    print(f"50 fF loads: M3 {found.m3_units} units, trim {found.C_trim * 1e15:.0f} fF; phase "
+          f"{sizing.worst_phase(untrimmed)[1]:.2f} to {sizing.worst_phase(goals)[1]:.2f} degrees, imbalance "
+          f"{sizing.worst_imbalance(untrimmed)[1]:.2f} to {sizing.worst_imbalance(goals)[1]:.2f} dB, least gain "
+          f"{sizing.least_gain_of(goals)[1]:.2f} dB")
+    assert found.C_trim > 0
+    assert sizing.worst_phase(untrimmed)[1] > targets.phase_goal_deg >= sizing.worst_phase(goals)[1]
+    assert sizing.worst_imbalance(goals)[1] <= max(targets.imbalance_goal_db, sizing.worst_imbalance(untrimmed)[1])
+    assert sizing.least_gain_of(goals)[1] >= targets.gain_goal_db + sizing.GAIN_ROOM_DB
+
+
+def test_no_trim_where_the_phase_goal_is_met(sized, targets):
+    goals = sizing.goal_figures(sized, targets)
+    assert sizing.trim(targets, sized, goals) == (sized, goals, "")
+
+
+def test_a_gain_floor_just_over_the_untrimmed_design_stops_the_trim(light):
+    found, targets, untrimmed = light
+    least = sizing.least_gain_of(untrimmed)[1]
+    tight = dataclasses.replace(targets, gain_goal_db=least - sizing.GAIN_ROOM_DB + 0.01)
+    trimmed, _, stopped = sizing.trim(tight, dataclasses.replace(found, C_trim=0.0), untrimmed)
+    print(stopped)
+    assert trimmed.C_trim == 0 and "takes the gain to" in stopped
+
+
+def test_an_imbalance_bound_just_under_the_first_step_stops_the_trim(light):
+    found, targets, untrimmed = light
+    first = sizing.goal_figures(dataclasses.replace(found, C_trim=sizing.TRIM_STEP), targets)
+    bound = sizing.worst_imbalance(first)[1]
+    untrimmed_worst = sizing.worst_imbalance(untrimmed)[1]
+    if bound <= untrimmed_worst:
+        pytest.skip("the first step does not raise the worst imbalance on this design")
+    tight = dataclasses.replace(targets, imbalance_goal_db=bound - 0.01)
+    trimmed, _, stopped = sizing.trim(tight, dataclasses.replace(found, C_trim=0.0), untrimmed)
+    assert trimmed.C_trim == 0 and "takes the imbalance to" in stopped
+
+
+def test_a_phase_goal_out_of_reach_fails_naming_the_goal_and_what_stopped_the_trim(targets):
+    with pytest.raises(sizing.DesignError, match=r"goals\.phase_error_deg 0\.5 degrees is not met.*at "
+                                                 r"(tt|slow_hot|fast_cold).*where a trim of \d+ fF takes the"):
+        sizing.size(dataclasses.replace(targets, phase_goal_deg=0.5))
+
+
+def test_the_imbalance_goal_never_refuses(targets, sized):
+    found, _ = sizing.size(dataclasses.replace(targets, imbalance_goal_db=0.01))
+    assert found == sized
 
 
 def test_arrays_hold_the_sized_values(sized):

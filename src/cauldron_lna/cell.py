@@ -72,6 +72,18 @@ class Sizing:
     R_M1: float  # node M replica, vdd to the replica node
     R_M2: float  # replica node to vss
     q1_beta: float  # at tt, 27 C, for the base current that Q1's replica source also feeds
+    # output balance: the trim cmim from outp to vss (0 for none)
+    C_trim: float
+    # the layout's capacitance that the prediction adds to the schematic's: each net's wiring, taken to ground,
+    # and M3's drain bus from outn to node M a unit
+    outp_wiring: float
+    outn_wiring: float
+    in_wiring: float
+    m_wiring: float
+    b1_wiring: float
+    b2_wiring: float
+    g4_wiring: float
+    m3_bus: float
 
     # replica and mirror currents, in mA
     @property
@@ -267,6 +279,8 @@ def arrays(sizing):
         "cg3": _cmim("lna_cg3", sizing.gate_decoupler),
         "cq1r": _cmim("lna_cq1r", sizing.replica_bypass),
     }
+    if sizing.C_trim > 0:
+        found["ct"] = _cmim("lna_ct", sizing.C_trim)
     if sizing.cg_device == "npn13g2":
         found["rq2rb"] = _rppd("lna_rq2rb", sizing.R_Q2_replica_base, BIAS_WIDTH, sizing.q2_replica_current / 40.0)
     return found

@@ -28,15 +28,24 @@ def _size(options):
                for name, (check, corner) in sorted(worst.items(), key=lambda item: item[1][0].margin)]
     goals = sizing.goal_figures(sized, targets)
     extra = {"design": options.design, "search": trail, "headroom": margins, "predicted_tt": table,
-             "goals": {name: {"nf_max_db": nf, "gain_min_db": gain} for name, (nf, gain) in goals.items()},
+             "goals": {name: {"nf_max_db": found.nf_db, "gain_min_db": found.gain_db,
+                              "phase_error_max_deg": found.phase_deg, "imbalance_max_db": found.imbalance_db}
+                       for name, found in goals.items()},
              "iip3_dbm_tt": predict.iip3_dbm(sized)}
     print(cell.write(sized, options.out, extra))
     print(f"Q1 {sized.q1_units} units at {sized.I_1:.3f} mA, A_VM {sized.local_loop_gain:.2f}, M3 {sized.m3_units} units, "
           f"CG {sized.cg_device}, supply {sized.supply_current:.2f} mA")
     print(f"  {sized.cg_reason}")
-    for name, (nf, gain) in goals.items():
-        print(f"  {name:9} predicted NF at most {nf:.2f} dB, gain at least {gain:.2f} dB over the band")
-    print(f"  least headroom margin {margins[0]['margin'] * 1e3:.0f} mV ({margins[0]['check']} at {margins[0]['corner']})")
+    for name, found in goals.items():
+        print(f"  {name:9} predicted over the band, with the layout's wiring: NF at most {found.nf_db:.2f} dB, gain at "
+              f"least {found.gain_db:.2f} dB, phase error at most {found.phase_deg:.2f} degrees, imbalance at most "
+              f"{found.imbalance_db:.2f} dB")
+    corner, imbalance = sizing.worst_imbalance(goals)
+    print(f"  M3 {sized.m3_units} units, trim {sized.C_trim * 1e15:.0f} fF; imbalance {imbalance:.2f} dB at {corner} against "
+          f"the goal of {targets.imbalance_goal_db:g} dB ({'met' if imbalance <= targets.imbalance_goal_db else 'missed'}; "
+          f"reported, never refused)")
+    least_check, least_corner = worst[margins[0]['check']]
+    print(f"  least headroom margin {least_check.amount(least_check.margin)} ({least_check.name} at {least_corner})")
 
 
 def _predict(options):

@@ -23,7 +23,7 @@ NMOS_VDS = (0.3, 0.55, 0.8)  # V
 PMOS_VSD = (0.5, 0.75, 0.9)  # V, source and n-well at 1.2 V
 RPPD_WIDTHS = (0.5, 1.0, 2.0)  # um
 RPPD_LENGTHS = (1.0, 2.0, 5.0, 10.0, 20.0)  # um
-CMIM_SIDES = (5.0, 10.0, 18.2, 30.0)  # um
+CMIM_SIDES = (2.0, 5.0, 10.0, 18.2, 30.0)  # um
 MIRROR_VDS = (0.05, 0.075, 0.1, 0.125, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)  # V, V_SD for the pMOS
 
 # TABLES

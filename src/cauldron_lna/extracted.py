@@ -119,6 +119,37 @@ def read(path=EXTRACTED):
     return found
 
 
+# WIRING CAPACITANCE
+# Each signal net's capacitance, to ground and to every other net, is a design input of the sizer's
+# prediction (outp_wiring and the others), and M3's drain bus from outn to node M apart (m3_bus a unit).
+WIRING_TOLERANCE = 3.0  # fF
+
+
+def total(parasitics, net):
+    """A net's capacitance to ground and to every other net, in fF."""
+    return parasitics.to_ground(net) + sum(parasitics.coupled(net).values())
+
+
+def wiring(parasitics, sizing):
+    """{figure: (extracted fF, design input fF)} of each wired net, the bus counted on outn and not on m."""
+    from .predict import WIRED_NETS
+
+    bus = sizing.m3_bus * sizing.m3_units * 1e15
+    coupled = parasitics.coupled("outn").get("m", 0.0)
+    found = {}
+    for net in WIRED_NETS:
+        design = getattr(sizing, f"{net}_wiring") * 1e15
+        found[net] = (total(parasitics, net) - (coupled if net == "m" else 0.0), design + (bus if net == "outn" else 0.0))
+    found["outn to m"] = (coupled, bus)
+    return found
+
+
+def wiring_misses(parasitics, sizing, tolerance=WIRING_TOLERANCE):
+    """Each figure whose extracted capacitance is more than tolerance fF from its design input."""
+    return [f"{figure}: {found:.1f} fF extracted against {design:.1f} fF in the design inputs"
+            for figure, (found, design) in wiring(parasitics, sizing).items() if abs(found - design) > tolerance]
+
+
 def doc_figures(path=EXTRACTED, nets=DOC_NETS):
     """Each net's extracted capacitance to ground in fF, for the design note."""
     found = read(path)

@@ -14,8 +14,26 @@ NPN_VBE = (0.65, 0.96)  # V
 NPN_VCE_LEAST = 0.4  # V
 NPN_CURRENT_MOST = 3.0  # mA a unit
 
+# Least share of its designed current that a bias source may keep: the pMOS mirror unit keeps 0.92 with
+# 115 mV across it at ss, -40 C, and its current falls from there to 0.82 at 75 mV (the headroom note argues
+# the figure).
+KEPT_LEAST = 0.92
+# The kept currents and the nodes they set are solved together: each source's share k meets
+# k = table(V(k)), by a secant step per source after a first step of three quarters of what the tables ask.
+# Plain substitution alternates in sign (a step of -0.3 of the last at the cold corner) and, far under a
+# source's knee, as at an nMOS CG design's Q2 base source with 75 mV, swings for ever. A corner that has not
+# settled to KEPT_TOLERANCE in KEPT_ROUNDS fails.
+KEPT_ROUNDS = 40
+KEPT_TOLERANCE = 1e-3  # a tenth of a percent of a source's current, under a millivolt at its node
+KEPT_RELAXATION = 0.75
+KEPT_SHARES = (0.05, 1.1)  # the bounds a step may take a share to
+
 # resistor segment whose corner and temperature factor scales every rppd value
 SCALE_SEGMENT = (2.0, 5.0)  # um
+
+
+class SettleError(ValueError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -57,12 +75,12 @@ class Branches:
     # current in mA; empty to hold node M at node_m
     divider: tuple = ()
     cg_device: str = "npn13g2"  # or nmos
-    # V, least drop across a bias current source: the pMOS mirror unit (10/2 um at 3.125 uA) keeps 93 % of its
-    # current with 125 mV at ss, -40 C, but only 84 % with 80 mV
-    source_drop: float = 0.125
+    # least share of its current that a bias source keeps at its own voltage, corner and temperature, read
+    # from the mirror tables (doc/headroom.rst argues the figure)
+    kept_least: float = KEPT_LEAST
 
     def __post_init__(self):
-        for name in ("I_1", "I_2", "I_4", "R_b", "R_L1", "R_L2", "R_B1", "node_m", "source_drop"):
+        for name in ("I_1", "I_2", "I_4", "R_b", "R_L1", "R_L2", "R_B1", "node_m", "kept_least"):
             value = getattr(self, name)
             if not (math.isfinite(value) and value > 0):
                 raise ValueError(f"{name} must be positive and finite, not {value}")
@@ -73,6 +91,8 @@ class Branches:
             raise ValueError(f"divider must be three positive numbers (R_M1, R_M2, mA), not {self.divider}")
         if self.cg_device not in ("npn13g2", "nmos"):
             raise ValueError(f"cg_device must be npn13g2 or nmos, not {self.cg_device!r}")
+        if self.kept_least >= 1:
+            raise ValueError(f"kept_least must be under 1, not {self.kept_least}")
         if self.I_4 >= self.I_1:
             raise ValueError(f"M4's {self.I_4} mA leaves nothing of Q1's {self.I_1} mA for M3")
 
@@ -84,9 +104,18 @@ class Branches:
 @dataclass(frozen=True)
 class Check:
     name: str
-    value: float  # V or mA
+    value: float  # V, mA, or the share of its current that a source keeps
     least: float = -math.inf
     most: float = math.inf
+    unit: str = "V"  # V, mA or kept
+
+    def amount(self, value):
+        """A margin or shortfall in words."""
+        if self.unit == "V":
+            return f"{value * 1e3:.0f} mV"
+        if self.unit == "kept":
+            return f"{value * 100:.1f} % of its current"
+        return f"{value:.3g} {self.unit}"
 
     @property
     def margin(self):
@@ -107,34 +136,103 @@ def budget(branches, corner=Corner()):
     Returns (nodes, checks): nodes maps names to volts; each check holds a value against its limits. Secondary
     terminal voltages of a table lookup (V_CE, V_DS, V_SD) are held to the table's range; the checks on those
     voltages report any excursion.
+
+    Each bias source keeps the share of its current that the mirror tables give at its own voltage, corner
+    and temperature; the device it feeds carries that share, which moves the node the source feeds, so the
+    two are solved together.
     """
     vdd, temperature = corner.vdd, corner.temperature
     scale = devices.rppd_ohm(*SCALE_SEGMENT, corner.res, temperature) / devices.rppd_ohm(*SCALE_SEGMENT, "typ", 27.0)
+    kept = {"Q2 base source": 1.0, "M3 gate source": 1.0, "Q1 replica source": 1.0, "M4 gate sink": 1.0}
+    last = {}  # name: (share, residual) of the round before
+    for _ in range(KEPT_ROUNDS):
+        nodes = _nodes(branches, corner, kept, scale)
+        feeds = {"Q2 base source": vdd - nodes["Q2 base"], "M3 gate source": vdd - nodes["M3 gate"],
+                 "Q1 replica source": vdd - nodes["Q1 replica"], "M4 gate sink": nodes["M4 gate"]}
+        residual = {name: _kept(name, volts, corner) - kept[name] for name, volts in feeds.items()}
+        if max(abs(value) for value in residual.values()) < KEPT_TOLERANCE:
+            kept = {name: kept[name] + residual[name] for name in kept}
+            break
+        moved = {}
+        for name, share in kept.items():
+            step = KEPT_RELAXATION * residual[name]
+            if name in last and residual[name] != last[name][1]:
+                step = -residual[name] * (share - last[name][0]) / (residual[name] - last[name][1])
+            moved[name] = min(max(share + step, KEPT_SHARES[0]), KEPT_SHARES[1])
+        last = {name: (kept[name], residual[name]) for name in kept}
+        kept = moved
+    else:
+        raise SettleError(f"the bias sources' kept currents did not settle in {KEPT_ROUNDS} rounds at {corner}")
+    nodes = _nodes(branches, corner, kept, scale)
+    m3, m4, q1, q2 = (nodes.pop(name) for name in ("_m3", "_m4", "_q1", "_q2"))
+    X, outp, outn, M = nodes["X"], nodes["outp"], nodes["outn"], nodes["M"]
+    I_1, I_2 = branches.I_1 * kept["Q1 replica source"], branches.I_2 * kept["Q2 base source"]
+    checks = [Check(name, kept[name], least=branches.kept_least, unit="kept") for name in kept]
+    checks += [
+        # saturation of the MOS devices
+        Check("M3 V_DS", outn - M, least=m3.vdsat),
+        Check("M4 V_SD", vdd - M, least=m4.vdsat),
+        # npn13G2 model range
+        Check("Q1 V_CE", M, least=NPN_VCE_LEAST),
+        Check("Q1 V_BE", q1.vbe, *NPN_VBE),
+        Check("Q1 unit current", I_1 / branches.q1_units, most=NPN_CURRENT_MOST, unit="mA"),
+    ]
+    if branches.cg_device == "npn13g2":
+        checks += [Check("Q2 V_CE", outp - X, least=NPN_VCE_LEAST), Check("Q2 V_BE", q2.vbe, *NPN_VBE),
+                   Check("Q2 unit current", I_2 / branches.q2_units, most=NPN_CURRENT_MOST, unit="mA")]
+    else:
+        checks.append(Check("Q2 V_DS", outp - X, least=q2.vdsat))
+    return nodes, checks
+
+
+# the mirror table that each bias source is a copy in
+SOURCE_MIRRORS = {"Q2 base source": "pmirror", "M3 gate source": "pmirror", "Q1 replica source": "pmirror",
+                  "M4 gate sink": "nmirror"}
+
+
+def _kept(name, volts, corner):
+    """The share of its current that a bias source keeps with volts across it; under the tables' least
+    voltage it keeps what the table gives there, which is far under any limit."""
+    return devices.mirror_ratio(SOURCE_MIRRORS[name], _within(volts, devices.MIRROR_VDS), corner.mos,
+                                corner.temperature)
+
+
+def _nodes(branches, corner, kept, scale):
+    """Node voltages with each bias source at the share of its current in kept and the resistors scaled to
+    the corner, and the unit devices at their points under the names _m3, _m4, _q1 and _q2."""
+    vdd, temperature = corner.vdd, corner.temperature
     R_b, R_L1, R_L2, R_B1 = (scale * value for value in (branches.R_b, branches.R_L1, branches.R_L2, branches.R_B1))
+    # Q2's and Q1's replicas set their devices' currents; M4's replica sets M4's
+    I_2 = branches.I_2 * kept["Q2 base source"]
+    I_1 = branches.I_1 * kept["Q1 replica source"]
+    I_4 = branches.I_4 * kept["M4 gate sink"]
+    I_3 = I_1 - I_4
+    if I_3 <= 0:
+        raise ValueError(f"M4's {I_4:.3g} mA leaves nothing of Q1's {I_1:.3g} mA for M3 at {corner}")
     if branches.divider:
         R_M1, R_M2, replica_ma = branches.divider
+        replica_ma *= kept["M3 gate source"]
         M = (vdd / (scale * R_M1) + replica_ma * 1e-3) / (1.0 / (scale * R_M1) + 1.0 / (scale * R_M2))
     else:
         M = branches.node_m
 
     # CG branch: R_L1, Q2, R_b
-    outp = vdd - branches.I_2 * 1e-3 * R_L1
+    outp = vdd - I_2 * 1e-3 * R_L1
     if branches.cg_device == "npn13g2":
-        q2_trial = devices.npn_unit(branches.I_2 / branches.q2_units, corner.hbt, temperature, vce=0.9)
-        X = branches.I_2 * 1e-3 * (1.0 + 1.0 / q2_trial.beta) * R_b
-        q2 = devices.npn_unit(branches.I_2 / branches.q2_units, corner.hbt, temperature,
-                              vce=_within(outp - X, devices.NPN_VCE))
+        q2_trial = devices.npn_unit(I_2 / branches.q2_units, corner.hbt, temperature, vce=0.9)
+        X = I_2 * 1e-3 * (1.0 + 1.0 / q2_trial.beta) * R_b
+        q2 = devices.npn_unit(I_2 / branches.q2_units, corner.hbt, temperature, vce=_within(outp - X, devices.NPN_VCE))
     else:
-        X = branches.I_2 * 1e-3 * R_b
-        q2 = devices.nmos_unit(branches.I_2 / branches.q2_units, corner.mos, temperature, vsb=_within(X, devices.NMOS_VSB),
+        X = I_2 * 1e-3 * R_b
+        q2 = devices.nmos_unit(I_2 / branches.q2_units, corner.mos, temperature, vsb=_within(X, devices.NMOS_VSB),
                                vds=_within(outp - X, devices.NMOS_VDS))
     q2_base = X + (q2.vbe if branches.cg_device == "npn13g2" else q2.vgs)
 
     # CS branch: R_L2, M3, node M, Q1 and M4
-    outn = vdd - branches.I_3 * 1e-3 * R_L2
+    outn = vdd - I_3 * 1e-3 * R_L2
 
     def cascode(node_m):
-        return devices.nmos_unit(branches.I_3 / branches.m3_units, corner.mos, temperature,
+        return devices.nmos_unit(I_3 / branches.m3_units, corner.mos, temperature,
                                  vsb=_within(node_m, devices.NMOS_VSB), vds=_within(outn - node_m, devices.NMOS_VDS))
 
     m3 = cascode(M)
@@ -150,37 +248,14 @@ def budget(branches, corner=Corner()):
             m3 = cascode(M)
     else:
         m3_gate = M + m3.vgs
-    q1 = devices.npn_unit(branches.I_1 / branches.q1_units, corner.hbt, temperature, vce=_within(M, devices.NPN_VCE))
-    q1_base_current = branches.I_1 * 1e-3 / q1.beta
-    m4 = devices.pmos_unit(branches.I_4 / branches.m4_units, corner.mos, temperature, vsd=_within(vdd - M, devices.PMOS_VSD))
+    q1 = devices.npn_unit(I_1 / branches.q1_units, corner.hbt, temperature, vce=_within(M, devices.NPN_VCE))
+    q1_base_current = I_1 * 1e-3 / q1.beta
+    m4 = devices.pmos_unit(I_4 / branches.m4_units, corner.mos, temperature, vsd=_within(vdd - M, devices.PMOS_VSD))
     m4_gate = vdd - m4.vgs
     # the replica carries a scaled copy of R_B1, so its collector sits one base-current drop above Q1's base
     q1_replica = q1.vbe + q1_base_current * R_B1
-
-    nodes = {"X": X, "outp": outp, "Q2 base": q2_base, "Q1 base": q1.vbe, "Q1 replica": q1_replica, "M": M,
-             "M3 gate": m3_gate, "M4 gate": m4_gate, "outn": outn}
-    drop = branches.source_drop
-    checks = [
-        # bias sources from vdd
-        Check("Q2 base source", vdd - q2_base, least=drop),
-        Check("M3 gate source", vdd - m3_gate, least=drop),
-        Check("Q1 replica source", vdd - q1_replica, least=drop),
-        # bias sink under M4's replica
-        Check("M4 gate sink", m4_gate, least=drop),
-        # saturation of the MOS devices
-        Check("M3 V_DS", outn - M, least=m3.vdsat),
-        Check("M4 V_SD", vdd - M, least=m4.vdsat),
-        # npn13G2 model range
-        Check("Q1 V_CE", M, least=NPN_VCE_LEAST),
-        Check("Q1 V_BE", q1.vbe, *NPN_VBE),
-        Check("Q1 unit current", branches.I_1 / branches.q1_units, most=NPN_CURRENT_MOST),
-    ]
-    if branches.cg_device == "npn13g2":
-        checks += [Check("Q2 V_CE", outp - X, least=NPN_VCE_LEAST), Check("Q2 V_BE", q2.vbe, *NPN_VBE),
-                   Check("Q2 unit current", branches.I_2 / branches.q2_units, most=NPN_CURRENT_MOST)]
-    else:
-        checks.append(Check("Q2 V_DS", outp - X, least=q2.vdsat))
-    return nodes, checks
+    return {"X": X, "outp": outp, "Q2 base": q2_base, "Q1 base": q1.vbe, "Q1 replica": q1_replica, "M": M,
+            "M3 gate": m3_gate, "M4 gate": m4_gate, "outn": outn, "_m3": m3, "_m4": m4, "_q1": q1, "_q2": q2}
 
 
 def tightest(branches, corner=Corner(), count=2):
@@ -197,6 +272,12 @@ def worst(branches, every=None):
             if check.name not in found or check.margin < found[check.name][0].margin:
                 found[check.name] = (check, corner)
     return found
+
+
+def holds(branches, every=None, names=None):
+    """Whether every check, or every one named, holds at every corner, stopping at the first that fails."""
+    return all(check.holds for corner in (every if every is not None else corners())
+               for check in budget(branches, corner)[1] if names is None or check.name in names)
 
 
 def failures(branches, every=None):

@@ -181,6 +181,8 @@ LNA_INSTANCES = (
     ("cd2", ("vb2", "vss", "vss")),
     ("cg3", ("g3", "vss", "vss")),
     ("cd4", ("vb4", "vdd", "vss")),
+    # output balance: the trim lowers outp's pole toward outn's
+    ("ct", ("outp", "vss", "vss")),
 )
 
 

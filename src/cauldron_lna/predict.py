@@ -190,8 +190,19 @@ def _mos(circuit, role, d, g, s, unit, units, bulk=GROUND):
     circuit.add(role, "N", d, s, 4 * BOLTZMANN * circuit.kelvin * MOS_NOISE_RATIO * unit.g_m * units)
 
 
-def small_signal(sizing, corner=Corner(), point=None):
-    """The LNA's small-signal circuit with its source, DC block, pad and loads, at one corner."""
+# the nets whose layout capacitance the sizing record carries
+WIRED_NETS = ("outp", "outn", "in", "m", "b1", "b2", "g4")
+
+
+def wired(sizing):
+    """Each wired net's layout capacitance in F, taken to ground."""
+    return {net: getattr(sizing, f"{net}_wiring") for net in WIRED_NETS}
+
+
+def small_signal(sizing, corner=Corner(), point=None, wiring=True):
+    """The LNA's small-signal circuit with its source, DC block, pad and loads, at one corner; with wiring,
+    also the layout's capacitance at the outputs that the sizing record carries (the schematic netlist has
+    none)."""
     point = point or operating_point(sizing, corner)
     T = corner.temperature
     circuit = Circuit([], T + 273.15)
@@ -205,6 +216,10 @@ def small_signal(sizing, corner=Corner(), point=None):
     circuit.add("pad", "C", "in", GROUND, sizing.input_load)
     circuit.add("load", "C", "outp", GROUND, sizing.output_load)
     circuit.add("load", "C", "outn", GROUND, sizing.output_load)
+    if wiring:
+        for net, capacitance in wired(sizing).items():
+            circuit.add("wiring", "C", net, GROUND, capacitance)
+        circuit.add("wiring", "C", "outn", "m", sizing.m3_bus * sizing.m3_units)
 
     # resistors
     for role, a, b in (("rl1", "outp", GROUND), ("rl2", "outn", GROUND), ("rb", "in", GROUND),
@@ -218,6 +233,8 @@ def small_signal(sizing, corner=Corner(), point=None):
     for role, a, b in (("c1", "in", "b1"), ("c2", "m", "b2"), ("c4", "in", "g4"), ("cd1", "vb1", GROUND),
                        ("cd2", "vb2", GROUND), ("cg3", "g3", GROUND), ("cd4", "vb4", GROUND), ("cq1r", "vb1", "q1r.pin")):
         circuit.add(role, "C", a, b, farad[role])
+    if "ct" in farad:
+        circuit.add("ct", "C", "outp", GROUND, farad["ct"])
 
     # devices
     units = point.units
@@ -418,8 +435,8 @@ def point(solution):
     return Point(solution.frequency, outp, -outp * ratio, gamma, 1 + sum(noise.values()) / source, error)
 
 
-def sweep(sizing, frequencies, corner=Corner()):
-    circuit = small_signal(sizing, corner)
+def sweep(sizing, frequencies, corner=Corner(), wiring=True):
+    circuit = small_signal(sizing, corner, wiring=wiring)
     return [point(Solution(circuit, frequency)) for frequency in frequencies]
 
 

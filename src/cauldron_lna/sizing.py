@@ -1,5 +1,6 @@
 import math
 from dataclasses import dataclass, field, replace
+from typing import NamedTuple
 
 from scipy import optimize
 
@@ -27,6 +28,8 @@ class Targets:
     reference_ua: float
     nf_goal_db: float
     gain_goal_db: float
+    phase_goal_deg: float
+    imbalance_goal_db: float
     choices: dict = field(default_factory=dict)
 
     def choice(self, name):
@@ -38,9 +41,10 @@ SECTIONS = {
     "supply": ("least", "nominal", "most"),
     "load": ("source", "output", "input"),
     "budget": ("current_ma", "reference_ua"),
-    "goals": ("nf_db", "gain_db"),
+    "goals": ("nf_db", "gain_db", "phase_error_deg", "imbalance_db"),
     "choices": ("q1_unit_ma", "q1_least_units", "q1_most_units", "q1_replica_units", "q2_units", "m4_share",
-                "m4_unit_ma", "x_level", "outp_pole", "outp_wiring", "r_b1_term", "c_1_least", "r_b1_least",
+                "m4_unit_ma", "x_level", "outp_pole", "outp_wiring", "outn_wiring", "in_wiring", "m_wiring",
+                "b1_wiring", "b2_wiring", "g4_wiring", "m3_bus", "r_b1_term", "c_1_least", "r_b1_least",
                 "c_2", "c_4", "r_b2", "r_b4", "decoupler", "gate_decoupler", "replica_bypass", "node_m", "node_m_replica_share"),
 }
 WHOLE = ("q1_least_units", "q1_most_units", "q1_replica_units", "q2_units")
@@ -87,7 +91,8 @@ def parse_targets(data, where="design"):
     return Targets(band=(low, high), supply=supply, source=values["load.source"], output_load=values["load.output"],
                    input_load=values["load.input"], current_ma=values["budget.current_ma"],
                    reference_ua=values["budget.reference_ua"], nf_goal_db=values["goals.nf_db"],
-                   gain_goal_db=values["goals.gain_db"],
+                   gain_goal_db=values["goals.gain_db"], phase_goal_deg=values["goals.phase_error_deg"],
+                   imbalance_goal_db=values["goals.imbalance_db"],
                    choices={key: values[f"choices.{key}"] for key in SECTIONS["choices"]})
 
 
@@ -105,6 +110,12 @@ C_1_STEPS = (1.0, 1.5, 2.0, 3.0)
 M3_UNIT_RANGE = (8, 80)
 HEADROOM_PENALTY_DB = 100.0
 FIRST_M3_UNITS = 30
+# output balance: the trim cmim from outp to vss comes in steps up to a most
+TRIM_STEP = 10e-15  # F
+TRIM_MOST = 200e-15  # F
+# dB over the gain goal that the trim leaves at the corner of least gain, for what extraction takes there
+# (0.04 to 0.6 dB between schematic and extracted runs of the first laid-out design)
+GAIN_ROOM_DB = 0.5
 
 
 def branches(sizing):
@@ -146,7 +157,8 @@ def _first(targets, q1_units, cg_device):
         replica_bypass=choose("replica_bypass"), reference=targets.reference_ua * 1e-3,
         q1_replica_units=choose("q1_replica_units"), q2_replica_units=1, m3_replica_units=1, m4_replica_units=1,
         q1_source_units=round(q1_source), q2_source_units=27, m3_source_units=13, m4_sink_units=round(m4_sink),
-        R_M1=8445.0, R_M2=3477.0, q1_beta=beta)
+        R_M1=8445.0, R_M2=3477.0, q1_beta=beta, C_trim=0.0, m3_bus=choose("m3_bus"),
+        **{f"{net}_wiring": choose(f"{net}_wiring") for net in predict.WIRED_NETS})
 
 
 def _node_m(sizing, targets):
@@ -209,15 +221,16 @@ def node_m_gain(sizing, frequency):
     return abs(solution.v("m") / solution.v("in"))
 
 
-def _match(sizing, targets):
-    """Q2's current for the match (6), the units nearest the least reflection over the band."""
+def _match(sizing, targets, wiring=True):
+    """Q2's current for the match (6), the units nearest the least reflection over the band, with the layout's
+    capacitance at X or without it."""
     g_m2 = paper.matching_transconductance(sizing.source, sizing.local_loop_gain)
     if sizing.cg_device == "nmos":
         sizing = replace(sizing, q2_units=_nmos_cg_units(g_m2, targets.choice("x_level")))
     guess = _cg_current(sizing, g_m2, targets.choice("x_level"))
     reflections = {}
     for units in range(max(1, guess - 2), guess + 3):
-        circuit = predict.small_signal(replace(sizing, q2_source_units=units))
+        circuit = predict.small_signal(replace(sizing, q2_source_units=units), wiring=wiring)
         reflections[units] = max(abs(predict.point(predict.Solution(circuit, f)).gamma) for f in targets.band)
     return replace(sizing, q2_source_units=paper.least(reflections.items())[0])
 
@@ -243,18 +256,49 @@ CORNERS = {
     "slow_hot": headroom.Corner(mos="ss", hbt="wcs", res="wcs", cap="wcs", vdd=1.14, temperature=85.0),
     "fast_cold": headroom.Corner(mos="ff", hbt="bcs", res="bcs", cap="bcs", vdd=1.26, temperature=-40.0),
 }
+# The crossings where the gain is least, at which the gain goal also holds: hot and at the low supply, with
+# the loads at res bcs, so R_L1 low, and with fast devices. The gain there ran 1.2 dB under slow_hot in a
+# design that the three corners passed.
+GAIN_CROSSINGS = {
+    "slow_hot_rc_bcs": headroom.Corner(mos="ss", hbt="wcs", res="bcs", cap="bcs", vdd=1.14, temperature=85.0),
+    "fast_hot": headroom.Corner(mos="ff", hbt="bcs", res="bcs", cap="bcs", vdd=1.14, temperature=85.0),
+}
 GOAL_FREQUENCIES = 22  # from the low band edge to the high one, as the benches
+
+
+class Figures(NamedTuple):
+    """The predicted goals' figures at one corner, worst over the band."""
+    nf_db: float  # highest NF
+    gain_db: float  # least differential gain
+    phase_deg: float  # largest |phase error|
+    imbalance_db: float  # largest |imbalance|
+
+
+def _worst(goals, figure, sign, crossings=False):
+    """The corner and value of the worst figure among the corners, and among the gain crossings too."""
+    corner, value = paper.least((name, sign * getattr(figures, figure)) for name, figures in goals.items()
+                                if crossings or name in CORNERS)
+    return corner, sign * value
 
 
 def worst_noise(goals):
     """(corner, NF) of the highest NF among goal_figures' corners."""
-    corner, negated = paper.least((name, -nf) for name, (nf, _) in goals.items())
-    return corner, -negated
+    return _worst(goals, "nf_db", -1)
 
 
 def least_gain_of(goals):
-    """(corner, gain) of the lowest gain among goal_figures' corners."""
-    return paper.least((name, gain) for name, (_, gain) in goals.items())
+    """(corner, gain) of the lowest gain among goal_figures' corners and gain crossings."""
+    return _worst(goals, "gain_db", 1, crossings=True)
+
+
+def worst_phase(goals):
+    """(corner, degrees) of the largest phase error among goal_figures' corners."""
+    return _worst(goals, "phase_deg", -1)
+
+
+def worst_imbalance(goals):
+    """(corner, dB) of the largest imbalance among goal_figures' corners."""
+    return _worst(goals, "imbalance_db", -1)
 
 
 def worst_nf_db(sizing, targets, corner=None):
@@ -262,14 +306,21 @@ def worst_nf_db(sizing, targets, corner=None):
     return max(point.nf_db for point in predict.sweep(sizing, targets.band, corner))
 
 
-def goal_figures(sizing, targets):
-    """The worst predicted NF and the least predicted gain over the band at each of the corners, in dB."""
+def goal_frequencies(targets):
     low, high = targets.band
-    frequencies = [low + (high - low) * k / (GOAL_FREQUENCIES - 1) for k in range(GOAL_FREQUENCIES)]
+    return [low + (high - low) * k / (GOAL_FREQUENCIES - 1) for k in range(GOAL_FREQUENCIES)]
+
+
+def goal_figures(sizing, targets):
+    """The worst predicted NF, gain, phase error and imbalance over the band at each of the corners and gain
+    crossings, with the layout's capacitance that the design carries."""
+    frequencies = goal_frequencies(targets)
     found = {}
-    for name, corner in CORNERS.items():
+    for name, corner in {**CORNERS, **GAIN_CROSSINGS}.items():
         points = predict.sweep(sizing, frequencies, corner)
-        found[name] = (max(point.nf_db for point in points), min(point.gain_db for point in points))
+        found[name] = Figures(max(point.nf_db for point in points), min(point.gain_db for point in points),
+                              max(abs(point.phase_error_deg) for point in points),
+                              max(abs(point.imbalance_db) for point in points))
     return found
 
 
@@ -293,8 +344,7 @@ def bias_pair(targets, q1_units, cg_device):
             term = bias_term(trial, targets)
             tried.append((C_1, R_B1, term))
             if term <= choose("r_b1_term"):
-                failed = [check.name for check, _ in headroom_failures(trial, targets.supply)]
-                if "Q1 replica source" not in failed:
+                if headroom.holds(branches(trial), list(headroom.corners(targets.supply)), ("Q1 replica source",)):
                     return C_1, R_B1, term
                 break
             R_B1 *= R_B1_STEP
@@ -305,7 +355,7 @@ def bias_pair(targets, q1_units, cg_device):
 def optimum(targets, q1_units, cg_device, bias):
     """M3's units, and so A_VM, that minimise the predicted NF over the band, the worse of its two edges,
     among the designs that hold the headroom at the cold, low-supply corners."""
-    cold = [corner for corner in headroom.corners((targets.supply[0],)) if corner.temperature == -40.0]
+    cold = cold_corners(targets)
     found, held = {}, {}
 
     def nf_db(units):
@@ -313,7 +363,7 @@ def optimum(targets, q1_units, cg_device, bias):
         if units not in found:
             sizing = design(targets, q1_units, units, cg_device, bias)
             found[units] = sizing
-            if not headroom.failures(branches(sizing), cold):
+            if headroom.holds(branches(sizing), cold):
                 held[units] = worst_nf_db(sizing, targets)
         # a design that fails the headroom is out of the search, behind a penalty the search can compare
         return held.get(units, HEADROOM_PENALTY_DB)
@@ -332,10 +382,17 @@ def optimum(targets, q1_units, cg_device, bias):
         misses = headroom.failures(branches(nearest), cold)
         raise HeadroomError(f"no M3 of {M3_UNIT_RANGE[0]} to {M3_UNIT_RANGE[1]} units holds the headroom with Q1 in "
                             f"{q1_units} units; with M3 in {nearest.m3_units} units "
-                            + ", ".join(f"{check.name} misses by {-check.margin * 1e3:.0f} mV" for check, _ in misses)
+                            + ", ".join(f"{check.name} misses by {check.amount(-check.margin)}" for check, _ in misses)
                             + f" at {misses[0][1]}")
     best, nf = paper.least(held.items())
     return found[best], nf
+
+
+def npn_reason(targets, sizing):
+    cold = cold_corner(targets)
+    least = min(headroom.budget(branches(sizing), cold)[1], key=lambda check: check.margin)
+    return (f"the npn13G2 CG device holds every check at {cold}, the least margin "
+            f"{least.amount(least.margin)} ({least.name})")
 
 
 def choose_cg_device(targets, q1_units):
@@ -343,18 +400,87 @@ def choose_cg_device(targets, q1_units):
 
     Returns (device, reason, the C_1 and R_B1 pair with its bias-line term, (sizing, NF at tt)).
     """
-    cold = cold_corner(targets)
     try:
         pair = bias_pair(targets, q1_units, "npn13g2")
         found = optimum(targets, q1_units, "npn13g2", pair[:2])
-        least = min(headroom.budget(branches(found[0]), cold)[1], key=lambda check: check.margin)
-        reason = (f"the npn13G2 CG device holds every check at {cold}, the least margin "
-                  f"{least.margin * 1e3:.0f} mV ({least.name})")
-        return "npn13g2", reason, pair, found
+        return "npn13g2", npn_reason(targets, found[0]), pair, found
     except HeadroomError as error:
         pair = bias_pair(targets, q1_units, "nmos")
         return "nmos", f"the npn13G2 CG device cannot hold the headroom: {error}", pair, \
             optimum(targets, q1_units, "nmos", pair[:2])
+
+
+def cold_corners(targets):
+    """The cold, low-supply corners, slow MOS devices first, where the bias sources are tightest, so that a
+    design that fails is found early."""
+    return sorted((corner for corner in headroom.corners((targets.supply[0],)) if corner.temperature == -40.0),
+                  key=lambda corner: corner.mos != "ss")
+
+
+def cut_outn(targets, sizing, bias):
+    """Fewer M3 units, from the NF optimum down while the headroom holds at the cold, low-supply corners,
+    until the predicted phase error meets its goal. Each unit cut takes its overlap, junction and share of
+    the drain bus off outn, which also raises the gain. Returns the design with the most units that meets
+    the goal, else the one of least phase error, with its goal figures."""
+    cold = cold_corners(targets)
+    tried = {sizing.m3_units: (sizing, goal_figures(sizing, targets))}
+    units = sizing.m3_units
+    while worst_phase(tried[units][1])[1] > targets.phase_goal_deg and units > M3_UNIT_RANGE[0]:
+        trial = design(targets, sizing.q1_units, units - 1, sizing.cg_device, bias)
+        if not headroom.holds(branches(trial), cold):
+            break
+        units -= 1
+        tried[units] = (trial, goal_figures(trial, targets))
+    return pick_balanced(tried, targets.phase_goal_deg)
+
+
+def pick_balanced(tried, goal_deg):
+    """Of {M3 units: (sizing, goal figures)}, the most units whose phase error meets the goal, else the
+    least phase error."""
+    meeting = [units for units, (_, goals) in tried.items() if worst_phase(goals)[1] <= goal_deg]
+    if meeting:
+        return tried[max(meeting)]
+    units, _ = paper.least((units, worst_phase(goals)[1]) for units, (_, goals) in tried.items())
+    return tried[units]
+
+
+def trim(targets, sizing, goals):
+    """The least trim cmim from outp to vss that brings the predicted phase error under its goal, in steps of
+    TRIM_STEP. A step is taken only while the largest imbalance stays within the greater of its goal and the
+    untrimmed design's, and the least gain keeps GAIN_ROOM_DB over its goal. Returns the design of least
+    phase error among those taken, with its goal figures and what stopped the trim short of the goal ("" where
+    nothing did)."""
+    if worst_phase(goals)[1] <= targets.phase_goal_deg:
+        return sizing, goals, ""
+    imbalance_bound = max(targets.imbalance_goal_db, worst_imbalance(goals)[1])
+    gain_floor = targets.gain_goal_db + GAIN_ROOM_DB
+    best, stopped = (sizing, goals), f"the trim reached its most, {TRIM_MOST * 1e15:.0f} fF"
+    for step in range(1, round(TRIM_MOST / TRIM_STEP) + 1):
+        trial = replace(sizing, C_trim=step * TRIM_STEP)
+        found = goal_figures(trial, targets)
+        imbalance_corner, imbalance = worst_imbalance(found)
+        gain_corner, gain = least_gain_of(found)
+        if imbalance > imbalance_bound:
+            stopped = (f"a trim of {trial.C_trim * 1e15:.0f} fF takes the imbalance to {imbalance:.2f} dB at "
+                       f"{imbalance_corner}, over its bound of {imbalance_bound:.2f} dB")
+            break
+        if gain < gain_floor:
+            stopped = (f"a trim of {trial.C_trim * 1e15:.0f} fF takes the gain to {gain:.2f} dB at {gain_corner}, "
+                       f"under the goal and its room, {gain_floor:.2f} dB")
+            break
+        if worst_phase(found)[1] < worst_phase(best[1])[1]:
+            best = (trial, found)
+        if worst_phase(found)[1] <= targets.phase_goal_deg:
+            stopped = ""
+            break
+    return (*best, stopped)
+
+
+def balance(targets, sizing, bias):
+    """Output balance: C_outn cut first through M3's units, then the trim. Returns (sizing, goal figures,
+    what stopped the trim short of the phase goal, or "")."""
+    sizing, goals = cut_outn(targets, sizing, bias)
+    return trim(targets, sizing, goals)
 
 
 def size(targets):
@@ -377,14 +503,34 @@ def size(targets):
                               f"with Q1 in {q1_units} units, before the NF goal of {targets.nf_goal_db:g} dB is met "
                               f"(predicted {worst_nf:.2f} dB at {worst_corner})")
         if worst_nf <= targets.nf_goal_db:
+            optimum_units = sizing.m3_units
+            sizing, goals, stopped = balance(targets, sizing, (C_1, R_B1))
+            if sizing.cg_device == "npn13g2":
+                sizing = replace(sizing, cg_reason=npn_reason(targets, sizing))
+            trail[-1].update(m3_units_nf_optimum=optimum_units, m3_units=sizing.m3_units, C_trim=sizing.C_trim, phase_deg=worst_phase(goals)[1],
+                             imbalance_db=worst_imbalance(goals)[1])
+            if sizing.supply_current > targets.current_ma:
+                raise DesignError(f"budget.current_ma {targets.current_ma:g} mA is passed at "
+                                  f"{sizing.supply_current:.3f} mA with Q1 in {q1_units} units and M3 in "
+                                  f"{sizing.m3_units} units, once the outputs are balanced")
             failed = headroom_failures(sizing, targets.supply)
             if failed:
                 check, corner = failed[0]
-                raise DesignError(f"headroom: {check.name} misses by {-check.margin * 1e3:.0f} mV at {corner}")
+                raise DesignError(f"headroom: {check.name} misses by {check.amount(-check.margin)} at {corner}")
+            noise_corner, worst_nf = worst_noise(goals)
+            if worst_nf > targets.nf_goal_db:
+                raise DesignError(f"goals.nf_db {targets.nf_goal_db:g} dB is not met once the outputs are balanced: "
+                                  f"{worst_nf:.2f} dB at {noise_corner} with M3 in {sizing.m3_units} units")
             gain_corner, least_gain = least_gain_of(goals)
             if least_gain < targets.gain_goal_db:
                 raise DesignError(f"goals.gain_db {targets.gain_goal_db:g} dB is not met: the least predicted gain "
                                   f"is {least_gain:.2f} dB at {gain_corner}")
+            phase_corner, phase = worst_phase(goals)
+            if phase > targets.phase_goal_deg:
+                raise DesignError(f"goals.phase_error_deg {targets.phase_goal_deg:g} degrees is not met: the largest "
+                                  f"predicted phase error is {phase:.2f} degrees at {phase_corner}, with M3 in "
+                                  f"{sizing.m3_units} units and a trim of {sizing.C_trim * 1e15:.0f} fF, where "
+                                  f"{stopped}")
             return sizing, trail
     raise DesignError(f"goals.nf_db {targets.nf_goal_db:g} dB is not met with Q1 of up to {choose('q1_most_units')} "
                       f"units (best {min(entry['nf_db'] for entry in trail):.2f} dB at the worst corner)")

@@ -23,6 +23,8 @@ reference_ua = 50.0
 [goals]
 nf_db = "low"
 gain_db = 17.0
+phase_error_deg = 5.0
+imbalance_db = 1.0
 
 [choices]
 q1_unit_ma = 0.1          # Q1's current a unit
@@ -34,7 +36,14 @@ m4_share = 0.25           # I_4 / I_1
 m4_unit_ma = 0.1
 x_level = 0.14            # V, node X at tt
 outp_pole = 4.0e9         # Hz, R_L1 against the outp capacitance
-outp_wiring = 20e-15      # F, wiring and resistor capacitance at outp
+outp_wiring = 12e-15      # F, wiring and R_L1 at outp
+outn_wiring = 24e-15      # F, wiring and R_L2 at outn, outside M3's array
+m3_bus = 1.81e-15         # F a unit, outn to node M inside M3's array
+in_wiring = 70e-15        # F, node X's wiring and R_b
+m_wiring = 80e-15         # F, node M's wiring beside M3's drain bus
+b1_wiring = 68e-15        # F, Q1's base and R_B1's end
+b2_wiring = 56e-15        # F, Q2's base and R_B2's end
+g4_wiring = 50e-15        # F, M4's gate and R_B4's end
 r_b1_term = 0.08          # most F - 1 from R_B1 through C_1 at the low band edge, res and cap bcs
 c_1_least = 2e-12         # F
 r_b1_least = 20e3         # ohm

@@ -23,12 +23,12 @@ TILERS = {"nmos": mos.tile, "pmos": mos.tile, "npn13g2": npn.tile, "rppd": rppd.
 # M4 and M3 stand over Q1 with node M's landings in the gap between them, over Q1's collector, and C_2
 # stands over that gap. Each load stands over its driver.
 SHELVES = (
-    ("cg3", "cd1", "cd2", "cd4", "cq1r"),
+    ("cd1", "cd2", "cd4", "cq1r"),
     ("q1r", "rq1r", "q2r", "rq2rb", "rq2re", "rb1", "rb2", "rb4", "m3r", "rm1", "rm2"),
     ("c4", "c1", "q2", "rb"),
-    (("q1", 0, ("centre", "c1", 0)), ("rl1", 0, ("centre", "q2", 0))),
+    (("q1", 0, ("centre", "c1", 0)), ("rl1", 0, ("centre", "q2", 0)), "ct"),
     (("m4", 0, ("right", "q1", -8000)), ("m3", 0, ("left", "q1", 8000)), "rl2"),
-    (("c2", 0, ("centre", "q1", 0)), "m4r", "nref", "npf", "n4"),
+    (("c2", 0, ("centre", "q1", 0)), "cg3", "m4r", "nref", "npf", "n4"),
     ("pm3", "pref"),
     ("pq2",),
     ("pq1",),
@@ -42,7 +42,7 @@ MARGIN = 8000  # routing room around the floorplan
 NETS = {
     "in": (("q2", "e"), ("rb", "a"), ("c1", "bot"), ("c4", "bot")),
     "m": (("q1", "c"), ("m3", "s"), ("m4", "d"), ("c2", "bot")),
-    "outp": (("q2", "c"), ("rl1", "b")),
+    "outp": (("q2", "c"), ("rl1", "b"), ("ct", "top")),
     "outn": (("m3", "d"), ("rl2", "b")),
     "b1": (("q1", "b"), ("c1", "top"), ("rb1", "b")),
     "b2": (("q2", "b"), ("c2", "top"), ("rb2", "b")),
@@ -60,7 +60,7 @@ NETS = {
     "vdd": (("m4", "s"), ("rl1", "a"), ("rl2", "a"), ("pref", "s"), ("pq1", "s"), ("pq2", "s"), ("pm3", "s"),
             ("m4r", "s"), ("rm1", "a"), ("cd4", "bot")),
     "vss": (("q1", "e"), ("q1r", "e"), ("rb", "b"), ("nref", "s"), ("npf", "s"), ("n4", "s"), ("rq2re", "b"), ("rm2", "b"),
-            ("cd1", "bot"), ("cd2", "bot"), ("cg3", "bot")),
+            ("cd1", "bot"), ("cd2", "bot"), ("cg3", "bot"), ("ct", "bot")),
 }
 # An nMOS CG device and its replica have a drain, gate and source where the npn has c, b and e.
 MOS_TERMINALS = {"c": "d", "b": "g", "e": "s"}
@@ -77,10 +77,12 @@ ROUTE_ORDER = ("in", "m", "b2", "outp", "outn", "b1", "g4", "g3", "vb1", "b1r", 
 # ROUTING
 # X, Q1's base and node M carry the signal at low impedance, where a route's resistance adds noise in series
 # with the source or with Q1's r_b (9.8 ohm for 14 units), so they are wide; the outputs, where capacitance
-# costs more than resistance, stay narrow.
-WIDTHS = {"in": 4000, "b1": 4000, "m": 4000, "b2": 2000, "g4": 2000, "vdd": 2000, "vss": 2000}
+# costs more than resistance, stay narrow. M3's gate is wide from M3 to its decoupler, which sits beside M3:
+# the gate follows M3's drain and source through c_gd and c_gs, and resistance between gate and decoupler
+# lags the CS path (a 90 ohm route took the phase error at 2.4 GHz, tt, from 10.5 to 21.4 degrees).
+WIDTHS = {"in": 4000, "b1": 4000, "m": 4000, "g3": 4000, "b2": 2000, "g4": 2000, "vdd": 2000, "vss": 2000}
 # A bias resistor's end joins its wide net with a narrow route, which adds less capacitance.
-BIAS_FEEDS = {("rb1", "b"), ("rb2", "b"), ("rb4", "b")}
+BIAS_FEEDS = {("rb1", "b"), ("rb2", "b"), ("rb4", "b"), ("pm3", "d"), ("m3r", "d"), ("m3r", "g")}
 PITCH = 1000  # nm, the router's grid
 SPACE = 500  # nm between wires of two nets, over twice Mn.e
 NARROW = 1000  # nm, a signal or bias route

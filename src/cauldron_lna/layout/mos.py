@@ -10,6 +10,11 @@ STRAP = CONT_SIZE + 2 * CONT_IN_POLY  # gate strap height
 BUS_GAP = 300  # between the drain and source buses on Metal2
 MIN_FINGER = 1000  # room for both buses over the Activ
 PSD_OVER_ACTIV = 300
+# A Metal2 bar over the gate strap, joined to its Metal1 at every unit, so that the gate's own resistance
+# stays small from the middle, where the gate leaves, to the row's ends: 41 units of the strap's Metal1
+# alone put about 13 ohm between M3's gate and its decoupler.
+GATE_BAR = 2000  # height
+GATE_BAR_TO_RAIL = 250  # Metal2 space to the row's rail, where a pMOS row's n-well tie leaves on Metal2
 
 
 def columns(layout, unit):
@@ -37,6 +42,10 @@ def draw(sheet, array):
     total = array.units + array.dummies
     strap_bottom = width + POLY_TO_ACTIV
     strap_top = strap_bottom + STRAP
+    gate_y = strap_bottom + CONT_IN_POLY - CONT_IN_METAL
+    via_y = gate_y + CONT_IN_METAL + CONT_SIZE // 2  # a Via1 in the middle of the strap's Metal1
+    bar_bottom = via_y - VIA_SIZE // 2 - 5
+    rail_bottom = max(strap_top + 800, bar_bottom + GATE_BAR + GATE_BAR_TO_RAIL)
     half = width // 2
 
     def x0(slot):
@@ -86,11 +95,15 @@ def draw(sheet, array):
     row_left, row_right = x0(1), x0(total - 1) - UNIT_GAP
     sheet.pin("d", kit.METAL2, row_left, drain[0], row_right, drain[1])
     sheet.pin("s", kit.METAL2, row_left, source[0], row_right, source[1])
-    gate_y = strap_bottom + CONT_IN_POLY - CONT_IN_METAL
+    # the gate bar: Via1 at each unit's middle, between its fingers
+    bar_left, bar_right = x0(1) + middles[0] - reach, x0(total - 2) + middles[-1] + reach
+    sheet.box(kit.METAL2, bar_left, bar_bottom, bar_right, bar_bottom + GATE_BAR)
+    for slot in range(1, total - 1):
+        x = x0(slot) + (middles[0] + middles[-1]) // 2
+        sheet.box(kit.VIA1, x - VIA_SIZE // 2, via_y - VIA_SIZE // 2, x + VIA_SIZE // 2, via_y + VIA_SIZE // 2)
     sheet.pin("g", kit.METAL1, x0(1) + middles[0] - reach, gate_y, x0(total - 2) + middles[-1] + reach, gate_y + CONT_SIZE + 2 * CONT_IN_METAL)
 
     # dummies: strips joined to their strap, which runs out to the rail
-    rail_bottom = strap_top + 800
     for slot, outward in ((0, -1), (total - 1, 1)):
         for left, right in strips:
             sheet.box(kit.METAL1, x0(slot) + left, 0, x0(slot) + right, strap_top)
