@@ -460,3 +460,162 @@ at 0.430 V or more; six other sizings (50 fF loads with 300 fF of pad, a 0.1 to 
 four Q1 replica units, three Q2 units, 16 Q1 units and the default) pass drc, lvs and pex; no top-cell
 metal lies under C_1, C_2 or C_4; C_1's top plate is 0.65 Ohm from Q1's base and C_1's and C_4's bottom plates
 1.3 to 2.6 Ohm from the input; the named inner nets land where Q1's and Q2's terminals attach.
+
+Review of the output balance
+----------------------------
+
+The review of the sized LNA (findings 21 to 28 of the design review of the plan, section "Review of the
+sized LNA") found the phase error set by outn's time constant, and the source headroom set by a fixed drop.
+Rows 21, 23, 25, 26 and 28 belong to this part, and each is entered here with what became of it. Rows 22,
+24 and 27 belong to the sizer's gain search, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 21
+     - The sized schematic's phase error was 10.5 degrees at tt and 12.0 at slow_hot, from outn's time
+       constant (41 M3 units, 376 fF at outn).
+     - Stretch row missed
+     - The sizer predicts the phase error and the imbalance over the band at the CI corners and holds the
+       phase error under ``goals.phase_error_deg``. M3 is 25 units, and the schematic gives 2.31 and
+       1.84 degrees.
+     - ``test_phase_error_at_2_4_ghz[tt]`` and ``[slow_hot]``; the fault ``outn_overlap``; the study
+       (``scripts/balance_study.py``).
+   * - 23
+     - The fixed 125 mV source drop sat at V_dsat at ss, wcs, -40 C, 1.14 V and asked more room than needed
+       elsewhere, which pushed M3 to 41 units.
+     - The sizer traded phase for a figure that was not the limit
+     - Each source's check reads the share of its current that it keeps at its own voltage, corner and
+       temperature from the mirror tables, against 0.92 (the headroom note). The source's lost current
+       also lowers the node it feeds.
+     - ``test_a_source_just_past_the_kept_limit_fails`` for two sources;
+       ``test_kept_share_is_the_mirror_table_at_the_source_voltage``.
+   * - 25
+     - A trim sized for phase alone (46 fF) took slow_hot's imbalance from 0.83 to 1.36 dB and its gain to
+       17.09 dB.
+     - Stretch row moved to a miss, gain margin lost
+     - The sizer cuts C_outn first (M3's units), and trims only where the phase goal is still missed, in
+       10 fF steps, stopping where the worst imbalance would pass the greater of its goal and the untrimmed
+       design's or the least gain would come within 0.5 dB of its goal. The default design needs no trim.
+     - ``test_a_trim_within_its_bounds_where_the_cut_falls_short`` (50 fF loads, 20 fF of trim);
+       ``test_a_gain_floor_just_over_the_untrimmed_design_stops_the_trim``.
+   * - 26
+     - The imbalance at 0.3 GHz follows temperature under fixed currents, so an imbalance goal of 1 dB would
+       refuse the default design.
+     - Misleads
+     - The imbalance is reported against its goal with its worst corner and never refuses. The default
+       design's worst predicted imbalance is 1.49 dB at fast_cold.
+     - ``test_the_imbalance_goal_never_refuses``; the sizer's record and printout.
+   * - 28
+     - 54 fF of M3 bus at outn took the trimmed design to 5.67 degrees at slow_hot, and the re-trim cost
+       gain.
+     - Gain margin near half a dB
+     - M3's drain bus is a design input a unit (1.81 fF from outn to node M), and every signal net's
+       layout capacitance is a design input taken from the whole layout's extraction. A test holds each to
+       the extracted netlist within 3 fF.
+     - ``test_each_wired_net_holds_its_design_input``, with cases just past 3 fF;
+       ``test_phase_error_with_the_layout_wiring_at_2_4_ghz``.
+   * - G1
+     - Found while splitting the extracted netlist's phase error (21.3 degrees at tt against 10.5 on the
+       schematic): with every wire resistance but g3's shorted it stayed at 19.6 degrees. M3's gate reached
+       its decoupler through about 90 Ohm, 13 Ohm of it in the gate strap's 0.26 um Metal1 along 41 units,
+       the rest in a 1 um route to the decoupler's shelf at the floorplan's foot. M3's gate follows its
+       drain and source through c_gd and c_gs, so resistance there lags the CS path (30 Ohm on the
+       schematic gives 6.6 degrees at tt against 2.3).
+     - Stretch row missed after extraction
+     - The decoupler stands on the shelf over M3, the route from M3's gate to it is 4 um wide, and every MOS
+       row carries a 2 um Metal2 bar over its gate strap, joined at every unit. At 41 units this took the
+       extracted phase error to 15.8 degrees; at 25 units M3's gate is 4 Ohm from its decoupler.
+     - The study's gate-resistance rows; ``test_phase_error_with_the_layout_wiring_at_2_4_ghz`` on the
+       extracted netlist.
+
+The sizer as built then went to one fresh reviewer with the requirements and the plan, who tried to break it
+in a copy of the tree: the default design and eleven design files of the reviewer's own were sized, and the
+default was run on the schematic, with its wiring inputs and extracted, at the three CI corners and four
+crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - O1
+     - The trim crashed the sizer whenever it acted: its 10 fF step is a 2.53 um cmim square and the cmim
+       table began at 5 um. Seven design files (50 fF loads, a wider band, a phase goal of 2 degrees) ended
+       with a table error that named no goal.
+     - Misleads, no design
+     - The cmim table now starts at 2 um. With 50 fF loads the sizer adds 20 fF of trim.
+     - ``test_a_trim_within_its_bounds_where_the_cut_falls_short``; ``test_a_trimmed_record_lays_out``.
+   * - O2
+     - The extracted default design (Q1 13 units, M3 24) read 2.5 to 3.0 degrees over the prediction with
+       the output wiring, at every corner. Node M, Q2's base and X carry 57, 31 and 44 fF that the
+       prediction left out.
+     - Stretch row at risk, misleads
+     - X, node M, both bases and M4's gate have their layout capacitance as design inputs beside the
+       outputs', held to the extraction. Predicted against extracted at 2.4 GHz: 4.34 against 4.04 degrees
+       at tt, 5.28 against 4.91 at slow_hot. The phase goal is 8 degrees, leaving room under the 10 degree
+       row for the wire resistance and mismatch.
+     - ``test_phase_error_with_the_layout_wiring_at_2_4_ghz``; ``test_each_wired_net_holds_its_design_input``.
+   * - O3
+     - A design the sizer accepted (outp_wiring 36 fF) gave 15.81 dB at ss with res and cap bcs, 1.14 V,
+       85 C, 1.2 dB under slow_hot. The gain goal held at the three CI corners only.
+     - Binding row missed at a crossing
+     - The gain goal also holds at that crossing and at ff, bcs, 1.14 V, 85 C. The default design predicts
+       17.05 dB there.
+     - ``test_goals_hold_at_every_corner``; ``scripts/crossings.py`` on the schematic and extracted
+       netlists.
+   * - O4
+     - At the same crossing the default design's NF read 3.80 dB predicted, 4.03 dB on the schematic and
+       4.27 dB extracted, 0.23 dB inside the binding row.
+     - Binding row at risk
+     - None in the sizer: its NF goal holds at the CI corners. The crossing figures of the new design stand
+       in the open row ``brief:lna:crossings``.
+     - ``scripts/crossings.py``.
+   * - O5
+     - Where the trim's bounds stopped it, the refusal named only the phase error.
+     - Misleads
+     - The refusal names what stopped the trim: the step, the figure and corner, and the bound.
+     - ``test_a_phase_goal_out_of_reach_fails_naming_the_goal_and_what_stopped_the_trim``.
+   * - O6
+     - On a design with 50 fF loads (R_L1 576 Ohm, R_L2 309 Ohm) the predicted phase error at 2.4 GHz read
+       10.58 against 9.03 degrees in ngspice at tt and 11.37 against 9.60 at slow_hot, past the 1 degree
+       that the agreement test holds on the default design. The prediction leaves out the rppd's
+       capacitance to the substrate, which grows with the load segments.
+     - Misleads
+     - Not repaired: the rppd's substrate capacitance is not modelled yet, and the agreement test runs on
+       the default design only.
+     - None yet.
+   * - O7
+     - At its kept-current limit the M3 gate source had 117 mV across it in ngspice, just under the PSP's
+       vdss of 124 mV, and kept 0.915 of its designed current, because the pMOS reference itself ran
+       1.3 % low.
+     - Misleads in wording; no row lost
+     - The headroom note describes the check as the share of current a source keeps, not as saturation.
+       The share is read against the reference's unit current, and the reference's own feed error is not
+       counted.
+     - The reviewer's op run at ss, wcs, -40 C, 1.14 V.
+   * - O8
+     - The cut has almost no range: one or two units under the NF optimum the M3 gate source reaches its
+       kept-current limit.
+     - None
+     - None. The default design's NF optimum is itself held by that limit, and where the cut falls short
+       the trim acts.
+     - None.
+
+Checked and found sound by the reviewer: on the schematic the default design's predicted phase error is
+within 0.26 degrees of ngspice's at seven corners, gain within 0.03 dB and imbalance within 0.15 dB; the
+headroom module's node M, source voltages and kept shares are within 1 to 6 mV and 0.006 of an ngspice
+operating point at eight corners; the output wiring inputs agree with the extraction within 1 fF; with the
+supply lowered to 1.06 V at ss, wcs, -40 C the sources keep 0.82 to 0.84 and every binding row still holds,
+node M reaching 0.40 V first at 1.08 V. The reviewer's figures for O1 to O5 are of the design before the
+node inputs of O2 (Q1 13 units, M3 24); the fixes are measured on the design as now sized.

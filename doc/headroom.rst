@@ -70,7 +70,10 @@ each source's share at its own voltage and carries it into what the source feeds
 
 Less current lowers Q2's base (less drop on R_b and less V_BE), the Q1 replica and M3's gate, and it
 raises M4's gate (less V_SG), so a source that loses current gains room. The module finds the shares and
-the nodes together by plain substitution, to within 1e-4 of a share. At ss, wcs, -40 C, 1.14 V the first
+the nodes together, each share by a secant step after a first step of three quarters of what the tables
+ask, to within 1e-3 of a share (under a millivolt at its node). Plain substitution alternates in sign, and
+far under a source's knee, as at an nMOS CG design's Q2 base source with 75 mV, it swings for ever; a
+corner that has not settled in 40 rounds fails. At ss, wcs, -40 C, 1.14 V the first
 cut's Q2 base source keeps 0.920, and Q2's base sits 17 mV under its level at the designed current. M3's
 gate and the Q1 replica sit 2 mV lower, because Q1 and M3 lose about 3 % of their current
 (``test_lost_current_lowers_the_fed_nodes_by_a_few_mv``). With node M held, as in the first cut, the M3
@@ -118,8 +121,8 @@ ss, 85 C.
 
 ``tests/test_op_ngspice.py`` holds the module's node voltages for the sized LNA to an ngspice operating
 point within 20 mV at tt and at ss, wcs, -40 C, 1.14 V. It refuses the module reading more than 2 mV under
-ngspice at Q2's base, M3's gate or the Q1 replica, because that would overstate a source's room. In our run
-of that test, at the cold corner, the module read those three nodes 1 to 3 mV above ngspice.
+ngspice at Q2's base, M3's gate or the Q1 replica, because that would overstate a source's room. At the
+cold corner that test's printout has the module 1 to 3 mV above ngspice at those three nodes.
 
 The first cut over every corner
 -------------------------------

@@ -97,17 +97,19 @@ The sizer works from the design targets and the device tables, and uses scipy fo
 2. M4 takes its share of Q1's current (``choices.m4_share``), for current steering and noise only, and M3
    the rest. Q2's current is the step of its replica source nearest the least reflection over the band,
    starting from the match (6) with the table's g_m. R_b sets node X at 0.14 V, R_L1 puts the outp pole at
-   4 GHz against the load, Q2's capacitance and 20 fF of wiring, and R_L2 comes from the balance (8)
+   4 GHz against the load, Q2's capacitance and outp's wiring (``outp_wiring``), and R_L2 comes from the balance (8)
    through the shared balance function, with Q1's and M4's transconductances into M3's drain read from the
    small-signal solution at the low band edge.
 3. M3's unit count is searched for the least NF at tt over both band edges, among the widths that hold
    the headroom at every corner of -40 C and the least supply. A_VM is what node M then shows, |v(M) / v(X)|
-   at 0.3 GHz.
+   at 0.3 GHz, with the layout's capacitance that the design file carries.
 4. C_1 and R_B1 are chosen together: the least C_1, then the least R_B1, for which R_B1, the Q1 replica and
    its base resistor together add at most ``choices.r_b1_term`` to F - 1 at 0.3 GHz with res and cap at
    bcs, and R_B1's base-current drop leaves the Q1 replica's source its room at every corner.
 5. The CG device is an npn13G2 where the headroom holds at the cold, low-supply corners, and an lv nMOS
    otherwise. The record says which and why.
+6. Once the NF goal is met, the outputs are balanced (Output balance, below), and the budget, the headroom
+   at every corner, the NF and gain goals and the phase goal are checked again on the balanced design.
 
 The default design, from ``make sizing``:
 
@@ -118,24 +120,29 @@ The default design, from ``make sizing``:
    * - Item
      - Value
    * - Q1, Q2
-     - 14 units at 1.419 mA; 2 units at 0.163 mA (CG device npn13G2)
+     - 15 units at 1.518 mA; 2 units at 0.163 mA (CG device npn13G2)
    * - M3, M4
-     - 41 units at 1.019 mA; 4 units at 0.4 mA
+     - 25 units at 1.118 mA; 4 units at 0.4 mA
    * - A_VM
-     - 2.78 at 0.3 GHz
+     - 2.97 at 0.3 GHz with the layout's capacitance (3.07 on the schematic)
    * - R_b, R_L1, R_L2
-     - 860, 312 and 139 Ohm
+     - 860, 333 and 145 Ohm
+   * - trim
+     - none
    * - C_1, R_B1
      - 2 pF, 25 kOhm (3 segments of 0.5 um rppd)
    * - C_2, C_4, R_B2, R_B4
      - 1 pF, 1 pF, 10 kOhm, 10 kOhm
    * - supply current
-     - 2.05 mA by design, iref included
+     - 2.22 mA by design, iref included
    * - least headroom margin
-     - 4 mV, M3's gate source at ss, res wcs, -40 C, 1.14 V (125 mV of source drop); ngspice puts that gate 11 mV lower
+     - M3's gate source keeps 92.2 % of its current against 92 % at ss, res wcs, -40 C, 1.14 V
+   * - predicted phase error and imbalance
+     - 5.28 degrees at most (slow_hot), 1.49 dB at most (fast_cold), with the layout's capacitance
 
-The search took Q1 from 12 units (3.69 dB at slow_hot) through 13 (3.59 dB) to 14 (3.46 dB against the goal
-of 3.5 dB). ``make sizing`` takes about 13 s.
+The search took Q1 from 12 units (3.84 dB at slow_hot) through 13 (3.69 dB) and 14 (3.54 dB) to 15 (3.46 dB
+against the goal of 3.5 dB). M3's NF optimum, 25 units, met the phase goal of 8 degrees with no cut or trim.
+``make sizing`` takes about 45 s.
 
 Predictions
 -----------
@@ -144,7 +151,8 @@ Predictions
 operating point from the tables, with each mirror copy at the ratio of the mirror tables for its drain
 voltage and each replica's current carried to its device. It gives the gain of each path, the differential
 gain, the imbalance, the input reflection and the noise figure with the source at 290 K (one adjoint solve
-a frequency), and IIP3 from Q1's cubic term.
+a frequency), and IIP3 from Q1's cubic term. The sizer predicts with the layout's capacitance that the
+design file carries (Output balance, below); the agreement with the schematic netlist is tested without it.
 
 The outn path is formed from the outp path and the path ratio that the shared balance function gives, with
 the complex load impedances, Q1's and M4's effective transconductances into M3's drain, and the reciprocal
@@ -156,14 +164,14 @@ Known omissions, each argued in ``tests/test_agreement_ngspice.py``:
 - the VBIC's parasitic pnp base resistance and the PSP's induced gate and flicker noise, so NF reads about
   0.2 dB low;
 - the rppd's capacitance to the substrate, and the devices' capacitance read at 100 MHz;
-- every nonlinearity but Q1's cubic term, so the predicted IIP3 (-6.7 dBm at tt) lies about 8 dB above the
-  iip3 bench's -14.6 dBm.
+- every nonlinearity but Q1's cubic term, so the predicted IIP3 (-6.2 dBm at tt) lies about 8 dB above the
+  iip3 bench's figure.
 
-Agreement with ngspice at tt
-----------------------------
+Agreement with ngspice
+----------------------
 
-``pytest -s tests/test_agreement_ngspice.py`` on the default design, each run in its own folder with one
-thread:
+``pytest -s tests/test_agreement_ngspice.py`` on the default design, at tt unless named, each run in its
+own folder with one thread:
 
 .. list-table::
    :header-rows: 1
@@ -175,45 +183,235 @@ thread:
      - Difference
      - Tolerance
    * - outp path at 0.3 GHz
-     - 15.971 dB
-     - 15.894 dB
-     - 0.077 dB
+     - 17.158 dB
+     - 17.068 dB
+     - 0.090 dB
      - 0.2 dB
    * - outn path at 0.3 GHz
-     - 15.905 dB
-     - 15.946 dB
-     - -0.041 dB
+     - 16.763 dB
+     - 16.803 dB
+     - -0.040 dB
      - 0.2 dB
    * - differential gain at 0.3, 1.0, 2.4 GHz
-     - 21.95, 21.47, 19.45 dB
-     - 21.94, 21.46, 19.48 dB
+     - 22.98, 22.65, 21.14 dB
+     - 22.96, 22.64, 21.15 dB
      - 0.03 dB at most
      - 1 dB
    * - abs(Gamma) at 0.3, 1.0, 2.4 GHz
-     - 0.044, 0.026, 0.036
-     - 0.042, 0.021, 0.033
-     - 0.005 at most
+     - 0.077, 0.064, 0.029
+     - 0.074, 0.061, 0.037
+     - 0.009 at most
      - 0.05
    * - NF at 0.3, 1.0, 2.4 GHz
-     - 2.71, 2.52, 2.68 dB
-     - 2.88, 2.69, 2.85 dB
-     - -0.18 dB at most
+     - 2.61, 2.38, 2.46 dB
+     - 2.78, 2.55, 2.63 dB
+     - -0.17 dB at most
      - 0.5 dB
-   * - phase error at 2.4 GHz
-     - 10.66 degrees
-     - 10.52 degrees
-     - 0.14 degrees
+   * - phase error at 2.4 GHz, tt and slow_hot
+     - 1.51 and 2.09 degrees
+     - 1.38 and 1.84 degrees
+     - 0.25 degrees at most
      - 1 degree
-   * - A_VM, abs(v(M) / v(X)) at 0.3 GHz
-     - 2.784
-     - 2.788
-     - -0.1 %
+   * - phase error at 2.4 GHz with the layout's capacitance, against the extracted netlist, tt and slow_hot
+     - 4.34 and 5.28 degrees
+     - 4.04 and 4.91 degrees
+     - 0.37 degrees at most
+     - 1 degree
+   * - A_VM, abs(v(M) / v(X)) at 0.3 GHz, on the schematic
+     - 3.068
+     - 3.066
+     - 0.1 %
      - 3 %
 
 The planted faults shift the compared figures as their patches state. ``balance_term`` drops g_m4 from the
 balance: M4 gives 6.5 % of the CS transconductance, so R_L2 comes out 7 % high and the predicted outn lies
 about 0.6 dB under ngspice's. ``balance_factor`` writes the balance with the factor 2 of (9): R_L2 halves
-and the predicted outn lies about 6 dB over. signoff's faults check catches both.
+and the predicted outn lies about 6 dB over. ``outn_overlap`` drops M3's gate-drain capacitance from the
+prediction: the sizer then draws M3 in 29 units, and the predicted phase error at 2.4 GHz reads -7.8
+degrees against 3.4 in ngspice at tt. signoff's faults check catches all three.
+
+Output balance
+--------------
+
+The two outputs must keep the same time constant, or the phase error between them grows with frequency
+whatever A_VM is. outp's pole is R_L1 against the load, Q2's collector and the wiring; outn's is R_L2
+against the load, M3's drain overlap and junction, M3's drain bus and the wiring. Each two-finger M3 unit
+brings about 5 fF of overlap and 1.8 fF of bus coupling to node M, so M3's unit count is the main lever on
+outn.
+
+The sizer predicts the phase error and the imbalance over the band at tt, slow_hot and fast_cold, with the
+layout's capacitance that the design file carries (below), and:
+
+- takes M3 at the NF optimum among the designs that hold the headroom at the cold, low-supply corners;
+- cuts M3's units from there while the headroom holds, until the predicted phase error meets
+  ``goals.phase_error_deg``, because fewer units also raise the gain;
+- only then trims with a cmim from outp to vss in 10 fF steps, stopping where the worst imbalance would pass
+  the greater of its goal and the untrimmed design's, or where the least gain would come within 0.5 dB of
+  its goal;
+- refuses a design whose phase error still misses its goal, naming the corner and what stopped the trim;
+- reports the imbalance against ``goals.imbalance_db`` with its worst corner, and never refuses on it. At
+  0.3 GHz the imbalance follows A_VM over temperature under fixed bias currents, which no sizing of the
+  loads holds (finding 26 of the plan's review).
+
+The gain goal also holds at two crossings, ss and hbt wcs with res and cap bcs at 1.14 V and 85 C, and ff and
+bcs at 1.14 V and 85 C, where R_L1 is low. A design that passed the three CI corners lost 1.2 dB there
+(O3 in the design review).
+
+For the default design the NF optimum is M3 in 25 units, held there by the M3 gate source's kept-current
+limit, and it meets the phase goal of 8 degrees without a cut or a trim. With 50 fF loads the sizer keeps M3
+at 23 units and adds 20 fF of trim (``test_a_trim_within_its_bounds_where_the_cut_falls_short``).
+
+Layout capacitance as design inputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The schematic carries no wiring, so the design file gives the capacitance that the whole layout's
+extraction puts on each signal net, to ground and to other nets, which the prediction takes to ground:
+``outp_wiring``, ``outn_wiring``, ``in_wiring``, ``m_wiring``, ``b1_wiring``, ``b2_wiring`` and
+``g4_wiring``. M3's drain bus is apart, ``m3_bus`` a unit from outn to node M, so that it follows M3's unit
+count. ``tests/test_extracted.py`` holds every input to the extracted ``lna`` within 3 fF, so a stale input
+shows as a failed test before it shows as a miss in sign-off. The inputs are committed with the design, and
+CI still builds from source in one pass.
+
+To refresh them after a change to the design or the tiler:
+
+#. ``make build`` and ``signoff extract signoff/lna.toml lna``;
+#. ``.venv/bin/python -m pytest -s tests/test_extracted.py -k wired`` prints each net's extracted figure
+   beside its input (outn's with the bus, node M's without it);
+#. write the extracted figures into ``designs/lna.toml`` (``m3_bus`` is the outn-to-M figure over M3's
+   units), and repeat from the first step until the test holds. The default design settled in one round.
+
+.. list-table:: Extracted against the design inputs, fF (the committed design)
+   :header-rows: 1
+   :widths: 20 10 10 10 10 10 10 10 10
+
+   * - 
+     - outp
+     - outn
+     - X (in)
+     - M
+     - b1
+     - b2
+     - g4
+     - outn to M
+   * - extracted
+     - 12.4
+     - 70.0
+     - 69.6
+     - 88.1
+     - 74.6
+     - 56.5
+     - 50.4
+     - 45.1
+   * - design input
+     - 12.0
+     - 69.2
+     - 70.0
+     - 88.0
+     - 75.0
+     - 56.0
+     - 50.0
+     - 45.2
+
+With these inputs the prediction reads the extracted netlist's phase error at 2.4 GHz to 0.4 degrees:
+4.34 against 4.04 degrees at tt and 5.28 against 4.91 at slow_hot
+(``test_phase_error_with_the_layout_wiring_at_2_4_ghz``). The phase goal of 8 degrees leaves room under the
+10 degree row for what the prediction leaves out, the wire resistance and mismatch.
+
+M3's gate
+~~~~~~~~~
+
+M3's gate follows its drain and source through c_gd and c_gs, so any resistance between the gate and its
+decoupler lags the CS path. In the first whole layout the decoupler stood on the bottom shelf and M3's
+gate reached it through about 90 Ohm, 13 Ohm of it in the gate strap's Metal1 along 41 units. That alone
+took the extracted phase error at tt from about 12 to 21.3 degrees and the imbalance to 4 dB (G1 in the
+design review). The decoupler now stands on the shelf over M3, the route from M3's gate to it is 4 um wide,
+and every MOS row carries a 2 um Metal2 bar over its gate strap, joined to it at every unit. M3's gate is
+now 4 Ohm from its decoupler.
+
+Study
+~~~~~
+
+Each lever swept alone on the sized design, with every other value as sized (so the M3 rows are the lever
+alone, not re-sized designs), on the schematic netlist with the project's ac and noise benches at the CI
+corners. Run: ``scripts/balance_study.py --sizing build/lna/sizing.json`` on the committed design, 126
+ngspice runs in 50 s. Phase error and gain at tt / slow_hot, worst imbalance at tt / slow_hot / fast_cold,
+worst NF at slow_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 18 24 10
+
+   * - Lever
+     - Phase, degrees
+     - Gain, dB
+     - Imbalance, dB
+     - NF, dB
+   * - as sized (M3 25 x 2 fingers, no trim, cg3 4 pF)
+     - 2.31 / 1.84
+     - 21.15 / 19.32
+     - 0.27 / 0.80 / 1.70
+     - 3.47
+   * - M3 in 16 / 20 units
+     - 3.89 / 4.01, 1.90 / 1.39
+     - 21.83 / 20.05, 21.51 / 19.71
+     - 0.88 / 0.59 / 2.31, 0.56 / 0.73 / 1.99
+     - 3.47
+   * - M3 in 32 / 41 units
+     - 5.04 / 5.91, 9.27 / 10.59
+     - 20.67 / 18.79, 20.09 / 18.14
+     - 0.05 / 0.80 / 1.47, 0.21 / 0.98 / 1.50
+     - 3.47, 3.51
+   * - M3 as one 50-finger device
+     - 1.92 / 1.36
+     - 21.36 / 19.59
+     - 0.16 / 1.05 / 1.58
+     - 3.47
+   * - trim of 20 / 40 fF
+     - 2.82 / 3.01, 6.64 / 7.17
+     - 20.96 / 19.09, 20.75 / 18.84
+     - 0.31 / 1.29 / 1.68, 0.71 / 1.80 / 1.67
+     - 3.47
+   * - the layout's capacitance added (the inputs above)
+     - 4.20 / 5.03
+     - 20.23 / 18.36
+     - 0.01 / 0.82 / 1.40
+     - 3.69
+   * - cg3 of 1 / 8 pF
+     - 3.11 / 2.34, 2.30 / 2.59
+     - 21.60 / 19.65, 21.06 / 19.25
+     - 1.59 / 0.58 / 3.22, 0.17 / 1.00 / 1.35
+     - 3.47
+   * - 10 / 30 Ohm between M3's gate and g3
+     - 3.25 / 3.55, 6.63 / 6.62
+     - 21.20 / 19.37, 21.33 / 19.50
+     - 0.28 / 0.64 / 1.73, 0.61 / 0.55 / 2.11
+     - 3.47
+   * - R_L2 at 0.9 / 1.1 of its value
+     - 1.98 / 1.44, 3.26 / 3.83
+     - 20.81 / 18.99, 21.45 / 19.60
+     - 1.02 / 0.21 / 2.45, 0.46 / 1.31 / 1.03
+     - 3.49, 3.46
+
+What the sweeps show:
+
+- Outp leads the inverted outn over the whole band in the sized design, and the bench takes the worst
+  unsigned error. Past the point where the lead at 2.4 GHz crosses zero the error grows again, so a 20 fF
+  trim already overshoots here, and 16 M3 units read more than 20. The lead at 0.3 GHz, about 2 degrees,
+  is a floor that no load pole moves.
+- Fewer M3 units raise the gain (0.3 dB a 4 units at slow_hot) and leave NF flat down to 16 units, but the
+  M3 gate source holds M3 at 25 units.
+- Drawing M3 as fewer, longer devices cuts the per-instance overlap: one 50-finger device gives 0.5 degrees
+  less at slow_hot and 0.27 dB more gain, for 0.25 dB more imbalance at slow_hot. The sizer keeps the
+  tables' two-finger unit, so the unit form is not yet a sizer lever.
+- The trim costs 0.2 dB of gain a 20 fF and raises slow_hot's imbalance by 0.5 dB, which is why it acts
+  last and within bounds.
+- The gate decoupler and R_L2 move the imbalance at fast_cold and at slow_hot in opposite directions, as
+  the plan's finding 26 says of the temperature under fixed bias.
+- Resistance between M3's gate and its decoupler adds phase error steadily (4.3 degrees for 30 Ohm at tt),
+  which is the layout finding above.
+
+We keep the design as sized: it meets the phase goal with the most gain margin the headroom allows, and a
+trim would only trade its imbalance at slow_hot for phase it does not need.
 
 Layout
 ------
@@ -225,28 +423,33 @@ compares with the netlister's instances.
 .. image:: lna_layout.png
    :width: 600
 
-The picture, of the committed design, is made by ``scripts/layout_picture.py`` from ``build/gds/lna.gds``. The cell is 332.5 by
-371.5 um (123,516 um2 of bounding box).
+The picture, of the committed design, is made by ``scripts/layout_picture.py`` from ``build/gds/lna.gds``.
+The cell is 412.5 by 394.5 um (162,731 um2 of bounding box). It grew from 123,516 um2 when M3's 4 pF gate
+decoupler moved beside C_2, which widened that shelf, and the gate bars added 1.3 um to every MOS row.
 
 - Every array is the tiler's own array cell, with its dummies and its ptap1 ring, so each device has a guard
   ring and its vss is that ring. pMOS arrays also carry their n-well tie.
-- Arrays stand on shelves, 16 um apart, that leave room for the landings and the routes. The bias decouplers
-  form the bottom shelf, the replicas and bias resistors the next, and the pMOS mirrors the top three.
+- Arrays stand on shelves, 16 um apart, that leave room for the landings and the routes. The bias line
+  decouplers form the bottom shelf, the replicas and bias resistors the next, and the pMOS mirrors the top
+  three. M3's gate decoupler stands beside C_2 on the shelf over M3 (M3's gate, below).
 - The core is drawn round the pins. An npn13G2 array's base and emitter leave downwards and its collector
   upwards, and a cmim's plates leave at its bottom and top. C_1's bottom plate, R_b and C_4's bottom plate
   therefore land beside Q2's emitter, in the channel below their shelf, and Q1 stands over C_1, so that its
   base lands beside C_1's top plate. M4 and M3 stand over Q1 with node M's landings in the gap between them,
-  over Q1's collector, and C_2 stands over that gap. R_L1 stands over Q2 and R_L2 beside M3's drain.
+  over Q1's collector, and C_2 stands over that gap. R_L1 stands over Q2 and R_L2 beside M3's drain. A
+  trim, where the sizer adds one, stands beside R_L1.
 - Each terminal leaves its array through the ring on its own side (an escape) and lands 3.5 to 4.5 um outside
   it, where a via stack reaches Metal3 or Metal4. MOS drains and sources run out on their Metal2 buses, gates
-  and n-well ties on Metal2 from a Via1. rppd ends and the rings leave on Metal2. An npn13G2's base leaves
+  and n-well ties on Metal2 from a Via1. Every MOS row's gate strap carries a 2 um Metal2 bar joined to it at
+  every unit, so the row's gate resistance stays small from the middle, where the gate leaves. rppd ends and the rings leave on Metal2. An npn13G2's base leaves
   through a Metal3 plate under the middle half of the first row, its collector through a Metal4 plate over
   the middle half of the last, and its emitters through a Metal5 plate under the whole first row, each fed
   at its middle. cmim plates leave on Metal5 and TopMetal1.
 - A grid router (1 um pitch) joins the landings of each net on Metal3, which runs up, and Metal4, which runs
   across, with Via3 between. Routes pass over an array only on a metal it does not use, and never under C_1,
-  C_2 or C_4. X, Q1's base and node M are 4 um wide, b2, g4 and the supplies 2 um and the rest 1 um. A bias
-  resistor's end joins its net with a 1 um route. If a net finds no way, it goes first and every net is
+  C_2 or C_4. X, Q1's base, node M and M3's gate are 4 um wide, b2, g4 and the supplies 2 um and the rest
+  1 um. A bias resistor's end, and the M3 gate line's source and replica, join their net with a 1 um
+  route. If a net finds no way, it goes first and every net is
   routed again, up to 12 times.
 - The ports are labelled with pins on the landings of Q2's emitter (in), R_L1 and R_L2 (outp, outn, vdd),
   the nMOS reference (iref) and Q1's emitter plate (vss). Magic puts an npn13G2's terminals on its net's

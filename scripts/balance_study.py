@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # Use the package of this tree, as the tests do, even where the venv's editable install names another copy.
 sys.path.insert(0, str(ROOT / "src"))
 
-from cauldron_lna import cell, netlist  # noqa: E402
+from cauldron_lna import cell, netlist, predict  # noqa: E402
 from cauldron_lna.arrays import Array  # noqa: E402
 
 SIZING = ROOT / "build" / "lna" / "sizing.json"
@@ -28,7 +28,7 @@ HANG_GUARD = 900  # s, a hung ngspice only
 
 # LEVERS
 M3_UNITS = (16, 20, 24, 28, 32, 41)
-M3_FINGERS = (2, 4, 8, 48)  # fingers a device, at the sized total gate width
+M3_DEVICES = (1, 2, 4)  # M3 drawn as this many devices a form, at the sized total gate width, beside the units
 TRIMS = (0.0, 20e-15, 40e-15, 60e-15)  # F
 GATE_DECOUPLERS = (1e-12, 2e-12, 4e-12, 8e-12)  # F
 GATE_RESISTANCES = (0.0, 3.0, 10.0, 30.0)  # ohm
@@ -68,12 +68,11 @@ def gate_resistor(text, ohm):
 
 
 def layout_wiring(text, sizing):
-    """M3's drain bus to node m, a unit's worth each, and each output's wiring to vss, as the layout adds them."""
+    """M3's drain bus to node m, and each wired net's capacitance to vss, as the sizing record carries them."""
     if not text.endswith(".ends lna\n"):
-        raise StudyError("the netlist does not end with the lna subckt")
-    wiring = [f"Cm3bus outn m {sizing.m3_bus * sizing.m3_units:.4g}",
-              f"Coutn outn vss {sizing.outn_wiring:.4g}",
-              f"Coutp outp vss {sizing.outp_wiring:.4g}"]
+        raise StudyError("the lna netlist does not end with its .ends line")
+    wiring = [f"Cm3bus outn m {sizing.m3_bus * sizing.m3_units:.4g}"]
+    wiring += [f"Cw{net} {net} vss {farad:.4g}" for net, farad in predict.wired(sizing).items()]
     return text[:-len(".ends lna\n")] + "\n".join(wiring) + "\n.ends lna\n"
 
 
@@ -87,7 +86,8 @@ def points(sized):
     for count in M3_UNITS:
         found.append(("M3 units", f"{count}", text(replace(sized, m3_units=count))))
     width = sized.m3_units * Array.FINGERS
-    for fingers in M3_FINGERS:
+    forms = [Array.FINGERS] + sorted({width // count for count in M3_DEVICES if width % count == 0}, reverse=False)
+    for fingers in sorted(set(forms)):
         found.append(("M3 form", f"{width // fingers} x {fingers}f",
                       text(sized, lambda spice, fingers=fingers: m3_form(spice, fingers))))
     for farad in TRIMS:

@@ -182,10 +182,15 @@ def test_phase_error_at_2_4_ghz(measured, corner, tmp_path):
 
 
 def test_local_loop_gain_as_built(measured):
+    # The record's A_VM is with the layout's capacitance (Q1's base wiring against C_1 takes about 3 %);
+    # the schematic's is compared with the same prediction without it.
     sized, found = measured
     loop = figure(found, "loop", 0)
-    print(f"0.3 GHz: A_VM {sized.local_loop_gain:.3f} in the record, {loop:.3f} in ngspice")
-    assert sized.local_loop_gain == pytest.approx(loop, rel=LOOP)
+    schematic = sizing.node_m_gain(sized, 0.3e9, wiring=False)
+    print(f"0.3 GHz: A_VM {sized.local_loop_gain:.3f} in the record, {schematic:.3f} predicted on the schematic, "
+          f"{loop:.3f} in ngspice")
+    assert sized.local_loop_gain == pytest.approx(sizing.node_m_gain(sized, 0.3e9), rel=1e-9)
+    assert schematic == pytest.approx(loop, rel=LOOP)
 
 
 @pytest.mark.parametrize("corner", PHASE_CORNERS)

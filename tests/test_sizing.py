@@ -218,12 +218,12 @@ def test_a_gain_floor_just_over_the_untrimmed_design_stops_the_trim(light):
 def test_an_imbalance_bound_just_under_the_first_step_stops_the_trim(light):
     found, targets, untrimmed = light
     first = sizing.goal_figures(dataclasses.replace(found, C_trim=sizing.TRIM_STEP), targets)
-    bound = sizing.worst_imbalance(first)[1]
-    untrimmed_worst = sizing.worst_imbalance(untrimmed)[1]
-    if bound <= untrimmed_worst:
-        pytest.skip("the first step does not raise the worst imbalance on this design")
-    tight = dataclasses.replace(targets, imbalance_goal_db=bound - 0.01)
-    trimmed, _, stopped = sizing.trim(tight, dataclasses.replace(found, C_trim=0.0), untrimmed)
+    # the bound is the greater of the goal and the untrimmed design's worst, so both sit just under the step's
+    bound = sizing.worst_imbalance(first)[1] - 0.01
+    lowered = {name: figures._replace(imbalance_db=min(figures.imbalance_db, bound)) for name, figures in untrimmed.items()}
+    tight = dataclasses.replace(targets, imbalance_goal_db=bound)
+    trimmed, _, stopped = sizing.trim(tight, dataclasses.replace(found, C_trim=0.0), lowered)
+    print(stopped)
     assert trimmed.C_trim == 0 and "takes the imbalance to" in stopped
 
 

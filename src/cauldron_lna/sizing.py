@@ -215,9 +215,10 @@ def _loads(sizing, targets):
     return sizing
 
 
-def node_m_gain(sizing, frequency):
-    """|v(M) / v(X)| in the small-signal circuit, the local loop gain A_VM as built."""
-    solution = predict.Solution(predict.small_signal(sizing), frequency)
+def node_m_gain(sizing, frequency, wiring=True):
+    """|v(M) / v(X)| in the small-signal circuit, the local loop gain A_VM as built, with the layout's
+    capacitance or as the schematic has it."""
+    solution = predict.Solution(predict.small_signal(sizing, wiring=wiring), frequency)
     return abs(solution.v("m") / solution.v("in"))
 
 
