@@ -604,13 +604,19 @@ imbalance comes from fixed bias currents at -40 C, as the plan's run found.
 Known weaknesses
 ----------------
 
-- The lv nMOS CG fallback is sized and netlisted, but its design misses the 17 dB gain goal at slow_hot
-  (15.4 dB with ``tests/cases/lna_high_x.toml``), so the sizer refuses it
-  (``test_the_nmos_cg_design_misses_the_gain_goal``).
-- The headroom module's source drop is a fixed 125 mV; the mirror tables would give each source's ratio at
-  its own drain voltage instead.
-- The layout's bounding box is 123,516 um2 against the 25,000 um2 stretch row. The cmim decouplers, C_1 and
+- The lv nMOS CG fallback is sized and netlisted, but its design misses the 17 dB gain goal (14.30 dB
+  predicted at ss and hbt wcs with res and cap bcs, 1.14 V, 85 C, with ``tests/cases/lna_high_x.toml``), so
+  the sizer refuses it (``test_the_nmos_cg_design_misses_the_gain_goal``). That test takes about 4 minutes,
+  because every Q1 count tries the npn first.
+- The layout's bounding box is 162,731 um2 against the 25,000 um2 stretch row. The cmim decouplers, C_1 and
   the pMOS mirrors, each a single row, take about 22,000 um2 alone, and the shelves keep 16 um channels.
+- M3's unit form is not a sizer lever: the tables hold the two-finger unit, and one 50-finger device would
+  give 0.5 degrees less phase error and 0.27 dB more gain at slow_hot (Output balance, Study).
+- The prediction leaves out the rppd's capacitance to the substrate, which grows with the load segments: on
+  a design with 50 fF loads its phase error at 2.4 GHz read 1.5 degrees over ngspice's (O6 in the design
+  review). The agreement test runs on the default design only.
+- The imbalance at the low band edge follows A_VM over temperature under fixed bias currents, and reaches
+  2.04 dB at fast_cold after extraction against the 1 dB stretch row.
 - The sign-off netlist carries no wire resistance inside the npn13G2 arrays, which Magic leaves out
   (``brief:lna:layout:npn_wiring_netlist``).
 - The iip3 bench takes about 15 minutes a corner on the extracted netlist, so a whole ``signoff run``

@@ -69,3 +69,18 @@ def simulate(folder, deck, files=(), timeout=600):
     found = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M))
     assert found, output
     return {key: float(value) for key, value in found.items()}
+
+
+GDS = ROOT / "build" / "gds" / "lna.gds"
+EXTRACTED = ROOT / "build" / "extracted" / "lna.spice"
+
+
+def extracted_lna():
+    """build/extracted/lna.spice, extracted again by signoff when it is missing or older than the layout."""
+    assert GDS.is_file(), f"{GDS}: no layout; run make build"
+    if not EXTRACTED.is_file() or EXTRACTED.stat().st_mtime < GDS.stat().st_mtime:
+        assert shutil.which("signoff"), "signoff is not on PATH"
+        run = subprocess.run(["signoff", "extract", "signoff/lna.toml", "lna"], cwd=ROOT, capture_output=True,
+                             text=True, timeout=600)
+        assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    return EXTRACTED

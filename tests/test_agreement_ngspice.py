@@ -5,12 +5,11 @@ import pytest
 
 from cauldron_lna import cell, netlist, predict, sizing
 
-from conftest import simulate
+from conftest import extracted_lna, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "build" / "lna" / "sizing.json"
 NETLIST = ROOT / "build" / "spice" / "lna.spice"
-EXTRACTED = ROOT / "build" / "extracted" / "lna.spice"
 
 # 0.1 GHz steps from 0.3 to 2.4 GHz, and the compared points among them
 SWEEP = "lin 22 0.3e9 2.4e9"
@@ -198,11 +197,10 @@ def test_phase_error_with_the_layout_wiring_at_2_4_ghz(measured, corner, tmp_pat
     """The prediction with the record's wiring against ngspice on the extracted netlist, which also carries the
     wire resistance that the prediction leaves out."""
     sized, _ = measured
-    assert EXTRACTED.is_file(), f"{EXTRACTED} is missing; run signoff extract signoff/lna.toml lna"
     values = {"vdd": sizing.CORNERS[corner].vdd, "reference": sized.reference * 1e3, "load": sized.output_load,
               "pad": sized.input_load, "source": sized.source, "sweep": SWEEP}
     deck = HEADER.format(corner=corner, **values, **LIBRARIES[corner]) + SKEWED.format(**values)
-    phase = figure(simulate(tmp_path, deck, files=(EXTRACTED,)), "skew", 0)
+    phase = figure(simulate(tmp_path, deck, files=(extracted_lna(),)), "skew", 0)
     ours = predict.sweep(sized, [2.4e9], sizing.CORNERS[corner])[0].phase_error_deg
     print(f"2.4 GHz, {corner}: phase error {ours:.2f} degrees predicted with the wiring, {phase:.2f} in ngspice "
           f"on the extracted netlist")

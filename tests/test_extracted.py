@@ -1,12 +1,10 @@
 import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, extracted_lna
 
 from cauldron_lna import extracted
 from cauldron_lna.layout import kit
@@ -19,13 +17,7 @@ TECH = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech
 @pytest.fixture(scope="module")
 def lna():
     """The parasitics Magic extracts from the lna layout, extracted again when the layout is newer."""
-    assert GDS.is_file(), f"{GDS}: no layout; run make build"
-    if not NETLIST.is_file() or NETLIST.stat().st_mtime < GDS.stat().st_mtime:
-        assert shutil.which("signoff"), "signoff is not on PATH"
-        run = subprocess.run(["signoff", "extract", "signoff/lna.toml", "lna"], cwd=ROOT, capture_output=True,
-                             text=True, timeout=600)
-        assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    return extracted.read(NETLIST)
+    return extracted.read(extracted_lna())
 
 
 def tech_lines(path):
