@@ -67,7 +67,7 @@ density.
      - ``iref`` enters a diode-connected nMOS of 2/4 um units at 25 uA, in strong inversion, so that its copies
        (drains at 0.6 to 0.8 V) hold their ratio. One copy feeds the pMOS reference diode, another draws M4's
        replica. The pMOS reference and every pMOS source share one unit of 2 x 5 / 2 um at 3.125 uA, which
-       keeps 93 % of its current with 125 mV across it at ss, -40 C.
+       keeps 92 % of its current with 115 mV across it at ss, -40 C.
    * - Q1's base (VB1)
      - a pMOS source feeds a diode-connected replica of Q1 at Q1's current a unit, and also Q1's base
        current, for which it is widened. The replica's base is fed from its collector through R_B1 scaled by
@@ -489,42 +489,42 @@ cauldron_lna.extracted``), without the devices' own:
      - To other nets
      - Largest coupling
    * - in
-     - 44.5 fF
-     - 24.3 fF
+     - 44.4 fF
+     - 25.2 fF
      - 9.0 fF to b2
    * - outp
      - 9.6 fF
      - 2.7 fF
      - 2.0 fF to in
    * - outn
-     - 11.0 fF
-     - 87.0 fF
-     - 74.1 fF to m
+     - 8.2 fF
+     - 61.8 fF
+     - 45.1 fF to m
    * - m
-     - 63.4 fF
-     - 101.4 fF
-     - 74.1 fF to outn
+     - 61.9 fF
+     - 71.4 fF
+     - 45.1 fF to outn
    * - b1
-     - 56.7 fF
-     - 13.0 fF
-     - 6.6 fF to in
+     - 59.4 fF
+     - 15.2 fF
+     - 6.5 fF to in
    * - b2
-     - 31.5 fF
-     - 21.8 fF
+     - 32.3 fF
+     - 24.2 fF
      - 9.0 fF to in
 
-in includes C_1's and C_4's Metal5 bottom plates. The 74 fF between outn and m lies inside ``lna_m3``, between
-its drain and source strips and buses, and is what moves the balance of the outputs (below).
+in includes C_1's and C_4's Metal5 bottom plates. The 45 fF between outn and m lies inside ``lna_m3``, between
+its drain and source strips and buses, 1.8 fF a unit, which the sizer counts as ``m3_bus`` (Output balance).
 ``tests/test_extracted.py`` holds b2's figure, which is almost all router wire, to a hand calculation from its
-drawn area and perimeter and the kit's Magic coefficients: 31.5 fF against 44.2 fF by hand, a ratio of 0.71
+drawn area and perimeter and the kit's Magic coefficients: 32.3 fF against 45.2 fF by hand, a ratio of 0.72
 inside the 0.5 to 1.2 that the test argues.
 
 Figures at the CI corners
 -------------------------
 
-Schematic: ``signoff sim signoff/lna.toml op ac noise sp --corner C --schematic --samples 0`` at each corner.
-Extracted: ``signoff run signoff/lna.toml``, the run that CI makes, on the layout above. Both with cload
-100 fF and cpad 150 fF.
+Schematic: ``signoff sim signoff/lna.toml op ac noise sp iip3 --corner C --schematic --samples 0`` at each
+corner. Extracted: ``signoff run signoff/lna.toml`` as ``.ci/run`` makes it on a clean clone of the
+committed design, ending SIGNOFF PASS. Both with cload 100 fF and cpad 150 fF.
 
 .. list-table::
    :header-rows: 1
@@ -536,70 +536,86 @@ Extracted: ``signoff run signoff/lna.toml``, the run that CI makes, on the layou
      - fast_cold
      - Limit
    * - gain_db
-     - 19.48 / 19.67
-     - 17.56 / 17.52
-     - 22.04 / 22.45
+     - 21.15 / 20.39
+     - 19.32 / 18.51
+     - 23.63 / 22.89
      - at least 16
    * - s11_db
-     - -27.56 / -20.54
-     - -14.59 / -16.71
-     - -12.57 / -11.51
+     - -22.64 / -21.82
+     - -17.22 / -14.03
+     - -11.39 / -13.18
      - at most -10
    * - nf_db
-     - 2.88 / 3.22
-     - 3.67 / 4.14
-     - 2.19 / 2.33
+     - 2.78 / 2.96
+     - 3.47 / 3.79
+     - 2.11 / 2.24
      - at most 4.5
    * - idd_ma
-     - 2.02 / 1.98
-     - 1.93 / 1.90
+     - 2.18 / 2.12
      - 2.08 / 2.03
+     - 2.25 / 2.18
      - at most 6
    * - iip3_dbm (stretch)
-     - -14.57 / -14.22
-     - -12.18 / -11.89
-     - -17.28 / -16.86
+     - -14.64 / -14.18
+     - -12.15 / -11.87
+     - -17.44 / -16.86
      - at least -4, missed
    * - imbalance_db (stretch)
-     - 0.42 / 4.06
-     - 0.83 / 3.24
-     - 1.73 / 5.48
-     - at most 1, missed
+     - 0.27 / 0.61
+     - 0.80 / 0.28
+     - 1.70 / 2.04
+     - at most 1, missed at fast_cold
    * - phase_error_deg (stretch)
-     - 10.52 / 21.33
-     - 11.97 / 21.68
-     - 9.47 / 21.43
-     - at most 10, missed
+     - 2.31 / 4.04
+     - 1.84 / 4.91
+     - 3.09 / 3.65
+     - at most 10, met
 
-After extraction the 20 mismatch samples at tt give gain of 19.01 to 20.16 dB and NF of 3.11 to 3.34 dB
-(19.04 to 20.03 dB and 2.81 to 2.95 dB on the schematic). Every binding row holds at every CI corner.
+After extraction the 20 mismatch samples at tt give gain of 20.05 to 20.82 dB and NF of 2.87 to 3.02 dB.
+Every binding row holds at every CI corner.
 
-Shifts over 0.5 dB:
+The layout takes 0.74 to 0.81 dB of gain and adds 1.7 to 3.1 degrees of phase error at tt and slow_hot.
+Both come with the layout's capacitance: the study's row with the design inputs added to the schematic
+gives 20.23 and 18.36 dB and 4.20 and 5.03 degrees, within 0.2 dB and 0.2 degrees of the extracted
+figures. Q1's base wiring against C_1 and node M's wiring take most of the gain. The imbalance at fast_cold
+is set at the low band edge by A_VM at -40 C, as the plan's run found, and the layout adds 0.34 dB to it.
 
-- The imbalance grows by 2.4 to 3.8 dB and the phase error by about 10 degrees. At tt after extraction
-  outp's path reads 16.23 dB at 0.3 GHz and 15.59 dB at 2.4 GHz, outn's 15.50 and 11.53 dB, so outn falls
-  away at the top of the band. ``lna_m3``'s drain and source strips and buses couple 74 fF from outn to
-  node M (54 fF in the 30-unit ``m3_array`` extracted alone, which scales to 74 fF at 41 units), about a
-  fifth more than outn's capacitance on the schematic, and the schematic's output balance does not allow
-  for it. ``brief:lna:layout:m3_bus_coupling`` holds it open for the output-balance work, which cuts C_outn.
-  At 0.3 GHz the two paths also part by 0.7 dB (outp 0.34 dB above its schematic figure, outn 0.45 dB
-  under). The review below (Y5) puts 13 Ohm of route in series with R_L1, which is outp's share.
-- S11 at tt moves from -27.6 dB to -20.5 dB over the band (-25.4 dB at 0.3 GHz, -21.0 dB at 2.4 GHz), and
-  at fast_cold, the worst corner, from -12.6 to -11.5 dB. X's extra capacitance alone does not do it: 47 fF
-  more at the schematic's input gives -27.3 dB at tt (``signoff sim signoff/lna.toml sp --corner tt
-  --schematic --samples 0 --at cpad=197f``). Moving Q1's emitter landing from the plate's end to its middle
-  alone moved S11 at tt by 1.4 dB (``doc/design_review.rst``, review of the whole layout), so the rest comes
-  with the CG path's drive and the routes, and it was not split further.
+The four crossings, ``scripts/crossings.py`` on the schematic and extracted netlists of the committed
+design, with every op node within 20 mV of the headroom module and every headroom check held:
 
-NF moves by 0.47 dB at slow_hot, the most of any corner. In the layout of commit ba82780 the noise breakdown
-of the extracted netlist at tt, 1 GHz, gave the wire resistors 7 % of the output noise together, the largest
-(1.2 Ohm on X) 2 %.
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
 
-On the schematic, the phase error rose from the plan's 2 to 3 degrees to 9 to 12 degrees because M3 grew to 41 units: with
-125 mV for its gate source at the cold corner, M3 needs a low V_GS, and its gate capacitance at node M
-delays the CG path's drive. With Q1 as sized, a 30-unit M3 predicts 5.3 degrees at 2.4 GHz at tt and a
-24-unit one 2.0 degrees, but their gate sources miss the headroom by 12 and 24 mV. The fast_cold
-imbalance comes from fixed bias currents at -40 C, as the plan's run found.
+   * - Crossing, schematic / extracted
+     - gain_db
+     - s11_db
+     - nf_db
+     - phase_error_deg
+   * - ss, wcs, 1.14 V, -40 C
+     - 23.21 / 22.48
+     - -15.69 / -18.20
+     - 2.25 / 2.41
+     - 2.01 / 4.02
+   * - ff, bcs, 1.14 V, 85 C
+     - 19.18 / 18.41
+     - -22.75 / -16.79
+     - 3.31 / 3.55
+     - 2.79 / 4.61
+   * - ss and hbt wcs, res and cap bcs, 1.14 V, 85 C
+     - 18.02 / 17.26
+     - -17.39 / -13.88
+     - 3.86 / 4.04
+     - 2.79 / 5.61
+   * - ff and hbt bcs, res and cap wcs, 1.26 V, -40 C
+     - 24.94 / 24.18
+     - -11.20 / -12.73
+     - 1.86 / 2.02
+     - 2.00 / 3.02
+
+The imbalance reaches 1.80 / 2.07 dB at the last crossing and 0.78 / 1.08 dB at the first. The least gain
+and the highest NF are both at ss with res and cap bcs, hot, where R_L1 is low, not at the fast, hot
+crossing.
 
 Known weaknesses
 ----------------

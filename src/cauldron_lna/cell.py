@@ -13,7 +13,7 @@ CORE_LENGTH = 0.13  # um
 # In strong inversion (V_GS 0.76 V at tt), so that its copies, with their drains at 0.6 to 0.8 V, hold their
 # ratio; a copy at 0.45 V would read 4 % low.
 NMOS_MIRROR = {"finger_width": 1.0, "length": 4.0, "current": 0.025}  # um, um, mA a unit
-# Long and wide, so that a source keeps 93 % of its current with 125 mV across it at ss, -40 C.
+# Long and wide, so that a source keeps 92 % of its current with 115 mV across it at ss, -40 C.
 PMOS_MIRROR = {"finger_width": 5.0, "length": 2.0, "current": 0.003125}
 
 # passive units

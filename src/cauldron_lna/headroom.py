@@ -76,7 +76,7 @@ class Branches:
     divider: tuple = ()
     cg_device: str = "npn13g2"  # or nmos
     # least share of its current that a bias source keeps at its own voltage, corner and temperature, read
-    # from the mirror tables (doc/headroom.rst argues the figure)
+    # from the mirror tables (the headroom note argues the figure)
     kept_least: float = KEPT_LEAST
 
     def __post_init__(self):
