@@ -10,7 +10,9 @@ Construction
 ------------
 
 - MOS units are the kit's nmos or pmos PCell with two fingers sharing the drain. The gates are joined by a
-  poly strap above the row with a contact over each finger. The drains are joined on a Metal2 bus over the
+  poly strap above the row with a contact over each finger, and a 2 um Metal2 bar over the strap joins it
+  through a Via1 at every unit, so that the gate's resistance from the row's middle to its ends stays small
+  (M3's 41 units on the strap's Metal1 alone read about 13 Ohm). The drains are joined on a Metal2 bus over the
   upper half of the Activ and the sources on one over the lower half. A dummy at each end has its gate,
   source and drain on its rail (vss for nMOS, the n-well tie and vdd for pMOS). The pMOS row sits in one
   n-well with an ntap1 bar above it.
