@@ -168,6 +168,25 @@ def figures(found, names, folder):
     return {name: float(found[name]) for name in names}
 
 
+def run_folder(work, prefix):
+    """The given folder for the run folders, which must be new or empty, else a new temporary one."""
+    work = work or Path(tempfile.mkdtemp(prefix=prefix))
+    if work.exists() and any(work.iterdir()):
+        raise StudyError(f"{work} is not empty; give a new folder for the runs")
+    return work
+
+
+def run_all(job, jobs, workers):
+    """{item: job(item)} for every item, workers at once; the first StudyError cancels what has not started."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(job, item) for item in jobs]
+        try:
+            return {item: future.result() for item, future in zip(jobs, futures)}
+        except StudyError:
+            pool.shutdown(cancel_futures=True)
+            raise
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Sweep one balance lever at a time on the sized LNA and run the "
                                                  "ac and noise benches at tt, slow_hot and fast_cold.")
@@ -198,9 +217,7 @@ def main(argv=None):
         at = {bench: conditions(bench) for bench in BENCHES}
 
         # runs, one for each distinct netlist, bench and corner
-        work = options.work or Path(tempfile.mkdtemp(prefix="balance_study_"))
-        if work.exists() and any(work.iterdir()):
-            raise StudyError(f"{work} is not empty; give a new folder for the runs")
+        work = run_folder(options.work, "balance_study_")
         distinct = {}
         for index, (lever, value, text) in enumerate(table):
             distinct.setdefault(text, f"{index + 1:02d}_" + re.sub(r"\W+", "_", f"{lever} {value}").strip("_").lower())
@@ -213,13 +230,7 @@ def main(argv=None):
                     + benches[bench])
             return figures(simulate(folder, deck, text, init), BENCHES[bench], folder)
 
-        with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-            futures = [pool.submit(job, item) for item in jobs]
-            try:
-                results = {item: future.result() for item, future in zip(jobs, futures)}
-            except StudyError:
-                pool.shutdown(cancel_futures=True)
-                raise
+        results = run_all(job, jobs, options.jobs)
     except (StudyError, cell.DesignError, OSError) as error:
         print(f"balance_study: {error}", file=sys.stderr)
         return 1

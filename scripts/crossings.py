@@ -4,10 +4,8 @@ import hashlib
 import math
 import os
 import sys
-import tempfile
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -15,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # Use the package of this tree, as the tests do, even where the venv's editable install names another copy.
 sys.path.insert(0, str(ROOT / "src"))
 
-from balance_study import StudyError, figures, header, simulate  # noqa: E402
+from balance_study import StudyError, figures, header, run_all, run_folder, simulate  # noqa: E402
 from cauldron_lna import cell  # noqa: E402
 from cauldron_lna.headroom import Corner, budget  # noqa: E402
 from cauldron_lna.sizing import branches  # noqa: E402
@@ -147,9 +145,7 @@ def main(argv=None):
         module = {name: budget(design, corner) for name, corner in CROSSINGS.items()}
 
         # runs, one a bench and crossing
-        work = options.work or Path(tempfile.mkdtemp(prefix="crossings_"))
-        if work.exists() and any(work.iterdir()):
-            raise StudyError(f"{work} is not empty; give a new folder for the runs")
+        work = run_folder(options.work, "crossings_")
         jobs = [(crossing, bench) for crossing in CROSSINGS for bench in PRINTS]
 
         def job(item):
@@ -162,13 +158,7 @@ def main(argv=None):
                     + benches[bench])
             return figures(simulate(folder, deck, cells, init), PRINTS[bench], folder)
 
-        with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-            futures = [pool.submit(job, item) for item in jobs]
-            try:
-                results = {item: future.result() for item, future in zip(jobs, futures)}
-            except StudyError:
-                pool.shutdown(cancel_futures=True)
-                raise
+        results = run_all(job, jobs, options.jobs)
     except (StudyError, cell.DesignError, ValueError, OSError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
