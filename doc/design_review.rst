@@ -467,7 +467,7 @@ Review of the output balance
 The review of the sized LNA (findings 21 to 28 of the design review of the plan, section "Review of the
 sized LNA") found the phase error set by outn's time constant, and the source headroom set by a fixed drop.
 Rows 21, 23, 25, 26 and 28 belong to this part, and each is entered here with what became of it. Rows 22,
-24 and 27 belong to the sizer's gain search, which is not built yet.
+24 and 27 belong to the sizer's gain search and are entered under "Review of the gain search" below.
 
 .. list-table::
    :header-rows: 1
@@ -619,3 +619,45 @@ operating point at eight corners; the output wiring inputs agree with the extrac
 supply lowered to 1.06 V at ss, wcs, -40 C the sources keep 0.82 to 0.84 and every binding row still holds,
 node M reaching 0.40 V first at 1.08 V. The reviewer's figures for O1 to O5 are of the design before the
 node inputs of O2 (Q1 13 units, M3 24); the fixes are measured on the design as now sized.
+
+Review of the gain search
+-------------------------
+
+Rows 22, 24 and 27 of the review of the sized LNA (design review of the plan, section "Review of the sized
+LNA") are repaired by the gain search (the LNA design note, Gain search), and each is entered here with what
+became of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 22
+     - A design point with a wider band and heavier loads was refused on gain (13.54 dB at slow_hot)
+       after 57 s, though a hand resize of the same topology met every binding row. R_L1 came from a fixed
+       4 GHz outp pole, and the sizer grew Q1 for NF only.
+     - A reachable design refused
+     - The gain search steps R_L1 up from the 4 GHz pole, tries Q2's current beside its match and M3 cut,
+       checks NF, gain, phase error and S11 at every step, and refuses only when no trial meets every
+       goal, naming the goals, corners and the nearest design's figures.
+     - ``test_the_wide_case_meets_the_gain_goal_at_the_ci_corners`` (``tests/cases/lna_wide.toml``);
+       ``test_a_gain_goal_out_of_reach_fails_with_the_best_figures_and_a_nonzero_exit``; the wide case's
+       bench run (the LNA design note, Second design case).
+   * - 24
+     - ``cauldron-lna predict`` printed IIP3 -6.7 dBm with no caveat, where the iip3 bench gives -12.2 to
+       -17.3 dBm.
+     - Misleads
+     - The line says that it comes from Q1's cubic term alone and is not held to the bench. The linearity
+       study that would model the rest is not built (``brief:lna:layout:stretch`` in ``signoff/pending``).
+     - ``test_predict_says_what_its_iip3_includes``.
+   * - 27
+     - Q1 at 14, 20 and 26 units gave 13.35, 13.42 and 13.44 dB at slow_hot on the wide point, so a sizer
+       that spent current on gain would still refuse.
+     - Misleads
+     - Q1's count is chosen for NF alone. R_L1, Q2's current and M3 are the gain levers.
+     - ``test_a_progress_line_for_each_q1_count_and_each_gain_step`` (no gain step before the NF goal is
+       met); ``test_a_gain_just_short_moves_r_l1``.

@@ -93,13 +93,14 @@ The sizer works from the design targets and the device tables, and uses scipy fo
 1. Q1 runs at 0.1 mA a unit. For each unit count, from the least upward, the sizer chooses the CG device,
    the C_1 and R_B1 pair and M3's width (and with it A_VM), and takes the least Q1 whose predicted worst NF
    over the band at tt, slow_hot and fast_cold meets ``goals.nf_db``. A design whose supply current passes
-   ``budget.current_ma`` first fails and says so, and the least predicted gain must meet ``goals.gain_db``.
+   ``budget.current_ma`` first fails and says so. Q1's current is a noise lever only (Gain search, below).
 2. M4 takes its share of Q1's current (``choices.m4_share``), for current steering and noise only, and M3
    the rest. Q2's current is the step of its replica source nearest the least reflection over the band,
    starting from the match (6) with the table's g_m. R_b sets node X at 0.14 V, R_L1 puts the outp pole at
-   4 GHz against the load, Q2's capacitance and outp's wiring (``outp_wiring``), and R_L2 comes from the balance (8)
-   through the shared balance function, with Q1's and M4's transconductances into M3's drain read from the
-   small-signal solution at the low band edge.
+   ``choices.outp_pole`` (4 GHz at the gain search's first step) against the load, Q2's capacitance and
+   outp's wiring (``outp_wiring``), and R_L2 comes from the balance (8) through the shared balance
+   function, with Q1's and M4's transconductances into M3's drain read from the small-signal solution at
+   the low band edge.
 3. M3's unit count is searched for the least NF at tt over both band edges, among the widths that hold
    the headroom at every corner of -40 C and the least supply. A_VM is what node M then shows, |v(M) / v(X)|
    at 0.3 GHz, with the layout's capacitance that the design file carries.
@@ -108,8 +109,9 @@ The sizer works from the design targets and the device tables, and uses scipy fo
    bcs, and R_B1's base-current drop leaves the Q1 replica's source its room at every corner.
 5. The CG device is an npn13G2 where the headroom holds at the cold, low-supply corners, and an lv nMOS
    otherwise. The record says which and why.
-6. Once the NF goal is met, the outputs are balanced (Output balance, below), and the budget, the headroom
-   at every corner, the NF and gain goals and the phase goal are checked again on the balanced design.
+6. Once the NF goal is met, the gain search (below) starts from that design. At each step the outputs are
+   balanced (Output balance, below), and the design it takes meets every binding goal (NF, gain, phase
+   error and S11), holds the headroom at every corner and stays within the budget.
 
 The default design, from ``make sizing``:
 
@@ -141,8 +143,175 @@ The default design, from ``make sizing``:
      - 5.28 degrees at most (slow_hot), 1.49 dB at most (fast_cold), with the layout's capacitance
 
 The search took Q1 from 12 units (3.84 dB at slow_hot) through 13 (3.69 dB) and 14 (3.54 dB) to 15 (3.46 dB
-against the goal of 3.5 dB). M3's NF optimum, 25 units, met the phase goal of 8 degrees with no cut or trim.
-``make sizing`` takes about 45 s.
+against the goal of 3.5 dB). M3's NF optimum, 25 units, met the phase goal of 8 degrees with no cut or trim,
+and the first step of the gain search met every binding goal, so R_L1 stays at the 4 GHz outp pole.
+``cauldron-lna size`` prints a line for each Q1 count and each gain step, and takes about 20 s.
+
+Gain search
+~~~~~~~~~~~
+
+By (9) the gain is 2 R_L1 / R_s, and G_CS enters only through R_L2 = R_L1 / (R_s G_CS), so more Q1
+current does not buy gain. On the wide point of the plan's review, Q1 at 14, 20 and 26 units gave 13.35,
+13.42 and 13.44 dB at slow_hot while S11 at tt worsened from -25.4 to -19.4 dB (finding 27). The sizer keeps
+Q1 for noise and moves three other levers, each for its own reason:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Lever
+     - Why it moves the gain, and what it costs
+   * - R_L1
+     - At the band's top edge the outp path gives G_CG R_L1 / |1 + j w R_L1 C_outp|, which rises with R_L1
+       toward G_CG / (w C_outp). R_L2 follows R_L1 through the balance (8), so outn rises with it. In the
+       predictions a larger R_L1 also lowers the NF and worsens S11 at slow_hot's top band edge, and it
+       takes outp's and outn's DC levels down, which the headroom checks hold.
+   * - Q2's current
+     - Q2's replica source is tried from 2 units under to 3 units over the match at tt. More Q2 current
+       raises G_CG and with it the CG path's gain, and moves the worst reflection from slow_hot's top band
+       edge (input conductance low) to fast_cold's low edge (high).
+   * - M3's units
+     - Each unit cut takes its overlap, junction and drain bus off outn, which raises outn's pole, and it
+       raises A_VM. It is bounded by the M3 gate source's kept current at the cold, low-supply corners, where
+       the NF optimum already sits in both designs below, so no cut was taken.
+
+The search steps the outp pole down from ``choices.outp_pole`` by 1.05 a step, so R_L1 grows by 5 % a step,
+for at most 20 steps (2.65 times the first R_L1). At each step the sizer:
+
+1. sizes the design at M3's NF optimum with that R_L1 and R_L2 from the balance, and stops the search if
+   it loses the headroom at the cold, low-supply corners;
+2. balances it (M3 cut for phase, then the trim, as in Output balance);
+3. forms the trials: the balanced design, Q2's source at each offset, and M3 cut by up to 10 units while
+   the cold headroom holds, each with its predicted NF, gain, phase error, imbalance and S11 at the CI
+   corners and the gain crossings;
+4. takes the balanced design where it meets every binding goal, else the trial of greatest least margin
+   over the gain and S11 goals, once it holds the headroom at every corner and the budget;
+5. goes to the next step only while the balanced design misses the gain goal. Beyond that a larger R_L1
+   adds gain but worsens the match, and the goal that still blocks is not one R_L1 moves.
+
+Where no trial of the search meets every goal, the sizer refuses and names, for the nearest trial (the
+fewest missed goals, then the least largest shortfall), each missed goal with its corner, the trial's
+figures and what ended the search. ``test_a_gain_goal_out_of_reach_fails_with_the_best_figures_and_a_nonzero_exit``
+runs ``lna_gain_goal.toml`` (25 dB) through the command line: after 20 steps, at R_L1 of 845 Ohm, the
+nearest design reaches 20.67 dB at slow_hot_rc_bcs, and 887 Ohm loses Q1's V_CE at ss, -40 C.
+
+The S11 goal, ``goals.s11_db`` = -11 dB, keeps 1 dB of room under the -10 dB row, as the NF and gain goals
+do, for what the wiring inputs leave out and for mismatch. On the default design the prediction of the
+schematic is within 0.42 dB of the schematic bench at the CI corners (``scripts/design_case.py --design
+designs/lna.toml``), and the prediction with the wiring, which the goal holds, read -14.11 dB against the
+extracted -14.03 dB at slow_hot and -12.45 dB against -13.18 dB at fast_cold. At tt it read 2.1 dB low
+(-23.93 against -21.82 dB), far from the row.
+
+Second design case
+~~~~~~~~~~~~~~~~~~
+
+``tests/cases/lna_wide.toml`` asks for the band 0.4 to 3.0 GHz with 130 fF on each output, and every other
+target as the default, the layout's wiring inputs included. The sizer takes it without edits
+(``test_the_wide_case_meets_the_gain_goal_at_the_ci_corners``): Q1 needs 20 units for the NF goal at the
+first R_L1, and the gain search takes R_L1 from 266 Ohm in ten steps to 434 Ohm (outp pole 2.46 GHz), where
+Q2's source one unit over its match (27 units) meets every binding goal. The first step's best trial gave
+14.98 dB at slow_hot_rc_bcs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Item
+     - Default design
+     - Wide case
+   * - band, load on each output
+     - 0.3 to 2.4 GHz, 100 fF
+     - 0.4 to 3.0 GHz, 130 fF
+   * - Q1, M3
+     - 15 units, 25 units
+     - 20 units, 34 units
+   * - R_L1, R_L2, Q2's source
+     - 333 and 145 Ohm, 26 units (the match)
+     - 434 and 149 Ohm, 27 units (one over the match)
+   * - gain search
+     - first step, balanced design
+     - eleventh step, Q2's source offset
+   * - supply current by design
+     - 2.22 mA
+     - 2.72 mA
+   * - least predicted gain with the wiring
+     - 17.05 dB at slow_hot_rc_bcs
+     - 17.06 dB at slow_hot_rc_bcs
+
+Each design's schematic netlist on the project's benches at the CI corners, on its own band and loads
+(``scripts/design_case.py --design F``, which sizes the file, netlists it and moves each bench's sweep to
+the design's band). For the default design the script gives the signed-off schematic figures of Figures at
+the CI corners to the printed digit. Bench, with the prediction of the same schematic in brackets:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Row
+     - default tt
+     - default slow_hot
+     - default fast_cold
+     - wide tt
+     - wide slow_hot
+     - wide fast_cold
+   * - gain_db
+     - 21.15 (21.14)
+     - 19.32 (19.34)
+     - 23.63 (23.61)
+     - 21.10 (21.12)
+     - 18.92 (18.98)
+     - 23.89 (23.89)
+   * - s11_db
+     - -22.64 (-22.26)
+     - -17.22 (-17.64)
+     - -11.39 (-11.31)
+     - -19.71 (-19.31)
+     - -15.60 (-16.05)
+     - -10.52 (-10.43)
+   * - nf_db
+     - 2.78 (2.61)
+     - 3.47 (3.24)
+     - 2.11 (1.99)
+     - 2.26 (2.12)
+     - 2.91 (2.72)
+     - 1.70 (1.60)
+   * - idd_ma
+     - 2.18
+     - 2.08
+     - 2.25
+     - 2.67
+     - 2.53
+     - 2.77
+   * - imbalance_db (stretch)
+     - 0.27 (0.41)
+     - 0.80 (0.59)
+     - 1.70 (1.77)
+     - 0.84 (0.99)
+     - 1.69 (1.41)
+     - 2.22 (2.30)
+   * - phase_error_deg (stretch)
+     - 2.31 (2.28)
+     - 1.84 (2.09)
+     - 3.09 (2.98)
+     - 6.82 (6.53)
+     - 6.51 (6.14)
+     - 6.59 (6.62)
+   * - iip3_dbm (stretch)
+     - -14.64
+     - -12.15
+     - -17.44
+     - -14.03
+     - -11.23
+     - -17.02
+
+Runs: ``.venv/bin/python scripts/design_case.py --design tests/cases/lna_wide.toml`` (51 s of sizing, 15
+ngspice runs in 83 s, three at once), and ``--design designs/lna.toml`` for the default design, whose bench
+figures equal those of the signed-off schematic run. The wide case meets every binding row on its
+schematic at the three corners. Its S11 at fast_cold, -10.52 dB, keeps only 0.52 dB under the row. The
+sizer holds S11 with the layout's wiring, which predicts -11.43 dB there, and on the default design the
+extracted S11 at fast_cold (-13.18 dB) was better than the schematic's (-11.39 dB). The wide case was not
+laid out, so its figures after extraction are not known. Its imbalance at fast_cold (2.22 dB) misses the
+stretch row, as the default design's does.
 
 Predictions
 -----------
@@ -620,10 +789,17 @@ crossing.
 Known weaknesses
 ----------------
 
-- The lv nMOS CG fallback is sized and netlisted, but its design misses the 17 dB gain goal (14.30 dB
-  predicted at ss and hbt wcs with res and cap bcs, 1.14 V, 85 C, with ``tests/cases/lna_high_x.toml``), so
-  the sizer refuses it (``test_the_nmos_cg_design_misses_the_gain_goal``). That test takes about 4 minutes,
-  because every Q1 count tries the npn first.
+- The lv nMOS CG fallback is sized and netlisted, but the sizer refuses its design
+  (``tests/cases/lna_high_x.toml``, whose phase goal is 5 degrees). The R_L1 that meets the gain goal takes
+  the phase error over 5 degrees at fast_cold, and the nearest design misses the gain by about 0.5 dB at ss
+  and hbt wcs with res and cap bcs, 1.14 V, 85 C (``test_the_nmos_cg_design_is_refused_between_gain_and_phase``).
+  That test takes about 2 minutes, because every Q1 count tries the npn first.
+- Q1's count is chosen for NF at the first R_L1 of the gain search, and is not revisited once the search
+  raises R_L1, which also lowers the NF. A version of the sizer that tried fewer Q1 units after the search
+  (not kept, because it moved the signed-off default design and left each NF within 0.02 dB of its goal)
+  took the wide case from Q1 in 20 units and 2.72 mA to 13 units, R_L1 of 611 Ohm and 2.02 mA, and the
+  default design to 14 units, 350 Ohm and 2.13 mA.
+- Q2's offsets beside its match are tried on each step's balanced design only, not with M3 cut.
 - The layout's bounding box is 162,731 um2 against the 25,000 um2 stretch row. The cmim decouplers, C_1 and
   the pMOS mirrors, each a single row, take about 22,000 um2 alone, and the shelves keep 16 um channels.
 - M3's unit form is not a sizer lever: the tables hold the two-finger unit, and one 50-finger device would

@@ -141,6 +141,19 @@ def header(models, corner, options, at):
 
 # RUNS
 
+def kit():
+    """The kit's models folder and the .spiceinit lines that load its osdi models, as signoff writes them."""
+    if not os.environ.get("PDK_ROOT"):
+        raise StudyError("PDK_ROOT is not set")
+    found = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice")
+    osdi = sorted((found / "osdi").glob("*.osdi"))
+    if not (found / "models").is_dir() or not osdi:
+        raise StudyError(f"no kit models or osdi files under {found}")
+    init = "\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+                      *(f"osdi {path}" for path in osdi), f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]) + "\n"
+    return found / "models", init
+
+
 def simulate(folder, deck, cells, init):
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(init)
@@ -199,14 +212,7 @@ def main(argv=None):
     started = time.monotonic()
 
     try:
-        # kit
-        if not os.environ.get("PDK_ROOT"):
-            raise StudyError("PDK_ROOT is not set")
-        kit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice")
-        if not (kit / "models").is_dir() or not (kit / "osdi").is_dir():
-            raise StudyError(f"no kit models and osdi folders under {kit}")
-        init = "\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
-                          *(f"osdi {path}" for path in sorted((kit / "osdi").glob("*.osdi")))]) + "\n"
+        models, init = kit()
         spice_options = tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options", "")
 
         # decks
@@ -226,7 +232,7 @@ def main(argv=None):
         def job(item):
             text, bench, corner = item
             folder = work / distinct[text] / f"{bench}_{corner}"
-            deck = (f"* {bench} at {corner}\n" + header(kit / "models", found_corners[corner], spice_options, at[bench])
+            deck = (f"* {bench} at {corner}\n" + header(models, found_corners[corner], spice_options, at[bench])
                     + benches[bench])
             return figures(simulate(folder, deck, text, init), BENCHES[bench], folder)
 

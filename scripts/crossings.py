@@ -2,7 +2,6 @@
 import argparse
 import hashlib
 import math
-import os
 import sys
 import time
 import tomllib
@@ -13,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # Use the package of this tree, as the tests do, even where the venv's editable install names another copy.
 sys.path.insert(0, str(ROOT / "src"))
 
-from balance_study import StudyError, figures, header, run_all, run_folder, simulate  # noqa: E402
+from balance_study import StudyError, figures, header, kit, run_all, run_folder, simulate  # noqa: E402
 from cauldron_lna import cell  # noqa: E402
 from cauldron_lna.headroom import Corner, budget  # noqa: E402
 from cauldron_lna.sizing import branches  # noqa: E402
@@ -131,14 +130,7 @@ def main(argv=None):
         digests = {path: digest(path) for path in inputs}
 
         # kit
-        if not os.environ.get("PDK_ROOT"):
-            raise StudyError("PDK_ROOT is not set")
-        kit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice")
-        osdi = sorted((kit / "osdi").glob("*.osdi"))
-        if not (kit / "models").is_dir() or not osdi:
-            raise StudyError(f"no kit models or osdi files under {kit}")
-        init = "\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
-                          *(f"osdi {path}" for path in osdi), f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]) + "\n"
+        models, init = kit()
 
         # headroom module
         design = branches(sized)
@@ -153,7 +145,7 @@ def main(argv=None):
             corner = CROSSINGS[crossing]
             folder = work / f"{crossing}_{bench}"
             deck = (f"* {bench} at {crossing}: {corner}\n"
-                    + header(kit / "models", (corner.mos, corner.hbt, corner.res, corner.cap, corner.vdd,
+                    + header(models, (corner.mos, corner.hbt, corner.res, corner.cap, corner.vdd,
                                               corner.temperature), spice_options, LOADS)
                     + benches[bench])
             return figures(simulate(folder, deck, cells, init), PRINTS[bench], folder)

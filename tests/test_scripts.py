@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 
@@ -9,6 +10,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import balance_study  # noqa: E402
 import crossings  # noqa: E402
+import design_case  # noqa: E402
 
 PYTHON = sys.executable
 
@@ -24,7 +26,8 @@ Xm3 outn g3 m vss lna_m3
 """
 
 
-@pytest.mark.parametrize("script, option", [("balance_study.py", "--sizing"), ("crossings.py", "--netlist")])
+@pytest.mark.parametrize("script, option", [("balance_study.py", "--sizing"), ("crossings.py", "--netlist"),
+                                            ("design_case.py", "--design")])
 def test_a_missing_input_fails(script, option, tmp_path):
     run = subprocess.run([PYTHON, str(ROOT / "scripts" / script), option, str(tmp_path / "none"), "--work",
                           str(tmp_path / "runs")], capture_output=True, text=True, timeout=120)
@@ -64,3 +67,50 @@ def test_crossings_refuse_a_row_that_measures_another_figure(monkeypatch, tmp_pa
     monkeypatch.setattr(crossings, "LIMITS", limits)
     with pytest.raises(crossings.StudyError, match="gain_db measures ac.gain_max_db"):
         crossings.limit_rows()
+
+
+def bench(name):
+    return (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1]
+
+
+@pytest.mark.parametrize("name, sweep", [("ac", "ac lin 22 0.4g 3g"), ("sp", "sp lin 22 0.4g 3g"),
+                                         ("noise", "noise v(outp, outn) vs lin 22 0.4g 3g")])
+def test_design_case_moves_each_sweep_to_the_design_band(name, sweep):
+    text = design_case.banded(bench(name), name, (0.4e9, 3.0e9))
+    assert text.count(sweep) == 1 and "0.3g" not in text and "2.4g" not in text
+    assert design_case.banded(bench("op"), "op", (0.4e9, 3.0e9)) == bench("op")
+
+
+def test_design_case_refuses_a_bench_without_its_sweep():
+    with pytest.raises(design_case.StudyError, match="exactly one sweep"):
+        design_case.banded(bench("ac").replace("ac lin 22", "ac lin 40"), "ac", (0.4e9, 3.0e9))
+    with pytest.raises(design_case.StudyError, match="exactly one sweep"):
+        design_case.banded(bench("sp").replace(".endc", "sp lin 22 0.3g 3g\n.endc"), "sp", (0.4e9, 3.0e9))
+    with pytest.raises(design_case.StudyError, match="holds a sweep"):
+        design_case.banded(bench("op").replace(".endc", "ac lin 22 0.3g 2.4g\n.endc"), "op", (0.4e9, 3.0e9))
+
+
+def test_design_case_refuses_a_bench_without_its_loads_or_tones():
+    with pytest.raises(design_case.StudyError, match="Cl2 outn 0"):
+        design_case.loaded(bench("ac").replace("Cl2 outn 0 {cload}", "Cl2 outn 0 100f"), "ac")
+    with pytest.raises(design_case.StudyError, match="sets cload"):
+        design_case.loaded(bench("ac").replace(".control", ".param cload=100f\n.control"), "ac")
+    with pytest.raises(design_case.StudyError, match="outside the band"):
+        design_case.toned(bench("iip3"), (2.0e9, 5.0e9))
+
+
+@pytest.mark.parametrize("printed, says", [
+    ("gain_min_db = 2.1.3\nimbalance_max_db = 0.5\nphase_error_max_deg = 2", "garbled"),
+    ("gain_min_db = 21.1x\nimbalance_max_db = 0.5\nphase_error_max_deg = 2", "no value for gain_min_db"),
+    ("gain_min_db = 21.1\nimbalance_max_db = 0.5", "no value for phase_error_max_deg"),
+    ("gain_min_db = 21.1\nimbalance_max_db = 0.5\nphase_error_max_deg = 1e999", "not finite")])
+def test_design_case_refuses_a_garbled_bench_print(printed, says, tmp_path, monkeypatch):
+    # a stand-in ngspice that prints the given lines and exits 0
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tmp_path / "printed").write_text(printed + "\n")
+    (tools / "ngspice").write_text(f"#!/bin/sh\ncat '{tmp_path / 'printed'}'\n")
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    with pytest.raises(design_case.StudyError, match=says):
+        design_case.measure(tmp_path / "run", "* ac\n.end\n", "", "", "ac")

@@ -1,9 +1,10 @@
 import dataclasses
 import json
+import re
 
 import pytest
 
-from cauldron_lna import cell, devices, netlist, paper, predict, sizing
+from cauldron_lna import cell, cli, devices, netlist, paper, predict, sizing
 
 from conftest import CASES, ROOT
 
@@ -19,15 +20,30 @@ def targets():
 
 
 @pytest.fixture(scope="module")
-def sized(targets):
-    found, trail = sizing.size(targets)
-    return found
+def searched(targets):
+    lines = []
+    found, trail = sizing.size(targets, progress=lines.append)
+    return found, trail, lines
+
+
+@pytest.fixture(scope="module")
+def sized(searched):
+    return searched[0]
 
 
 def test_design_targets_read(targets):
     assert targets.band == (0.3e9, 2.4e9)
     assert targets.supply == (1.14, 1.2, 1.26)
     assert targets.output_load == 100e-15 and targets.input_load == 150e-15
+    assert targets.s11_goal_db == -11.0
+
+
+@pytest.mark.parametrize("value", [0.0, 1.0, "low"])
+def test_a_reflection_goal_must_be_a_negative_number(value):
+    data = sizing.read_toml(DESIGN, sizing.DesignError)
+    data["goals"]["s11_db"] = value
+    with pytest.raises(sizing.DesignError, match=r"goals\.s11_db must be a (negative )?number"):
+        sizing.parse_targets(data)
 
 
 @pytest.mark.parametrize("case, key", [("lna_garbled.toml", "goals.nf_db"), ("lna_missing_key.toml", "goals.gain_db")])
@@ -81,9 +97,12 @@ def test_nmos_cg_device_where_the_npn_cannot_hold():
     assert "Q2 base source misses by" in reason
 
 
-def test_the_nmos_cg_design_misses_the_gain_goal():
-    # a weakness, not a choice: the nMOS CG fallback's gain falls to about 15.4 dB at slow_hot
-    with pytest.raises(sizing.DesignError, match=r"goals\.gain_db 17 dB is not met.*slow_hot"):
+def test_the_nmos_cg_design_is_refused_between_gain_and_phase():
+    # a weakness, not a choice: in the nMOS CG fallback the R_L1 that meets the gain goal takes the phase error
+    # over this case's 5 degrees at fast_cold, and the nearest design misses the gain by about 0.5 dB
+    with pytest.raises(sizing.DesignError, match=r"goals\.gain_db 17 dB is not met: [\d.]+ dB at slow_hot\w*, in the "
+                                                 r"nearest design.*phase error at most 4\.\d+ degrees.*the balanced "
+                                                 r"design of R_L1 \d+ ohm meets the gain goal"):
         sizing.size(sizing.load_targets(CASES / "lna_high_x.toml"))
 
 
@@ -122,9 +141,13 @@ def test_garbled_or_incomplete_record_fails(sized, tmp_path):
         cell.read(tmp_path / "none.json")
 
 
-def test_a_gain_goal_out_of_reach_fails():
-    with pytest.raises(sizing.DesignError, match=r"goals\.gain_db 25 dB is not met"):
-        sizing.size(sizing.load_targets(CASES / "lna_gain_goal.toml"))
+def test_a_gain_goal_out_of_reach_fails_with_the_best_figures_and_a_nonzero_exit(tmp_path, capsys):
+    code = cli.main(["size", "--design", str(CASES / "lna_gain_goal.toml"), "--out", str(tmp_path / "sizing.json")])
+    error = capsys.readouterr().err.splitlines()[-1]
+    print(error)
+    assert code == 2 and not (tmp_path / "sizing.json").exists()
+    assert re.match(r"cauldron-lna: goals\.gain_db 25 dB is not met: [\d.]+ dB at slow_hot\w*, in the nearest design", error)
+    assert "least gain" in error and "S11 at most" in error and "the search ended where" in error
 
 
 def test_goals_hold_at_every_corner(sized, targets):
@@ -141,17 +164,111 @@ def figures(*rows):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_corner_of_the_goals_in_either_order(order):
-    goals = figures(*[("tt", (2.7, 19.4, 4.2, 0.3)), ("slow_hot", (3.4, 17.6, 4.9, 1.2)),
-                      ("fast_cold", (2.1, 22.0, 3.9, 1.3))][::order])
+    goals = figures(*[("tt", (2.7, 19.4, 4.2, 0.3, -20.0)), ("slow_hot", (3.4, 17.6, 4.9, 1.2, -13.5)),
+                      ("fast_cold", (2.1, 22.0, 3.9, 1.3, -12.0))][::order])
     assert sizing.worst_noise(goals) == ("slow_hot", 3.4)
     assert sizing.least_gain_of(goals) == ("slow_hot", 17.6)
     assert sizing.worst_phase(goals) == ("slow_hot", 4.9)
     assert sizing.worst_imbalance(goals) == ("fast_cold", 1.3)
-    swapped = figures(*[("tt", (3.6, 17.1, 5.1, 1.4)), ("slow_hot", (3.4, 17.6, 4.9, 1.2))][::order])
+    assert sizing.worst_reflection(goals) == ("fast_cold", -12.0)
+    swapped = figures(*[("tt", (3.6, 17.1, 5.1, 1.4, -11.2)), ("slow_hot", (3.4, 17.6, 4.9, 1.2, -13.5))][::order])
     assert sizing.worst_noise(swapped) == ("tt", 3.6)
     assert sizing.least_gain_of(swapped) == ("tt", 17.1)
     assert sizing.worst_phase(swapped) == ("tt", 5.1)
     assert sizing.worst_imbalance(swapped) == ("tt", 1.4)
+    assert sizing.worst_reflection(swapped) == ("tt", -11.2)
+
+
+# GAIN SEARCH
+
+def meeting_figures(targets, **moved):
+    """Figures at tt that sit 0.01 inside every binding goal, with some moved."""
+    found = sizing.Figures(targets.nf_goal_db - 0.01, targets.gain_goal_db + 0.01, targets.phase_goal_deg - 0.01,
+                           0.5, targets.s11_goal_db - 0.01)
+    return {"tt": found._replace(**moved)}
+
+
+def test_a_figure_inside_every_goal_misses_none(targets):
+    assert sizing.misses(meeting_figures(targets), targets) == []
+
+
+@pytest.mark.parametrize("field, goal, past", [("nf_db", "goals.nf_db", 0.01), ("gain_db", "goals.gain_db", -0.01),
+                                               ("phase_deg", "goals.phase_error_deg", 0.01),
+                                               ("s11_db", "goals.s11_db", 0.01)])
+def test_a_figure_just_past_its_goal_is_a_miss(targets, field, goal, past):
+    limit = {"nf_db": targets.nf_goal_db, "gain_db": targets.gain_goal_db, "phase_deg": targets.phase_goal_deg,
+             "s11_db": targets.s11_goal_db}[field]
+    found = sizing.misses(meeting_figures(targets, **{field: limit + past}), targets)
+    assert [miss.goal for miss in found] == [goal]
+    assert found[0].shortfall == pytest.approx(0.01) and "is not met" in str(found[0])
+
+
+def test_the_imbalance_is_never_a_miss(targets):
+    assert sizing.misses(meeting_figures(targets, imbalance_db=9.0), targets) == []
+
+
+def trial(lever, goals):
+    return sizing.Trial(None, goals, "", lever)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_pick_takes_the_greatest_least_margin_in_either_order(targets, order):
+    # a: gain margin 0.3 dB, S11 margin 0.1 dB; b: 0.2 and 0.25 dB
+    a = trial("a", meeting_figures(targets, gain_db=targets.gain_goal_db + 0.3, s11_db=targets.s11_goal_db - 0.1))
+    b = trial("b", meeting_figures(targets, gain_db=targets.gain_goal_db + 0.2, s11_db=targets.s11_goal_db - 0.25))
+    assert sizing.pick_trial([a, b][::order], targets).lever == "b"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_nearest_misses_fewest_goals_then_least_in_either_order(targets, order):
+    one = trial("one", meeting_figures(targets, phase_deg=targets.phase_goal_deg + 3.0))
+    two = trial("two", meeting_figures(targets, gain_db=targets.gain_goal_db - 0.1, s11_db=targets.s11_goal_db + 0.1))
+    assert sizing.nearest([one, two][::order], targets).lever == "one"
+    short = trial("short", meeting_figures(targets, gain_db=targets.gain_goal_db - 0.2))
+    shorter = trial("shorter", meeting_figures(targets, gain_db=targets.gain_goal_db - 0.4))
+    assert sizing.nearest([short, shorter][::order], targets).lever == "short"
+
+
+def test_nothing_to_choose_from_fails(targets):
+    with pytest.raises(sizing.DesignError, match="no trial"):
+        sizing.nearest([], targets)
+
+
+def test_a_progress_line_for_each_q1_count_and_each_gain_step(searched, targets):
+    sized, trail, lines = searched
+    counts = [line for line in lines if line.startswith("Q1 ")]
+    steps = [line for line in lines if line.startswith("  R_L1 ")]
+    print("\n".join(lines))
+    assert [int(line.split()[1]) for line in counts] == [entry["q1_units"] for entry in trail]
+    assert len(steps) == len(trail[-1]["gain_search"]) >= 1
+
+
+def test_a_gain_just_short_moves_r_l1(targets, sized):
+    # a goal just over the default design's least gain: the search takes a larger R_L1 or moves another lever
+    least = sizing.least_gain_of(sizing.goal_figures(sized, targets))[1]
+    found, trail = sizing.size(dataclasses.replace(targets, gain_goal_db=least + 0.05))
+    print(trail[-1]["gain_search"], trail[-1]["lever"])
+    assert sizing.least_gain_of(sizing.goal_figures(found, targets))[1] >= least + 0.05
+    assert found.R_L1 > sized.R_L1 or trail[-1]["lever"] != "balanced"
+
+
+@pytest.fixture(scope="module")
+def wide():
+    targets = sizing.load_targets(CASES / "lna_wide.toml")
+    found, trail = sizing.size(targets)
+    return targets, found, trail
+
+
+def test_the_wide_case_meets_the_gain_goal_at_the_ci_corners(wide):
+    targets, found, trail = wide
+    goals = sizing.goal_figures(found, targets)
+    for name, figures in goals.items():
+        print(f"{name:15} {figures}")
+    print(f"Q1 {found.q1_units}, M3 {found.m3_units}, R_L1 {found.R_L1:.0f}, R_L2 {found.R_L2:.0f}, Q2's source "
+          f"{found.q2_source_units}, {found.supply_current:.2f} mA, lever {trail[-1]['lever']}")
+    assert min(goals[name].gain_db for name in sizing.CORNERS) >= targets.gain_goal_db
+    assert sizing.misses(goals, targets) == []
+    assert not sizing.headroom_failures(found, targets.supply)
 
 
 # OUTPUT BALANCE
@@ -168,7 +285,7 @@ def test_the_cut_keeps_the_headroom_and_meets_the_phase_goal(sized, targets):
 
 
 def phased(*pairs):
-    return {units: (units, figures(("tt", (3.0, 19.0, phase, 0.5)))) for units, phase in pairs}
+    return {units: (units, figures(("tt", (3.0, 19.0, phase, 0.5, -20.0)))) for units, phase in pairs}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -246,3 +363,25 @@ def test_arrays_hold_the_sized_values(sized):
         assert netlist.resistance(found[role]) == pytest.approx(ohm, rel=5e-3), role
     for role, farad in (("c1", sized.C_1), ("cg3", sized.gate_decoupler), ("cq1r", sized.replica_bypass)):
         assert netlist.capacitance(found[role]) * 1e-15 == pytest.approx(farad, rel=5e-3), role
+
+
+# COMMAND LINE
+
+def test_check_reads_both_inputs(capsys):
+    assert cli.main(["check"]) == 0
+    assert "designs/lna.toml: band 0.3 to 2.4 GHz" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("option, case, named", [("--arrays", "nothing.toml", "nothing.toml"),
+                                                 ("--design", "lna_garbled.toml", "goals.nf_db")])
+def test_check_fails_on_a_missing_or_garbled_input(capsys, option, case, named):
+    assert cli.main(["check", option, str(CASES / case)]) == 2
+    printed = capsys.readouterr()
+    assert printed.out == "" and named in printed.err
+
+
+def test_predict_says_what_its_iip3_includes(sized, tmp_path, capsys):
+    path = cell.write(sized, tmp_path / "sizing.json")
+    assert cli.main(["predict", "--sizing", str(path)]) == 0
+    last = capsys.readouterr().out.splitlines()[-1]
+    assert last.startswith("IIP3 at 1 GHz from Q1's cubic term alone") and "Not held to the iip3 bench" in last

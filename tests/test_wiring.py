@@ -12,7 +12,7 @@ from cauldron_lna import layout
 from cauldron_lna.layout import kit, npn, tiles, wiring
 from cauldron_lna.layout.wiring import WiringError
 
-from conftest import CARRYING_NAMES, MORE_NAMES
+from conftest import CARRYING_NAMES, CASES, MORE_NAMES
 
 HBT_MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "ngspice", "models", "sg13g2_hbt_mod.lib")
 
@@ -250,9 +250,20 @@ def test_ratings_command_prints_every_net(capsys):
 
     assert cli.main(["ratings"]) == 0
     lines = capsys.readouterr().out.splitlines()
-    nets = {tuple(line.split()[:2]) for line in lines[1:]}
+    header = next(index for index, line in enumerate(lines) if line.startswith("array"))
+    assert "drawn for needed" in lines[header] and "drawn against needed" in " ".join(lines[:header])
+    nets = {tuple(line.split()[:2]) for line in lines[header + 1:]}
     assert {("q1_array", "b"), ("q1_array", "c"), ("q1_array", "e"), ("rl2_array", "a"), ("rb_array", "n3")} <= nets
-    assert len(lines) == 1 + 3 + 3 + 2 + 2 + 2 + 2 + 5
+    assert len(lines) - header - 1 == 3 + 3 + 2 + 2 + 2 + 2 + 5
+
+
+@pytest.mark.parametrize("case", ["arrays_garbled.toml", "nothing.toml"])
+def test_ratings_of_a_bad_description_print_only_the_error(capsys, case):
+    from cauldron_lna import cli
+
+    assert cli.main(["ratings", "--arrays", str(CASES / case)]) == 2
+    printed = capsys.readouterr()
+    assert printed.out == "" and printed.err.startswith("cauldron-lna: ")
 
 
 # MORE SIZES

@@ -14,11 +14,24 @@ def _netlist(options):
         print(netlist.write_lna(cell.arrays(sized), sized.summary, options.out, options.sizing))
 
 
+def _check(options):
+    from . import sizing
+
+    targets = sizing.load_targets(options.design)
+    loaded = arrays.load(options.arrays)
+    print(f"{options.design}: band {targets.band[0] / 1e9:g} to {targets.band[1] / 1e9:g} GHz, {targets.output_load * 1e15:g} fF "
+          f"on each output; {options.arrays}: {len(loaded)} arrays")
+
+
+def _progress(line):
+    print(line, file=sys.stderr, flush=True)
+
+
 def _size(options):
     from . import cell, headroom, predict, sizing
 
     targets = sizing.load_targets(options.design)
-    sized, trail = sizing.size(targets)
+    sized, trail = sizing.size(targets, progress=_progress)
     table = [{"frequency": point.frequency, "outp_db": point.outp_db, "outn_db": point.outn_db,
               "gain_db": point.gain_db, "imbalance_db": point.imbalance_db, "phase_error_deg": point.phase_error_deg,
               "gamma": abs(point.gamma), "nf_db": point.nf_db}
@@ -29,9 +42,10 @@ def _size(options):
     goals = sizing.goal_figures(sized, targets)
     extra = {"design": options.design, "search": trail, "headroom": margins, "predicted_tt": table,
              "goals": {name: {"nf_max_db": found.nf_db, "gain_min_db": found.gain_db,
-                              "phase_error_max_deg": found.phase_deg, "imbalance_max_db": found.imbalance_db}
+                              "phase_error_max_deg": found.phase_deg, "imbalance_max_db": found.imbalance_db,
+                              "s11_max_db": found.s11_db}
                        for name, found in goals.items()},
-             "iip3_dbm_tt": predict.iip3_dbm(sized)}
+             "iip3_dbm_tt_q1_cubic_term_only": predict.iip3_dbm(sized)}
     print(cell.write(sized, options.out, extra))
     print(f"Q1 {sized.q1_units} units at {sized.I_1:.3f} mA, A_VM {sized.local_loop_gain:.2f}, M3 {sized.m3_units} units, "
           f"CG {sized.cg_device}, supply {sized.supply_current:.2f} mA")
@@ -39,7 +53,7 @@ def _size(options):
     for name, found in goals.items():
         print(f"  {name:9} predicted over the band, with the layout's wiring: NF at most {found.nf_db:.2f} dB, gain at "
               f"least {found.gain_db:.2f} dB, phase error at most {found.phase_deg:.2f} degrees, imbalance at most "
-              f"{found.imbalance_db:.2f} dB")
+              f"{found.imbalance_db:.2f} dB, S11 at most {found.s11_db:.2f} dB")
     corner, imbalance = sizing.worst_imbalance(goals)
     print(f"  M3 {sized.m3_units} units, trim {sized.C_trim * 1e15:.0f} fF; imbalance {imbalance:.2f} dB at {corner} against "
           f"the goal of {targets.imbalance_goal_db:g} dB ({'met' if imbalance <= targets.imbalance_goal_db else 'missed'}; "
@@ -56,7 +70,9 @@ def _predict(options):
     for point in predict.sweep(sized, predict.FREQUENCIES):
         print(f"{point.frequency / 1e9:5.2f} {point.outp_db:8.2f} {point.outn_db:8.2f} {point.gain_db:8.2f} "
               f"{point.imbalance_db:7.2f} {point.phase_error_deg:6.2f} {abs(point.gamma):6.3f} {point.nf_db:6.2f}")
-    print(f"IIP3 from Q1's cubic term at 1 GHz: {predict.iip3_dbm(sized):.1f} dBm")
+    print(f"IIP3 at 1 GHz from Q1's cubic term alone: {predict.iip3_dbm(sized):.1f} dBm. Not held to the iip3 bench, "
+          f"which reads it several dB lower: Q2, M3 and the loads' nonlinearity are not modelled (the linearity "
+          f"study is not built).")
 
 
 def _layout(options):
@@ -73,10 +89,13 @@ def _ratings(options):
     from . import layout
     from .layout import wiring
 
-    print(f"{'array':10} {'net':3} {'current':>9} {'wiring':>11}  tightest bar and via array (high-end sheet and cut resistance)")
-    for array in arrays.load(options.arrays):
-        if array.current:
-            print("\n".join(wiring.summary(array, layout.tile(array)[1])))
+    lines = [line for array in arrays.load(options.arrays) if array.current
+             for line in wiring.summary(array, layout.tile(array)[1])]
+    print("Each array net with its stated current and the effective resistance of its wiring. The bar and via")
+    print("columns give the tightest bar width (um) and via cut count, each as drawn against needed for the")
+    print("current, at the high-end sheet and cut resistance.")
+    print(f"{'array':10} {'net':3} {'current':>9} {'wiring':>11}  {'bar drawn for needed':26} via cuts drawn for needed")
+    print("\n".join(lines))
 
 
 def _paper(options):
@@ -121,6 +140,10 @@ def main(argv=None):
         command.add_argument("--out", default=out, help="output folder")
         command.add_argument("--sizing", help=f"sizing record (JSON) to {name.replace('list', 'list the')} lna cell from")
         command.set_defaults(run=run)
+    command = commands.add_parser("check", help="read the design targets and the array description whole, and say what they hold")
+    command.add_argument("--design", default="designs/lna.toml", help="design targets (TOML)")
+    command.add_argument("--arrays", default="designs/arrays.toml", help="array description (TOML)")
+    command.set_defaults(run=_check)
     command = commands.add_parser("size", help="size the LNA from its design targets")
     command.add_argument("--design", default="designs/lna.toml", help="design targets (TOML)")
     command.add_argument("--out", default="build/lna/sizing.json", help="sizing record (JSON)")

@@ -204,7 +204,10 @@ def _interpolate(axes, values, brackets):
     return result
 
 
+@lru_cache(maxsize=1 << 20)
 def _unit(kind, corner, temperature, path, axes_values):
+    """The interpolated values at one point, kept: the headroom solve and the sizer's search read the same
+    points again and again."""
     source = _source(kind, path)
     axes, values = _grid(kind, source, _corner(kind, corner))
     temperature = _number("temperature", temperature)
@@ -212,7 +215,7 @@ def _unit(kind, corner, temperature, path, axes_values):
     for axis, (name, value, unit) in zip(axes[1:], axes_values):
         scale = math.log if name == "current" else None
         brackets.append(_bracket(name, axis, value, unit, scale))
-    return _interpolate(axes, values, brackets)
+    return tuple(_interpolate(axes, values, brackets))
 
 
 # DEVICES

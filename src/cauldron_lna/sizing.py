@@ -30,6 +30,7 @@ class Targets:
     gain_goal_db: float
     phase_goal_deg: float
     imbalance_goal_db: float
+    s11_goal_db: float
     choices: dict = field(default_factory=dict)
 
     def choice(self, name):
@@ -41,13 +42,14 @@ SECTIONS = {
     "supply": ("least", "nominal", "most"),
     "load": ("source", "output", "input"),
     "budget": ("current_ma", "reference_ua"),
-    "goals": ("nf_db", "gain_db", "phase_error_deg", "imbalance_db"),
+    "goals": ("nf_db", "gain_db", "phase_error_deg", "imbalance_db", "s11_db"),
     "choices": ("q1_unit_ma", "q1_least_units", "q1_most_units", "q1_replica_units", "q2_units", "m4_share",
                 "m4_unit_ma", "x_level", "outp_pole", "outp_wiring", "outn_wiring", "in_wiring", "m_wiring",
                 "b1_wiring", "b2_wiring", "g4_wiring", "m3_bus", "r_b1_term", "c_1_least", "r_b1_least",
                 "c_2", "c_4", "r_b2", "r_b4", "decoupler", "gate_decoupler", "replica_bypass", "node_m", "node_m_replica_share"),
 }
 WHOLE = ("q1_least_units", "q1_most_units", "q1_replica_units", "q2_units")
+NEGATIVE = ("goals.s11_db",)  # a reflection in dB, under 0
 
 
 def parse_targets(data, where="design"):
@@ -71,7 +73,11 @@ def parse_targets(data, where="design"):
             if key not in table:
                 raise DesignError(f"{where}: missing key {name}")
             value = table[key]
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise DesignError(f"{where}: {name} must be a number, not {value!r}")
+            if name in NEGATIVE and value >= 0:
+                raise DesignError(f"{where}: {name} must be a negative number, not {value!r}")
+            if name not in NEGATIVE and value <= 0:
                 raise DesignError(f"{where}: {name} must be a positive number, not {value!r}")
             if key in WHOLE and not isinstance(value, int):
                 raise DesignError(f"{where}: {name} must be a whole number, not {value!r}")
@@ -92,7 +98,7 @@ def parse_targets(data, where="design"):
                    input_load=values["load.input"], current_ma=values["budget.current_ma"],
                    reference_ua=values["budget.reference_ua"], nf_goal_db=values["goals.nf_db"],
                    gain_goal_db=values["goals.gain_db"], phase_goal_deg=values["goals.phase_error_deg"],
-                   imbalance_goal_db=values["goals.imbalance_db"],
+                   imbalance_goal_db=values["goals.imbalance_db"], s11_goal_db=values["goals.s11_db"],
                    choices={key: values[f"choices.{key}"] for key in SECTIONS["choices"]})
 
 
@@ -195,8 +201,8 @@ def _nmos_cg_units(g_m2, x_level):
     raise DesignError(f"no nMOS CG device of up to 200 units gives {g_m2 * 1e3:.3g} mS")
 
 
-def _loads(sizing, targets):
-    """R_b for node X's level, R_L1 for the outp pole, and R_L2 from the balance (8)."""
+def _loads(sizing, targets, outp_pole):
+    """R_b for node X's level, R_L1 for an outp pole in Hz, and R_L2 from the balance (8)."""
     choose = targets.choice
     point = predict.operating_point(sizing)
     q2 = point.units["q2"]
@@ -207,7 +213,7 @@ def _loads(sizing, targets):
         R_b = choose("x_level") / (sizing.I_2 * 1e-3)
         outp_device = (q2.c_gd + q2.c_db) * sizing.q2_units
     C_outp = targets.output_load + outp_device + choose("outp_wiring")
-    R_L1 = 1.0 / (2 * math.pi * choose("outp_pole") * C_outp)
+    R_L1 = 1.0 / (2 * math.pi * outp_pole * C_outp)
     sizing = replace(sizing, R_b=R_b, R_L1=R_L1)
     for _ in range(3):
         _, _, y_1, y_4, _ = predict.paths(predict.Solution(predict.small_signal(sizing), targets.band[0]))
@@ -236,9 +242,11 @@ def _match(sizing, targets, wiring=True):
     return replace(sizing, q2_source_units=paper.least(reflections.items())[0])
 
 
-def design(targets, q1_units, m3_units, cg_device="npn13g2", bias=None):
+def design(targets, q1_units, m3_units, cg_device="npn13g2", bias=None, outp_pole=None):
     """Every value for one Q1 and one M3, with the C_1 and R_B1 pair given as bias = (C_1, R_B1) or the least
-    ones. The local loop gain is what node M then shows at the low band edge."""
+    ones, and R_L1 for an outp pole in Hz or choices.outp_pole. The local loop gain is what node M then shows at
+    the low band edge."""
+    outp_pole = outp_pole or targets.choice("outp_pole")
     sizing = _first(targets, q1_units, cg_device)
     if bias:
         sizing = replace(sizing, C_1=bias[0], R_B1=bias[1])
@@ -246,7 +254,7 @@ def design(targets, q1_units, m3_units, cg_device="npn13g2", bias=None):
     for _ in range(3):
         sizing = _node_m(sizing, targets)
         sizing = _match(sizing, targets)
-        sizing = _loads(sizing, targets)
+        sizing = _loads(sizing, targets, outp_pole)
         sizing = replace(sizing, local_loop_gain=float(node_m_gain(sizing, targets.band[0])))
     return sizing
 
@@ -273,6 +281,7 @@ class Figures(NamedTuple):
     gain_db: float  # least differential gain
     phase_deg: float  # largest |phase error|
     imbalance_db: float  # largest |imbalance|
+    s11_db: float  # highest input reflection
 
 
 def _worst(goals, figure, sign, crossings=False):
@@ -302,6 +311,42 @@ def worst_imbalance(goals):
     return _worst(goals, "imbalance_db", -1)
 
 
+def worst_reflection(goals):
+    """(corner, dB) of the highest S11 among goal_figures' corners."""
+    return _worst(goals, "s11_db", -1)
+
+
+class Miss(NamedTuple):
+    """A binding goal that a design's predicted figures miss."""
+    goal: str  # its key in the design file
+    corner: str
+    value: float
+    limit: float
+    unit: str
+
+    @property
+    def shortfall(self):
+        """How far the figure is past its goal, in the goal's unit."""
+        return abs(self.value - self.limit)
+
+    def __str__(self):
+        return f"{self.goal} {self.limit:g} {self.unit} is not met: {self.value:.2f} {self.unit} at {self.corner}"
+
+
+def misses(goals, targets):
+    """The binding goals that the goal figures miss: NF, gain (its crossings too), phase error and S11, in
+    that order. The imbalance is reported only."""
+    found = []
+    for goal, (corner, value), limit, unit, sense in (
+            ("goals.nf_db", worst_noise(goals), targets.nf_goal_db, "dB", 1),
+            ("goals.gain_db", least_gain_of(goals), targets.gain_goal_db, "dB", -1),
+            ("goals.phase_error_deg", worst_phase(goals), targets.phase_goal_deg, "degrees", 1),
+            ("goals.s11_db", worst_reflection(goals), targets.s11_goal_db, "dB", 1)):
+        if sense * (value - limit) > 0:
+            found.append(Miss(goal, corner, value, limit, unit))
+    return found
+
+
 def worst_nf_db(sizing, targets, corner=None):
     corner = corner or headroom.Corner(vdd=targets.supply[1])
     return max(point.nf_db for point in predict.sweep(sizing, targets.band, corner))
@@ -312,16 +357,18 @@ def goal_frequencies(targets):
     return [low + (high - low) * k / (GOAL_FREQUENCIES - 1) for k in range(GOAL_FREQUENCIES)]
 
 
-def goal_figures(sizing, targets):
-    """The worst predicted NF, gain, phase error and imbalance over the band at each of the corners and gain
-    crossings, with the layout's capacitance that the design carries."""
+def goal_figures(sizing, targets, wiring=True):
+    """The worst predicted NF, gain, phase error, imbalance and S11 over the band at each of the corners and
+    gain crossings, with the layout's capacitance that the design carries or, with wiring False, on the
+    schematic."""
     frequencies = goal_frequencies(targets)
     found = {}
     for name, corner in {**CORNERS, **GAIN_CROSSINGS}.items():
-        points = predict.sweep(sizing, frequencies, corner)
+        points = predict.sweep(sizing, frequencies, corner, wiring=wiring)
         found[name] = Figures(max(point.nf_db for point in points), min(point.gain_db for point in points),
                               max(abs(point.phase_error_deg) for point in points),
-                              max(abs(point.imbalance_db) for point in points))
+                              max(abs(point.imbalance_db) for point in points),
+                              max(point.s11_db for point in points))
     return found
 
 
@@ -418,7 +465,7 @@ def cold_corners(targets):
                   key=lambda corner: corner.mos != "ss")
 
 
-def cut_outn(targets, sizing, bias):
+def cut_outn(targets, sizing, bias, outp_pole=None):
     """Fewer M3 units, from the NF optimum down while the headroom holds at the cold, low-supply corners,
     until the predicted phase error meets its goal. Each unit cut takes its overlap, junction and share of
     the drain bus off outn, which also raises the gain. Returns the design with the most units that meets
@@ -427,7 +474,7 @@ def cut_outn(targets, sizing, bias):
     tried = {sizing.m3_units: (sizing, goal_figures(sizing, targets))}
     units = sizing.m3_units
     while worst_phase(tried[units][1])[1] > targets.phase_goal_deg and units > M3_UNIT_RANGE[0]:
-        trial = design(targets, sizing.q1_units, units - 1, sizing.cg_device, bias)
+        trial = design(targets, sizing.q1_units, units - 1, sizing.cg_device, bias, outp_pole)
         if not headroom.holds(branches(trial), cold):
             break
         units -= 1
@@ -477,61 +524,212 @@ def trim(targets, sizing, goals):
     return (*best, stopped)
 
 
-def balance(targets, sizing, bias):
+def balance(targets, sizing, bias, outp_pole=None):
     """Output balance: C_outn cut first through M3's units, then the trim. Returns (sizing, goal figures,
     what stopped the trim short of the phase goal, or "")."""
-    sizing, goals = cut_outn(targets, sizing, bias)
+    sizing, goals = cut_outn(targets, sizing, bias, outp_pole)
     return trim(targets, sizing, goals)
 
 
-def size(targets):
-    """The least Q1 that meets the NF goal, with its A_VM at the noise optimum.
+# THE GAIN SEARCH
+# By (9) the gain is 2 R_L1 / R_s, and G_CS enters only through R_L2 = R_L1 / (R_s G_CS), so R_L1 against
+# outp's capacitance at the band's top edge is the gain lever. Each step lowers the outp pole by GAIN_STEP, so
+# that R_L1, and through the balance (8) R_L2, grow by it.
+GAIN_STEP = 1.05
+GAIN_STEPS = 20  # R_L1 up to 2.65 times its first value
+# Q2's replica source units tried beside the match at tt. More Q2 current raises G_CG and so the CG path's
+# gain, and moves the worst reflection from the slow, hot corner's top band edge toward the fast, cold
+# corner's low one.
+MATCH_OFFSETS = (-2, -1, 1, 2, 3)
+# M3 units cut below the balanced design's for gain: each takes its overlap, junction and bus off outn
+M3_GAIN_CUTS = 10
+
+
+class Trial(NamedTuple):
+    """One design of the gain search, with its goal figures."""
+    sizing: Sizing
+    goals: dict
+    stopped: str  # what stopped the trim short of the phase goal, or ""
+    lever: str  # what the trial moved from the step's balanced design
+
+
+def margin_db(trial, targets):
+    """The least margin, in dB, over the gain and S11 goals."""
+    return min(least_gain_of(trial.goals)[1] - targets.gain_goal_db,
+               targets.s11_goal_db - worst_reflection(trial.goals)[1])
+
+
+def pick_trial(trials, targets):
+    """Of trials that meet every binding goal, the one of greatest least margin over the gain and S11 goals;
+    the first of equal margins."""
+    index, _ = paper.least((index, -margin_db(trial, targets)) for index, trial in enumerate(trials))
+    return trials[index]
+
+
+def largest_shortfall(trial, targets):
+    return max((miss.shortfall for miss in misses(trial.goals, targets)), default=0.0)
+
+
+def nearest(trials, targets):
+    """The trial that misses the fewest binding goals, and of those the one whose largest shortfall, in the
+    goal's own unit, is least; the first of equal ones."""
+    if not trials:
+        raise DesignError("the gain search has no trial to choose from")
+    return min(trials, key=lambda trial: (len(misses(trial.goals, targets)), largest_shortfall(trial, targets)))
+
+
+def step_trials(targets, base, bias, outp_pole):
+    """The trials of one R_L1: the balanced design, Q2's source beside its match, and M3 cut further, each
+    holding the headroom at the cold, low-supply corners."""
+    cold = cold_corners(targets)
+    balanced, goals, stopped = balance(targets, base, bias, outp_pole)
+    trials = [Trial(balanced, goals, stopped, "balanced")]
+    for offset in MATCH_OFFSETS:
+        units = balanced.q2_source_units + offset
+        trial = replace(balanced, q2_source_units=units)
+        if units >= 1 and headroom.holds(branches(trial), cold):
+            trials.append(Trial(trial, goal_figures(trial, targets), stopped, f"Q2's source in {units} units"))
+    for units in range(balanced.m3_units - 1, max(M3_UNIT_RANGE[0], balanced.m3_units - M3_GAIN_CUTS) - 1, -1):
+        trial = replace(design(targets, balanced.q1_units, units, balanced.cg_device, bias, outp_pole),
+                        C_trim=balanced.C_trim)
+        if not headroom.holds(branches(trial), cold):
+            break
+        trials.append(Trial(trial, goal_figures(trial, targets), stopped, f"M3 cut to {units} units"))
+        if not misses(trials[-1].goals, targets):
+            break
+    return trials
+
+
+def _describe(trial):
+    found = trial.goals
+    return (f"least gain {least_gain_of(found)[1]:.2f} dB at {least_gain_of(found)[0]}, NF at most "
+            f"{worst_noise(found)[1]:.2f} dB at {worst_noise(found)[0]}, phase error at most "
+            f"{worst_phase(found)[1]:.2f} degrees at {worst_phase(found)[0]}, S11 at most "
+            f"{worst_reflection(found)[1]:.2f} dB at {worst_reflection(found)[0]}, imbalance at most "
+            f"{worst_imbalance(found)[1]:.2f} dB at {worst_imbalance(found)[0]}")
+
+
+def seek(targets, q1_units, cg_device, bias, m3_units, progress=None):
+    """The gain search: R_L1 in steps from choices.outp_pole down, with the trials of each step, until one
+    trial meets every binding goal and holds the headroom at every corner within the budget: the step's
+    balanced design where it does, else the trial of most margin (pick_trial). R_L1 grows only while the
+    step's balanced design misses the gain goal; beyond that a larger R_L1 adds gain but worsens the match,
+    so the search ends there.
+
+    Returns (the trial taken or None, every trial, a record a step, what ended the search)."""
+    progress = progress or (lambda line: None)
+    cold, every = cold_corners(targets), list(headroom.corners(targets.supply))
+    tried, steps = [], []
+    ended = f"R_L1 reached its most, {GAIN_STEPS} steps of {GAIN_STEP:g} over its first value"
+    for step in range(GAIN_STEPS + 1):
+        pole = targets.choice("outp_pole") / GAIN_STEP ** step
+        base = design(targets, q1_units, m3_units, cg_device, bias, pole)
+        failed = headroom.failures(branches(base), cold)
+        if failed:
+            check, corner = failed[0]
+            ended = (f"R_L1 of {base.R_L1:.0f} ohm loses the headroom: {check.name} misses by "
+                     f"{check.amount(-check.margin)} at {corner}")
+            break
+        trials = step_trials(targets, base, bias, pole)
+        tried.extend(trials)
+        meeting = [trial for trial in trials if not misses(trial.goals, targets)]
+        if meeting:
+            # the balanced design where it meets every goal, else the levers' trial of most margin
+            best = meeting[0] if meeting[0] is trials[0] else pick_trial(meeting, targets)
+        else:
+            best = nearest(trials, targets)
+        steps.append({"step": step, "outp_pole": pole, "R_L1": base.R_L1, "trials": len(trials),
+                      "meeting": len(meeting), "best": best.lever, "gain_db": least_gain_of(best.goals)[1],
+                      "s11_db": worst_reflection(best.goals)[1], "phase_deg": worst_phase(best.goals)[1]})
+        progress(f"  R_L1 {base.R_L1:.0f} ohm (outp pole {pole / 1e9:.2f} GHz): {len(meeting)} of {len(trials)} "
+                 f"trials meet every binding goal; best, {best.lever}: {_describe(best)}")
+        pick = best
+        while meeting:
+            failed = headroom.failures(branches(pick.sizing), every)
+            if not failed and pick.sizing.supply_current <= targets.current_ma:
+                return pick, tried, steps, ""
+            why = (f"{failed[0][0].name} misses by {failed[0][0].amount(-failed[0][0].margin)} at {failed[0][1]}"
+                   if failed else f"{pick.sizing.supply_current:.2f} mA passes budget.current_ma")
+            progress(f"    {pick.lever} is dropped: {why}")
+            meeting.remove(pick)
+            tried.remove(pick)
+            if meeting:
+                pick = pick_trial(meeting, targets)
+        if least_gain_of(trials[0].goals)[1] >= targets.gain_goal_db:
+            ended = (f"the balanced design of R_L1 {base.R_L1:.0f} ohm meets the gain goal, and a larger R_L1 "
+                     f"does not bring the other goals")
+            break
+    return None, tried, steps, ended
+
+
+def refusal(targets, q1_units, tried, ended):
+    """The refusal of a search without a design that meets every binding goal: the blocking goals of the
+    nearest trial, with its corner, its figures and what ended the search."""
+    if not tried:
+        return f"no design of the gain search holds the headroom with Q1 in {q1_units} units: {ended}"
+    best = nearest(tried, targets)
+    missed = misses(best.goals, targets)
+    text = (f"{'; '.join(str(miss) for miss in missed) or 'the headroom or the budget is not met'}, in the "
+            f"nearest design of the search with Q1 in {q1_units} units (R_L1 {best.sizing.R_L1:.0f} ohm, M3 in "
+            f"{best.sizing.m3_units} units, Q2's source in {best.sizing.q2_source_units} units, a trim of "
+            f"{best.sizing.C_trim * 1e15:.0f} fF): {_describe(best)}; the search ended where {ended}")
+    if any(miss.goal == "goals.phase_error_deg" for miss in missed) and best.stopped:
+        text += f"; the trim stopped where {best.stopped}"
+    return text
+
+
+def _entry(q1_units, sizing, nf_db, worst_corner, worst_nf, bias):
+    C_1, R_B1, term = bias
+    return {"q1_units": q1_units, "local_loop_gain": sizing.local_loop_gain, "nf_db_tt": nf_db, "nf_db": worst_nf,
+            "nf_corner": worst_corner, "supply_current_ma": sizing.supply_current, "C_1": C_1, "R_B1": R_B1,
+            "bias_term": term, "m3_units_nf_optimum": sizing.m3_units}
+
+
+def _taken(entry, found):
+    sizing, goals = found.sizing, found.goals
+    entry.update(m3_units=sizing.m3_units, C_trim=sizing.C_trim, R_L1=sizing.R_L1,
+                 q2_source_units=sizing.q2_source_units, lever=found.lever, phase_deg=worst_phase(goals)[1],
+                 imbalance_db=worst_imbalance(goals)[1], s11_db=worst_reflection(goals)[1],
+                 gain_db=least_gain_of(goals)[1])
+
+
+def _start(targets, q1_units, progress):
+    """The NF-optimum design of one Q1 count: (CG device, reason, bias pair, sizing, its trail entry)."""
+    cg_device, reason, bias, (sizing, nf_db) = choose_cg_device(targets, q1_units)
+    sizing = replace(sizing, cg_reason=reason)
+    worst_corner, worst_nf = worst_noise(goal_figures(sizing, targets))
+    progress(f"Q1 {q1_units} units ({sizing.I_1:.2f} mA, CG {cg_device}): NF at most {worst_nf:.2f} dB at "
+             f"{worst_corner} with M3 at its NF optimum of {sizing.m3_units} units and R_L1 {sizing.R_L1:.0f} ohm, "
+             f"against the goal of {targets.nf_goal_db:g} dB")
+    return cg_device, reason, bias, sizing, _entry(q1_units, sizing, nf_db, worst_corner, worst_nf, bias)
+
+
+def size(targets, progress=None):
+    """The least Q1 that meets the NF goal, with its A_VM at the noise optimum, then the gain search over
+    R_L1, Q2's match and M3 for every binding goal. progress, where given, is called with a line for each Q1
+    count and each step of the gain search.
 
     Returns (sizing, record of the search).
     """
+    progress = progress or (lambda line: None)
     choose = targets.choice
     trail = []
     for q1_units in range(choose("q1_least_units"), choose("q1_most_units") + 1):
-        cg_device, reason, (C_1, R_B1, term), (sizing, nf_db) = choose_cg_device(targets, q1_units)
-        sizing = replace(sizing, cg_reason=reason)
-        goals = goal_figures(sizing, targets)
-        worst_corner, worst_nf = worst_noise(goals)
-        trail.append({"q1_units": q1_units, "local_loop_gain": sizing.local_loop_gain, "nf_db_tt": nf_db,
-                      "nf_db": worst_nf, "nf_corner": worst_corner, "supply_current_ma": sizing.supply_current,
-                      "C_1": C_1, "R_B1": R_B1, "bias_term": term})
+        cg_device, reason, bias, sizing, entry = _start(targets, q1_units, progress)
+        trail.append(entry)
         if sizing.supply_current > targets.current_ma:
             raise DesignError(f"budget.current_ma {targets.current_ma:g} mA is passed at {sizing.supply_current:.3f} mA "
                               f"with Q1 in {q1_units} units, before the NF goal of {targets.nf_goal_db:g} dB is met "
-                              f"(predicted {worst_nf:.2f} dB at {worst_corner})")
-        if worst_nf <= targets.nf_goal_db:
-            optimum_units = sizing.m3_units
-            sizing, goals, stopped = balance(targets, sizing, (C_1, R_B1))
-            if sizing.cg_device == "npn13g2":
-                sizing = replace(sizing, cg_reason=npn_reason(targets, sizing))
-            trail[-1].update(m3_units_nf_optimum=optimum_units, m3_units=sizing.m3_units, C_trim=sizing.C_trim, phase_deg=worst_phase(goals)[1],
-                             imbalance_db=worst_imbalance(goals)[1])
-            if sizing.supply_current > targets.current_ma:
-                raise DesignError(f"budget.current_ma {targets.current_ma:g} mA is passed at "
-                                  f"{sizing.supply_current:.3f} mA with Q1 in {q1_units} units and M3 in "
-                                  f"{sizing.m3_units} units, once the outputs are balanced")
-            failed = headroom_failures(sizing, targets.supply)
-            if failed:
-                check, corner = failed[0]
-                raise DesignError(f"headroom: {check.name} misses by {check.amount(-check.margin)} at {corner}")
-            noise_corner, worst_nf = worst_noise(goals)
-            if worst_nf > targets.nf_goal_db:
-                raise DesignError(f"goals.nf_db {targets.nf_goal_db:g} dB is not met once the outputs are balanced: "
-                                  f"{worst_nf:.2f} dB at {noise_corner} with M3 in {sizing.m3_units} units")
-            gain_corner, least_gain = least_gain_of(goals)
-            if least_gain < targets.gain_goal_db:
-                raise DesignError(f"goals.gain_db {targets.gain_goal_db:g} dB is not met: the least predicted gain "
-                                  f"is {least_gain:.2f} dB at {gain_corner}")
-            phase_corner, phase = worst_phase(goals)
-            if phase > targets.phase_goal_deg:
-                raise DesignError(f"goals.phase_error_deg {targets.phase_goal_deg:g} degrees is not met: the largest "
-                                  f"predicted phase error is {phase:.2f} degrees at {phase_corner}, with M3 in "
-                                  f"{sizing.m3_units} units and a trim of {sizing.C_trim * 1e15:.0f} fF, where "
-                                  f"{stopped}")
-            return sizing, trail
+                              f"(predicted {entry['nf_db']:.2f} dB at {entry['nf_corner']})")
+        if entry["nf_db"] > targets.nf_goal_db:
+            continue
+        found, tried, steps, ended = seek(targets, q1_units, cg_device, bias[:2], sizing.m3_units, progress)
+        entry["gain_search"] = steps
+        if found is None:
+            raise DesignError(refusal(targets, q1_units, tried, ended))
+        _taken(entry, found)
+        sizing = found.sizing
+        sizing = replace(sizing, cg_reason=npn_reason(targets, sizing) if sizing.cg_device == "npn13g2" else reason)
+        return sizing, trail
     raise DesignError(f"goals.nf_db {targets.nf_goal_db:g} dB is not met with Q1 of up to {choose('q1_most_units')} "
                       f"units (best {min(entry['nf_db'] for entry in trail):.2f} dB at the worst corner)")

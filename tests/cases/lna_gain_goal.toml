@@ -25,6 +25,9 @@ nf_db = 3.5
 gain_db = 25.0
 phase_error_deg = 5.0
 imbalance_db = 1.0
+# with 1 dB of room under the -10 dB row, as the NF and gain goals have, for what the wiring inputs leave out
+# and for mismatch (the LNA design note, Gain search)
+s11_db = -11.0
 
 [choices]
 q1_unit_ma = 0.1          # Q1's current a unit
@@ -35,7 +38,7 @@ q2_units = 2
 m4_share = 0.25           # I_4 / I_1
 m4_unit_ma = 0.1
 x_level = 0.14            # V, node X at tt
-outp_pole = 4.0e9         # Hz, R_L1 against the outp capacitance
+outp_pole = 4.0e9         # Hz, R_L1 against the outp capacitance at the first step of the gain search
 outp_wiring = 12e-15      # F, wiring and R_L1 at outp
 outn_wiring = 24e-15      # F, wiring and R_L2 at outn, outside M3's array
 m3_bus = 1.81e-15         # F a unit, outn to node M inside M3's array
