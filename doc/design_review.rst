@@ -45,7 +45,8 @@ Findings of the first review
      - Degrades margins, blocks every row at the slow, cold crossing if the bias source drops out
      - A_VM uses g_m3 + g_mb3 + g_ds3, devices are characterised at their real terminal voltages, M3 is
        about 300 um, and the bias sources of the M3 gate and the Q2 base are long and wide.
-     - ``tests/test_headroom.py`` over all 1215 corners of the ranges (``test_first_cut_holds_at_every_corner``,
+     - ``tests/test_headroom.py`` over all 1215 corners of the ranges
+       (``test_first_cut_misses_only_its_m3_gate_source_over_every_corner``,
        ``test_cold_corner_has_q2_base_and_m3_gate_tightest``); ``test_local_loop_gain`` in
        ``tests/test_paper.py`` and ``test_local_loop_gain_counts_body_effect`` in ``tests/test_noise.py``;
        ``test_m3_gate_voltage`` in ``tests/test_devices.py`` (1.045 V at ss, -40 C). Not built yet: the op
@@ -332,7 +333,7 @@ entered here with what became of it.
      - Hides a fault
      - The source drop is 125 mV. The mirror table gives 0.93 at 0.122 V for the pMOS at ss, -40 C.
      - ``test_pmos_copy_leaves_ratio_under_125_mv`` in ``tests/test_devices.py`` and
-       ``test_the_first_cut_misses_a_125_mv_source_drop_at_the_cold_corner`` in ``tests/test_headroom.py``.
+       ``test_the_first_cut_at_the_cold_corner_starves_its_m3_gate_source`` in ``tests/test_headroom.py``.
    * - L4
      - Q2's base source kept 89 mV (86.5 %) at ff, hbt wcs, res wcs, -40 C, 1.14 V, partly because the mirror
        of L1 ran Q2 25 % high.
@@ -661,3 +662,95 @@ became of it.
      - Q1's count is chosen for NF alone. R_L1, Q2's current and M3 are the gain levers.
      - ``test_a_progress_line_for_each_q1_count_and_each_gain_step`` (no gain step before the NF goal is
        met); ``test_a_gain_just_short_moves_r_l1``.
+
+The gain search as built then went to one fresh reviewer with the requirements and the plan, who tried to
+break it in a copy of the tree. Seven design files were sized by the unmodified tool and simulated on the
+schematic with the design file's wiring capacitance at twelve corners (the three CI corners, the six
+corners of ss or ff with hbt, res and cap following the process at 1.14 or 1.26 V and -40 or 85 C, and
+three crossings of the passives), and four more were sized only. No accepted design missed a binding row
+there. No layout or extraction was run. The reviewer's figures are of the search before the repairs below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With ``goals.s11_db`` of -12.6 dB the default design's balanced trial met the gain goal at the first
+       step but missed S11, the offsets that met S11 lost the gain, and the search stopped and refused,
+       though the next step (350 Ohm) met every goal.
+     - False refusal
+     - The search goes on for two steps past the first whose balanced design meets the gain goal.
+     - ``test_an_s11_goal_missed_at_the_first_gain_step_is_met_further_on``.
+   * - R2
+     - With ``choices.m4_unit_ma`` of 0.25 every trial that met the goals was dropped because the M4 gate
+       sink misses by 1.5 % at ss, 85 C, 1.14 V, and the refusal quoted a gain shortfall instead.
+     - Misleads
+     - Dropped trials are kept with what dropped them, and the refusal names that check and its corner.
+     - ``test_designs_dropped_for_headroom_are_named_in_the_refusal``.
+   * - R3
+     - On the wide case with 160 fF loads the refusal quoted 15.72 dB at 328 Ohm, because the nearest trial
+       weighed 1.28 dB of gain against 2.65 degrees of phase error in raw units, while the gain goal was met
+       from 509 Ohm with the phase error at 10.65 degrees.
+     - Misleads
+     - Each shortfall is taken as a share of its goal's room under the row, and the refusal gives the best
+       figure reached for each goal with its R_L1.
+     - ``test_the_nearest_weighs_each_shortfall_by_its_goal_room_in_either_order``.
+   * - R4
+     - In the same case the 11 steps after the phase goal was passed could not succeed (27 s of 87 s).
+     - Cosmetic
+     - The two-step rule of R1 ends the search two steps after the gain is met, which this case reaches
+       only late. No rule on the phase error's trend was added.
+     - None.
+   * - R5
+     - The M3 cut never yields a trial: in all nine sized design files M3's NF optimum sits on the M3 gate
+       source's cold-corner limit (92.2 % kept against 92 %).
+     - Misleads
+     - None in the sizer. The lever is kept, because a design whose NF optimum is not held by that source
+       would use it, and the design note says that no cut was taken.
+     - The sizer's record (``lever``) and doc/lna.rst, Gain search.
+   * - R6
+     - S11 was held at the CI corners only, while ff with the passives at wcs, 1.26 V, -40 C is the worst in
+       every design (0.3 to 0.7 dB over fast_cold), and the Q2 offsets spent S11 for gain up to the goal at
+       fast_cold.
+     - Margin lost
+     - The S11 goal also holds at that crossing (``fast_cold_rc_wcs``). The default design meets it there
+       (-11.98 dB predicted); the wide case moved to R_L1 of 456 Ohm.
+     - ``test_the_reflection_crossing_counts_for_s11_alone_in_either_order``.
+   * - R7
+     - NF is held at the CI corners only, and the prediction reads 3.75 to 3.83 dB at slow_hot_rc_bcs
+       (ngspice 3.98 to 4.07 dB), so the goal's room of 1 dB is 0.43 to 0.52 dB there.
+     - Margin lost
+     - None here: holding the NF goal at that crossing would move the signed-off default design (3.75 dB
+       there). The crossing row of ``signoff/pending`` names it, and the extracted NF there is 4.04 dB
+       against 4.5.
+     - ``scripts/crossings.py``.
+   * - R8
+     - The phase prediction reads low as R_L1 grows (tt, predicted against ngspice: 4.34 against 4.20
+       degrees on the default design, 7.97 against 8.83 at a wide sizing for 18 dB), and a wide sizing for
+       18 dB reads 10.29 degrees at the fast, cold crossing of the passives. With ideal resistors for R_L1
+       and R_L2 the 18 dB sizing moved from 8.83 to 7.32 degrees, so the rppd arrays' own capacitance, which
+       the prediction holds fixed in ``outp_wiring`` as R_L1 grows, is the likely cause.
+     - Margin lost on a stretch row
+     - Not repaired: each rppd array's capacitance from its geometry is finding O6 of the output balance
+       review, still open. The design note lists it among the known weaknesses.
+     - None yet; the agreement test runs on the default design only.
+   * - R9
+     - The step record and progress line named a Q2 offset as the best trial where the sizer took the
+       balanced design.
+     - Cosmetic
+     - The record and line name the trial that the search's own rule takes.
+     - ``test_a_progress_line_for_each_q1_count_and_each_gain_step``.
+
+Checked and found sound by the reviewer: the predicted gain is within 0.11 dB of ngspice at the twelve
+corners in all seven designs, and the least gain is always at slow_hot_rc_bcs; |S11| stays under 0 dB from
+10 MHz to 50 GHz at every corner and the differential gain has no peak; the local loop gain broken at Q2's
+base is 0.38 to 0.96 with the 50 Ohm source (1.08 with 159 degrees of phase margin at the worst); with
+R_L1 of 674 Ohm Q2's V_CE stays at 0.85 V or more, M3's V_DS at 0.31 V, and node M at 0.406 V against the
+0.40 V floor, which the headroom module reads as 0.404 V; a Q2 offset of 3 units moves X from 0.140 to
+0.153 V at tt, which the every-corner headroom check holds; reversing the order of the offsets gives the
+same sizings.

@@ -182,18 +182,27 @@ for at most 20 steps (2.65 times the first R_L1). At each step the sizer:
    it loses the headroom at the cold, low-supply corners;
 2. balances it (M3 cut for phase, then the trim, as in Output balance);
 3. forms the trials: the balanced design, Q2's source at each offset, and M3 cut by up to 10 units while
-   the cold headroom holds, each with its predicted NF, gain, phase error, imbalance and S11 at the CI
-   corners and the gain crossings;
+   the cold headroom holds, each with its predicted NF, gain, phase error, imbalance and S11;
 4. takes the balanced design where it meets every binding goal, else the trial of greatest least margin
    over the gain and S11 goals, once it holds the headroom at every corner and the budget;
-5. goes to the next step only while the balanced design misses the gain goal. Beyond that a larger R_L1
-   adds gain but worsens the match, and the goal that still blocks is not one R_L1 moves.
+5. goes on for two steps past the first whose balanced design meets the gain goal, and no further. A
+   larger R_L1 re-matches Q2 and moves S11 and the phase error either way, so a goal missed at that step
+   can be met a step on, but the search does not spend every step on a goal that R_L1 does not move.
 
-Where no trial of the search meets every goal, the sizer refuses and names, for the nearest trial (the
-fewest missed goals, then the least largest shortfall), each missed goal with its corner, the trial's
-figures and what ended the search. ``test_a_gain_goal_out_of_reach_fails_with_the_best_figures_and_a_nonzero_exit``
-runs ``lna_gain_goal.toml`` (25 dB) through the command line: after 20 steps, at R_L1 of 845 Ohm, the
-nearest design reaches 20.67 dB at slow_hot_rc_bcs, and 887 Ohm loses Q1's V_CE at ss, -40 C.
+NF and phase error are held at tt, slow_hot and fast_cold. The gain is also held at slow_hot_rc_bcs and
+fast_hot, where it is least, and S11 at ff, hbt bcs, res and cap wcs, 1.26 V, -40 C (fast_cold_rc_wcs),
+where it is worst (review of the gain search, R6).
+
+Where no trial of the search meets every goal, the sizer refuses. Where trials met every goal but were
+dropped for the headroom at a warm corner or for the budget, the refusal names the check, its corner and
+the count dropped. Otherwise it names, for the nearest trial, each missed goal with its corner, the
+trial's figures, the best figure that any trial reached for each goal and what ended the search. The
+nearest trial misses the fewest goals, and of those it has the least largest shortfall, each shortfall
+taken as a share of its goal's room under the row (1 dB for NF, gain and S11, 2 degrees for the phase
+error). ``test_a_gain_goal_out_of_reach_fails_with_the_best_figures_and_a_nonzero_exit`` runs
+``lna_gain_goal.toml`` (25 dB) through the command line. Its search ends where R_L1 of 887 Ohm loses
+Q1's V_CE at ss, -40 C, the best gain reached is 20.67 dB at slow_hot_rc_bcs with 845 Ohm, and the command
+exits with 2.
 
 The S11 goal, ``goals.s11_db`` = -11 dB, keeps 1 dB of room under the -10 dB row, as the NF and gain goals
 do, for what the wiring inputs leave out and for mismatch. On the default design the prediction of the
@@ -208,9 +217,9 @@ Second design case
 ``tests/cases/lna_wide.toml`` asks for the band 0.4 to 3.0 GHz with 130 fF on each output, and every other
 target as the default, the layout's wiring inputs included. The sizer takes it without edits
 (``test_the_wide_case_meets_the_gain_goal_at_the_ci_corners``): Q1 needs 20 units for the NF goal at the
-first R_L1, and the gain search takes R_L1 from 266 Ohm in ten steps to 434 Ohm (outp pole 2.46 GHz), where
-Q2's source one unit over its match (27 units) meets every binding goal. The first step's best trial gave
-14.98 dB at slow_hot_rc_bcs.
+first R_L1, and the gain search takes R_L1 from 266 Ohm in eleven steps to 456 Ohm (outp pole 2.34 GHz),
+where Q2's source two units over its match (26 units) meets every binding goal. The first step's best
+trial gave 14.87 dB at slow_hot_rc_bcs.
 
 .. list-table::
    :header-rows: 1
@@ -227,16 +236,19 @@ Q2's source one unit over its match (27 units) meets every binding goal. The fir
      - 20 units, 34 units
    * - R_L1, R_L2, Q2's source
      - 333 and 145 Ohm, 26 units (the match)
-     - 434 and 149 Ohm, 27 units (one over the match)
+     - 456 and 157 Ohm, 26 units (two over the match)
    * - gain search
      - first step, balanced design
-     - eleventh step, Q2's source offset
+     - twelfth step, Q2's source offset
    * - supply current by design
      - 2.22 mA
-     - 2.72 mA
+     - 2.71 mA
    * - least predicted gain with the wiring
      - 17.05 dB at slow_hot_rc_bcs
-     - 17.06 dB at slow_hot_rc_bcs
+     - 17.11 dB at slow_hot_rc_bcs
+   * - highest predicted S11 with the wiring
+     - -11.98 dB at fast_cold_rc_wcs
+     - -11.19 dB at fast_cold_rc_wcs
 
 Each design's schematic netlist on the project's benches at the CI corners, on its own band and loads
 (``scripts/design_case.py --design F``, which sizes the file, netlists it and moves each bench's sweep to
@@ -258,60 +270,62 @@ the CI corners to the printed digit. Bench, with the prediction of the same sche
      - 21.15 (21.14)
      - 19.32 (19.34)
      - 23.63 (23.61)
-     - 21.10 (21.12)
-     - 18.92 (18.98)
-     - 23.89 (23.89)
+     - 21.14 (21.16)
+     - 18.94 (19.00)
+     - 23.94 (23.95)
    * - s11_db
      - -22.64 (-22.26)
      - -17.22 (-17.64)
      - -11.39 (-11.31)
-     - -19.71 (-19.31)
-     - -15.60 (-16.05)
-     - -10.52 (-10.43)
+     - -20.74 (-20.31)
+     - -14.85 (-15.21)
+     - -10.85 (-10.75)
    * - nf_db
      - 2.78 (2.61)
      - 3.47 (3.24)
      - 2.11 (1.99)
-     - 2.26 (2.12)
-     - 2.91 (2.72)
-     - 1.70 (1.60)
+     - 2.23 (2.09)
+     - 2.87 (2.68)
+     - 1.67 (1.57)
    * - idd_ma
      - 2.18
      - 2.08
      - 2.25
-     - 2.67
-     - 2.53
-     - 2.77
+     - 2.66
+     - 2.52
+     - 2.76
    * - imbalance_db (stretch)
      - 0.27 (0.41)
      - 0.80 (0.59)
      - 1.70 (1.77)
-     - 0.84 (0.99)
-     - 1.69 (1.41)
-     - 2.22 (2.30)
+     - 1.05 (0.78)
+     - 2.03 (1.74)
+     - 2.00 (2.09)
    * - phase_error_deg (stretch)
      - 2.31 (2.28)
      - 1.84 (2.09)
      - 3.09 (2.98)
-     - 6.82 (6.53)
-     - 6.51 (6.14)
-     - 6.59 (6.62)
+     - 7.28 (6.92)
+     - 6.99 (6.54)
+     - 7.02 (6.96)
    * - iip3_dbm (stretch)
      - -14.64
      - -12.15
      - -17.44
-     - -14.03
-     - -11.23
-     - -17.02
+     - -14.21
+     - -11.43
+     - -17.21
 
-Runs: ``.venv/bin/python scripts/design_case.py --design tests/cases/lna_wide.toml`` (51 s of sizing, 15
-ngspice runs in 83 s, three at once), and ``--design designs/lna.toml`` for the default design, whose bench
-figures equal those of the signed-off schematic run. The wide case meets every binding row on its
-schematic at the three corners. Its S11 at fast_cold, -10.52 dB, keeps only 0.52 dB under the row. The
-sizer holds S11 with the layout's wiring, which predicts -11.43 dB there, and on the default design the
+Runs: ``.venv/bin/python scripts/design_case.py --design tests/cases/lna_wide.toml`` (68 s of sizing
+and 15 ngspice runs in 155 s, two at once), and ``--design designs/lna.toml`` for the default design,
+whose bench figures equal those of the signed-off schematic run. The wide case meets every binding row on its
+schematic at the three corners. Its S11 at fast_cold, -10.85 dB, keeps only 0.85 dB under the row. The
+sizer holds S11 with the layout's wiring, which predicts -11.80 dB there, and on the default design the
 extracted S11 at fast_cold (-13.18 dB) was better than the schematic's (-11.39 dB). The wide case was not
-laid out, so its figures after extraction are not known. Its imbalance at fast_cold (2.22 dB) misses the
-stretch row, as the default design's does.
+laid out, so its figures after extraction are not known. Its imbalance at slow_hot and fast_cold (2.03
+and 2.00 dB) misses the stretch row, as the default design's does at fast_cold. Its phase error, 7.0 to 7.3
+degrees on the schematic, is read 0.4 degrees low by the prediction of the same schematic (R8 of the
+review of the gain search).
 
 Predictions
 -----------
@@ -791,8 +805,8 @@ Known weaknesses
 
 - The lv nMOS CG fallback is sized and netlisted, but the sizer refuses its design
   (``tests/cases/lna_high_x.toml``, whose phase goal is 5 degrees). The R_L1 that meets the gain goal takes
-  the phase error over 5 degrees at fast_cold, and the nearest design misses the gain by about 0.5 dB at ss
-  and hbt wcs with res and cap bcs, 1.14 V, 85 C (``test_the_nmos_cg_design_is_refused_between_gain_and_phase``).
+  the phase error over 5 degrees at fast_cold (5.70 degrees in the nearest design), and the designs that
+  meet the phase goal miss the gain (``test_the_nmos_cg_design_misses_the_phase_goal``).
   That test takes about 2 minutes, because every Q1 count tries the npn first.
 - Q1's count is chosen for NF at the first R_L1 of the gain search, and is not revisited once the search
   raises R_L1, which also lowers the NF. A version of the sizer that tried fewer Q1 units after the search

@@ -1,6 +1,7 @@
 import dataclasses
 import json
 import re
+import types
 
 import pytest
 
@@ -97,12 +98,12 @@ def test_nmos_cg_device_where_the_npn_cannot_hold():
     assert "Q2 base source misses by" in reason
 
 
-def test_the_nmos_cg_design_is_refused_between_gain_and_phase():
+def test_the_nmos_cg_design_misses_the_phase_goal():
     # a weakness, not a choice: in the nMOS CG fallback the R_L1 that meets the gain goal takes the phase error
-    # over this case's 5 degrees at fast_cold, and the nearest design misses the gain by about 0.5 dB
-    with pytest.raises(sizing.DesignError, match=r"goals\.gain_db 17 dB is not met: [\d.]+ dB at slow_hot\w*, in the "
-                                                 r"nearest design.*phase error at most 4\.\d+ degrees.*the balanced "
-                                                 r"design of R_L1 \d+ ohm meets the gain goal"):
+    # over this case's 5 degrees at fast_cold, and the designs that meet the phase goal miss the gain
+    with pytest.raises(sizing.DesignError, match=r"goals\.phase_error_deg 5 degrees is not met: [\d.]+ degrees at "
+                                                 r"fast_cold, in the nearest design.*the best reached in the search: "
+                                                 r"least gain .*the balanced design meets the gain goal from R_L1"):
         sizing.size(sizing.load_targets(CASES / "lna_high_x.toml"))
 
 
@@ -229,6 +230,52 @@ def test_the_nearest_misses_fewest_goals_then_least_in_either_order(targets, ord
     assert sizing.nearest([short, shorter][::order], targets).lever == "short"
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_nearest_weighs_each_shortfall_by_its_goal_room_in_either_order(targets, order):
+    # 0.3 dB of gain is 0.3 of its 1 dB room; 0.5 degrees of phase is 0.25 of its 2 degrees
+    gain = trial("gain", meeting_figures(targets, gain_db=targets.gain_goal_db - 0.3))
+    phase = trial("phase", meeting_figures(targets, phase_deg=targets.phase_goal_deg + 0.5))
+    assert sizing.nearest([gain, phase][::order], targets).lever == "phase"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_reflection_crossing_counts_for_s11_alone_in_either_order(order):
+    rows = [("tt", (2.7, 19.4, 4.2, 0.3, -20.0)), ("fast_cold", (2.1, 22.0, 3.9, 1.3, -12.0)),
+            ("fast_cold_rc_wcs", (5.0, 15.0, 9.0, 3.0, -11.5)), ("slow_hot_rc_bcs", (3.0, 17.2, 4.0, 0.5, -9.0))]
+    goals = figures(*rows[::order])
+    assert sizing.worst_reflection(goals) == ("fast_cold_rc_wcs", -11.5)
+    assert sizing.least_gain_of(goals) == ("slow_hot_rc_bcs", 17.2)
+    assert sizing.worst_noise(goals) == ("tt", 2.7) and sizing.worst_phase(goals) == ("tt", 4.2)
+
+
+def test_an_s11_goal_missed_at_the_first_gain_step_is_met_further_on(targets, sized):
+    # at the default design's R_L1 the balanced design meets the gain goal but misses an S11 goal of -12.6 dB,
+    # and the offsets that meet S11 lose the gain; a step or two on, the re-matched design meets both
+    found, trail = sizing.size(dataclasses.replace(targets, s11_goal_db=-12.6))
+    print(trail[-1]["gain_search"])
+    assert found.R_L1 > sized.R_L1
+    assert sizing.misses(sizing.goal_figures(found, targets), dataclasses.replace(targets, s11_goal_db=-12.6)) == []
+
+
+def test_designs_dropped_for_headroom_are_named_in_the_refusal(targets):
+    # with M4 in 0.25 mA units its gate sink runs out of room hot, which no R_L1 moves
+    choices = {**targets.choices, "m4_unit_ma": 0.25}
+    with pytest.raises(sizing.DesignError, match=r"headroom or budget: every design .* was dropped .*M4 gate sink "
+                                                 r"misses by .* 85 C"):
+        sizing.size(dataclasses.replace(targets, choices=choices))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_best_figures_of_the_search_in_either_order(targets, order):
+    low = sizing.Trial(types.SimpleNamespace(R_L1=300.0), meeting_figures(targets, gain_db=16.5, nf_db=3.2,
+                                                                         phase_deg=6.0, s11_db=-12.5), "", "low")
+    high = sizing.Trial(types.SimpleNamespace(R_L1=450.0), meeting_figures(targets, gain_db=17.4, nf_db=3.0,
+                                                                          phase_deg=7.0, s11_db=-11.2), "", "high")
+    text = sizing.best_figures([low, high][::order])
+    assert text == ("least gain 17.40 dB at tt (R_L1 450 ohm), NF 3.00 dB at tt (R_L1 450 ohm), phase error "
+                    "6.00 degrees at tt (R_L1 300 ohm), S11 -12.50 dB at tt (R_L1 300 ohm)")
+
+
 def test_nothing_to_choose_from_fails(targets):
     with pytest.raises(sizing.DesignError, match="no trial"):
         sizing.nearest([], targets)
@@ -241,6 +288,7 @@ def test_a_progress_line_for_each_q1_count_and_each_gain_step(searched, targets)
     print("\n".join(lines))
     assert [int(line.split()[1]) for line in counts] == [entry["q1_units"] for entry in trail]
     assert len(steps) == len(trail[-1]["gain_search"]) >= 1
+    assert trail[-1]["gain_search"][-1]["best"] == trail[-1]["lever"]
 
 
 def test_a_gain_just_short_moves_r_l1(targets, sized):

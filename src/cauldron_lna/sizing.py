@@ -265,12 +265,16 @@ CORNERS = {
     "slow_hot": headroom.Corner(mos="ss", hbt="wcs", res="wcs", cap="wcs", vdd=1.14, temperature=85.0),
     "fast_cold": headroom.Corner(mos="ff", hbt="bcs", res="bcs", cap="bcs", vdd=1.26, temperature=-40.0),
 }
-# The crossings where the gain is least, at which the gain goal also holds: hot and at the low supply, with
-# the loads at res bcs, so R_L1 low, and with fast devices. The gain there ran 1.2 dB under slow_hot in a
-# design that the three corners passed.
+# Crossings at which the gain and S11 goals also hold. The gain is least hot and at the low supply, with the
+# loads at res bcs, so R_L1 low, and with fast devices: it ran 1.2 dB under slow_hot there in a design that
+# the three corners passed. S11 is worst fast and cold with the passives at wcs, 0.3 to 0.7 dB over fast_cold
+# on the schematic.
 GAIN_CROSSINGS = {
     "slow_hot_rc_bcs": headroom.Corner(mos="ss", hbt="wcs", res="bcs", cap="bcs", vdd=1.14, temperature=85.0),
     "fast_hot": headroom.Corner(mos="ff", hbt="bcs", res="bcs", cap="bcs", vdd=1.14, temperature=85.0),
+}
+REFLECTION_CROSSINGS = {
+    "fast_cold_rc_wcs": headroom.Corner(mos="ff", hbt="bcs", res="wcs", cap="wcs", vdd=1.26, temperature=-40.0),
 }
 GOAL_FREQUENCIES = 22  # from the low band edge to the high one, as the benches
 
@@ -284,10 +288,10 @@ class Figures(NamedTuple):
     s11_db: float  # highest input reflection
 
 
-def _worst(goals, figure, sign, crossings=False):
-    """The corner and value of the worst figure among the corners, and among the gain crossings too."""
+def _worst(goals, figure, sign, crossings=()):
+    """The corner and value of the worst figure among the corners, and among the crossings given."""
     corner, value = paper.least((name, sign * getattr(figures, figure)) for name, figures in goals.items()
-                                if crossings or name in CORNERS)
+                                if name in CORNERS or name in crossings)
     return corner, sign * value
 
 
@@ -298,7 +302,7 @@ def worst_noise(goals):
 
 def least_gain_of(goals):
     """(corner, gain) of the lowest gain among goal_figures' corners and gain crossings."""
-    return _worst(goals, "gain_db", 1, crossings=True)
+    return _worst(goals, "gain_db", 1, crossings=GAIN_CROSSINGS)
 
 
 def worst_phase(goals):
@@ -312,8 +316,13 @@ def worst_imbalance(goals):
 
 
 def worst_reflection(goals):
-    """(corner, dB) of the highest S11 among goal_figures' corners."""
-    return _worst(goals, "s11_db", -1)
+    """(corner, dB) of the highest S11 among goal_figures' corners and S11 crossing."""
+    return _worst(goals, "s11_db", -1, crossings=REFLECTION_CROSSINGS)
+
+
+# Each binding goal's room under its row of the specification, against which the shortfalls of different
+# goals are compared
+GOAL_ROOM = {"goals.nf_db": 1.0, "goals.gain_db": 1.0, "goals.phase_error_deg": 2.0, "goals.s11_db": 1.0}
 
 
 class Miss(NamedTuple):
@@ -328,6 +337,11 @@ class Miss(NamedTuple):
     def shortfall(self):
         """How far the figure is past its goal, in the goal's unit."""
         return abs(self.value - self.limit)
+
+    @property
+    def share(self):
+        """The shortfall as a share of the goal's room under its row."""
+        return self.shortfall / GOAL_ROOM[self.goal]
 
     def __str__(self):
         return f"{self.goal} {self.limit:g} {self.unit} is not met: {self.value:.2f} {self.unit} at {self.corner}"
@@ -363,7 +377,7 @@ def goal_figures(sizing, targets, wiring=True):
     schematic."""
     frequencies = goal_frequencies(targets)
     found = {}
-    for name, corner in {**CORNERS, **GAIN_CROSSINGS}.items():
+    for name, corner in {**CORNERS, **GAIN_CROSSINGS, **REFLECTION_CROSSINGS}.items():
         points = predict.sweep(sizing, frequencies, corner, wiring=wiring)
         found[name] = Figures(max(point.nf_db for point in points), min(point.gain_db for point in points),
                               max(abs(point.phase_error_deg) for point in points),
@@ -541,6 +555,9 @@ GAIN_STEPS = 20  # R_L1 up to 2.65 times its first value
 # gain, and moves the worst reflection from the slow, hot corner's top band edge toward the fast, cold
 # corner's low one.
 MATCH_OFFSETS = (-2, -1, 1, 2, 3)
+# Steps taken past the first whose balanced design meets the gain goal. A larger R_L1 re-matches Q2 and
+# moves S11 and the phase error either way, so a goal missed at that step may be met one or two steps on.
+STEPS_PAST_GAIN = 2
 # M3 units cut below the balanced design's for gain: each takes its overlap, junction and bus off outn
 M3_GAIN_CUTS = 10
 
@@ -567,12 +584,13 @@ def pick_trial(trials, targets):
 
 
 def largest_shortfall(trial, targets):
-    return max((miss.shortfall for miss in misses(trial.goals, targets)), default=0.0)
+    """The largest shortfall of a trial's missed goals, as a share of the goal's room."""
+    return max((miss.share for miss in misses(trial.goals, targets)), default=0.0)
 
 
 def nearest(trials, targets):
-    """The trial that misses the fewest binding goals, and of those the one whose largest shortfall, in the
-    goal's own unit, is least; the first of equal ones."""
+    """The trial that misses the fewest binding goals, and of those the one whose largest shortfall, as a
+    share of the goal's room, is least; the first of equal ones."""
     if not trials:
         raise DesignError("the gain search has no trial to choose from")
     return min(trials, key=lambda trial: (len(misses(trial.goals, targets)), largest_shortfall(trial, targets)))
@@ -612,15 +630,16 @@ def _describe(trial):
 def seek(targets, q1_units, cg_device, bias, m3_units, progress=None):
     """The gain search: R_L1 in steps from choices.outp_pole down, with the trials of each step, until one
     trial meets every binding goal and holds the headroom at every corner within the budget: the step's
-    balanced design where it does, else the trial of most margin (pick_trial). R_L1 grows only while the
-    step's balanced design misses the gain goal; beyond that a larger R_L1 adds gain but worsens the match,
-    so the search ends there.
+    balanced design where it does, else the trial of most margin (pick_trial). The search goes on
+    STEPS_PAST_GAIN steps past the first whose balanced design meets the gain goal, and no further.
 
-    Returns (the trial taken or None, every trial, a record a step, what ended the search)."""
+    Returns (the trial taken or None, every trial, the trials that met every goal but were dropped with what
+    dropped them, a record a step, what ended the search)."""
     progress = progress or (lambda line: None)
     cold, every = cold_corners(targets), list(headroom.corners(targets.supply))
-    tried, steps = [], []
+    tried, dropped, steps = [], [], []
     ended = f"R_L1 reached its most, {GAIN_STEPS} steps of {GAIN_STEP:g} over its first value"
+    gain_met = None
     for step in range(GAIN_STEPS + 1):
         pole = targets.choice("outp_pole") / GAIN_STEP ** step
         base = design(targets, q1_units, m3_units, cg_device, bias, pole)
@@ -631,11 +650,11 @@ def seek(targets, q1_units, cg_device, bias, m3_units, progress=None):
                      f"{check.amount(-check.margin)} at {corner}")
             break
         trials = step_trials(targets, base, bias, pole)
-        tried.extend(trials)
+        balanced = trials[0]
         meeting = [trial for trial in trials if not misses(trial.goals, targets)]
         if meeting:
             # the balanced design where it meets every goal, else the levers' trial of most margin
-            best = meeting[0] if meeting[0] is trials[0] else pick_trial(meeting, targets)
+            best = meeting[0] if meeting[0] is balanced else pick_trial(meeting, targets)
         else:
             best = nearest(trials, targets)
         steps.append({"step": step, "outp_pole": pole, "R_L1": base.R_L1, "trials": len(trials),
@@ -647,32 +666,53 @@ def seek(targets, q1_units, cg_device, bias, m3_units, progress=None):
         while meeting:
             failed = headroom.failures(branches(pick.sizing), every)
             if not failed and pick.sizing.supply_current <= targets.current_ma:
-                return pick, tried, steps, ""
+                return pick, tried + trials, dropped, steps, ""
             why = (f"{failed[0][0].name} misses by {failed[0][0].amount(-failed[0][0].margin)} at {failed[0][1]}"
                    if failed else f"{pick.sizing.supply_current:.2f} mA passes budget.current_ma")
             progress(f"    {pick.lever} is dropped: {why}")
+            dropped.append((pick, why))
             meeting.remove(pick)
-            tried.remove(pick)
+            trials.remove(pick)
             if meeting:
                 pick = pick_trial(meeting, targets)
-        if least_gain_of(trials[0].goals)[1] >= targets.gain_goal_db:
-            ended = (f"the balanced design of R_L1 {base.R_L1:.0f} ohm meets the gain goal, and a larger R_L1 "
-                     f"does not bring the other goals")
+        tried.extend(trials)
+        if gain_met is None and least_gain_of(balanced.goals)[1] >= targets.gain_goal_db:
+            gain_met = (step, base.R_L1)
+        if gain_met is not None and step - gain_met[0] >= STEPS_PAST_GAIN:
+            ended = (f"the balanced design meets the gain goal from R_L1 {gain_met[1]:.0f} ohm, and the "
+                     f"{STEPS_PAST_GAIN} steps past it bring no design that meets every goal")
             break
-    return None, tried, steps, ended
+    return None, tried, dropped, steps, ended
 
 
-def refusal(targets, q1_units, tried, ended):
-    """The refusal of a search without a design that meets every binding goal: the blocking goals of the
-    nearest trial, with its corner, its figures and what ended the search."""
+def best_figures(trials):
+    """The best figure that any trial reached for each goal, with its R_L1."""
+    found = []
+    for name, pick, sign, unit in (("least gain", least_gain_of, 1, "dB"), ("NF", worst_noise, -1, "dB"),
+                                   ("phase error", worst_phase, -1, "degrees"), ("S11", worst_reflection, -1, "dB")):
+        trial = max(trials, key=lambda trial: sign * pick(trial.goals)[1])
+        corner, value = pick(trial.goals)
+        found.append(f"{name} {value:.2f} {unit} at {corner} (R_L1 {trial.sizing.R_L1:.0f} ohm)")
+    return ", ".join(found)
+
+
+def refusal(targets, q1_units, tried, dropped, ended):
+    """The refusal of a search without a design that meets every binding goal: the headroom check that
+    dropped the designs that met the goals, else the missed goals of the nearest trial, with its corner, its
+    figures, the best figure reached for each goal and what ended the search."""
+    if dropped:
+        trial, why = dropped[0]
+        return (f"headroom or budget: every design of the search that met the binding goals with Q1 in {q1_units} "
+                f"units was dropped ({len(dropped)} of them), the first ({trial.lever}, R_L1 "
+                f"{trial.sizing.R_L1:.0f} ohm) because {why}; the search ended where {ended}")
     if not tried:
         return f"no design of the gain search holds the headroom with Q1 in {q1_units} units: {ended}"
     best = nearest(tried, targets)
     missed = misses(best.goals, targets)
-    text = (f"{'; '.join(str(miss) for miss in missed) or 'the headroom or the budget is not met'}, in the "
-            f"nearest design of the search with Q1 in {q1_units} units (R_L1 {best.sizing.R_L1:.0f} ohm, M3 in "
-            f"{best.sizing.m3_units} units, Q2's source in {best.sizing.q2_source_units} units, a trim of "
-            f"{best.sizing.C_trim * 1e15:.0f} fF): {_describe(best)}; the search ended where {ended}")
+    text = (f"{'; '.join(str(miss) for miss in missed)}, in the nearest design of the search with Q1 in "
+            f"{q1_units} units (R_L1 {best.sizing.R_L1:.0f} ohm, M3 in {best.sizing.m3_units} units, Q2's source in "
+            f"{best.sizing.q2_source_units} units, a trim of {best.sizing.C_trim * 1e15:.0f} fF): {_describe(best)}; "
+            f"the best reached in the search: {best_figures(tried)}; the search ended where {ended}")
     if any(miss.goal == "goals.phase_error_deg" for miss in missed) and best.stopped:
         text += f"; the trim stopped where {best.stopped}"
     return text
@@ -723,10 +763,11 @@ def size(targets, progress=None):
                               f"(predicted {entry['nf_db']:.2f} dB at {entry['nf_corner']})")
         if entry["nf_db"] > targets.nf_goal_db:
             continue
-        found, tried, steps, ended = seek(targets, q1_units, cg_device, bias[:2], sizing.m3_units, progress)
+        found, tried, dropped, steps, ended = seek(targets, q1_units, cg_device, bias[:2], sizing.m3_units,
+                                                   progress)
         entry["gain_search"] = steps
         if found is None:
-            raise DesignError(refusal(targets, q1_units, tried, ended))
+            raise DesignError(refusal(targets, q1_units, tried, dropped, ended))
         _taken(entry, found)
         sizing = found.sizing
         sizing = replace(sizing, cg_reason=npn_reason(targets, sizing) if sizing.cg_device == "npn13g2" else reason)

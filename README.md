@@ -17,7 +17,7 @@ On a fresh machine with the EDA tools below:
 
 `make` sizes the LNA, writes every netlist and layout, and signs off; it creates a virtual environment in `.venv` on first use and installs the package with its test extra from PyPI (numpy, scipy, klayout, pytest). `make build` reads the design targets and the array description whole first (`cauldron-lna check`), then builds without sign-off, and `make test` builds before it tests.
 
-The command `cauldron-lna` is installed in the virtual environment, not on the PATH: run it as `.venv/bin/cauldron-lna size`, or activate the environment first (`. .venv/bin/activate`). `cauldron-lna size --design FILE` sizes the LNA, printing a line for each Q1 count it tries and each step of its gain search (about 20 s for the default design, 50 s for `tests/cases/lna_wide.toml`), and `cauldron-lna predict` prints its predicted figures at tt. Its IIP3 line comes from Q1's cubic term alone and reads several dB over the iip3 bench, because the rest of the circuit's nonlinearity is not modelled yet. `cauldron-lna layout --sizing build/lna/sizing.json` writes the LNA's layout beside the arrays' (`make layouts` does this), and `.venv/bin/python scripts/layout_picture.py` draws it to `doc/lna_layout.png`. `cauldron-lna ratings` prints each array net's stated current, its wiring resistance and its tightest bar width and via cut count, each drawn against needed. `.venv/bin/python scripts/characterise.py` remakes the device tables, the bias mirror units included, in about 10 s (the tables are committed, so neither the build nor the tests run it whole). `.venv/bin/python scripts/balance_study.py` sweeps each output-balance lever alone on the sized design, and `.venv/bin/python scripts/crossings.py [--netlist build/extracted/lna.spice]` runs the op, ac, sp and noise benches at the four crossings of the ranges. `.venv/bin/python scripts/design_case.py --design FILE` sizes a design file of your own, netlists it and runs the op, ac, noise, sp and iip3 benches on its schematic at tt, slow_hot and fast_cold on the file's band and loads, beside the predictions. None of the three runs in CI. `.ci/run` is what CI runs.
+The command `cauldron-lna` is installed in the virtual environment, not on the PATH: run it as `.venv/bin/cauldron-lna size`, or activate the environment first (`. .venv/bin/activate`). `cauldron-lna size --design FILE` sizes the LNA, printing a line for each Q1 count it tries and each step of its gain search (about 20 s for the default design, 60 s for `tests/cases/lna_wide.toml`), and `cauldron-lna predict` prints its predicted figures at tt. Its IIP3 line comes from Q1's cubic term alone and reads several dB over the iip3 bench, because the rest of the circuit's nonlinearity is not modelled yet. `cauldron-lna layout --sizing build/lna/sizing.json` writes the LNA's layout beside the arrays' (`make layouts` does this), and `.venv/bin/python scripts/layout_picture.py` draws it to `doc/lna_layout.png`. `cauldron-lna ratings` prints each array net's stated current, its wiring resistance and its tightest bar width and via cut count, each drawn against needed. `.venv/bin/python scripts/characterise.py` remakes the device tables, the bias mirror units included, in about 10 s (the tables are committed, so neither the build nor the tests run it whole). `.venv/bin/python scripts/balance_study.py` sweeps each output-balance lever alone on the sized design, and `.venv/bin/python scripts/crossings.py [--netlist build/extracted/lna.spice]` runs the op, ac, sp and noise benches at the four crossings of the ranges. `.venv/bin/python scripts/design_case.py --design FILE` sizes a design file of your own, netlists it and runs the op, ac, noise, sp and iip3 benches on its schematic at tt, slow_hot and fast_cold on the file's band and loads, beside the predictions. None of the three runs in CI. `.ci/run` is what CI runs.
 
 ## Tools needed
 
