@@ -169,11 +169,11 @@ Q1 for noise and moves three other levers, each for its own reason:
    * - Q2's current
      - Q2's replica source is tried from 2 units under to 3 units over the match at tt. More Q2 current
        raises G_CG and with it the CG path's gain, and moves the worst reflection from slow_hot's top band
-       edge (input conductance low) to fast_cold's low edge (high).
+       edge toward fast_cold's low edge.
    * - M3's units
      - Each unit cut takes its overlap, junction and drain bus off outn, which raises outn's pole, and it
        raises A_VM. It is bounded by the M3 gate source's kept current at the cold, low-supply corners, where
-       the NF optimum already sits in both designs below, so no cut was taken.
+       the NF optimum already sits in the default design and the wide case, so no cut was taken.
 
 The search steps the outp pole down from ``choices.outp_pole`` by 1.05 a step, so R_L1 grows by 5 % a step,
 for at most 20 steps (2.65 times the first R_L1). At each step the sizer:
@@ -252,8 +252,8 @@ trial gave 14.87 dB at slow_hot_rc_bcs.
 
 Each design's schematic netlist on the project's benches at the CI corners, on its own band and loads
 (``scripts/design_case.py --design F``, which sizes the file, netlists it and moves each bench's sweep to
-the design's band). For the default design the script gives the signed-off schematic figures of Figures at
-the CI corners to the printed digit. Bench, with the prediction of the same schematic in brackets:
+the design's band). For the default design the script gives the schematic column of Figures at the CI
+corners (below) to the printed digit. Bench, with the prediction of the same schematic in brackets:
 
 .. list-table::
    :header-rows: 1
@@ -318,14 +318,14 @@ the CI corners to the printed digit. Bench, with the prediction of the same sche
 
 Runs: ``.venv/bin/python scripts/design_case.py --design tests/cases/lna_wide.toml`` (68 s of sizing
 and 15 ngspice runs in 155 s, two at once), and ``--design designs/lna.toml`` for the default design,
-whose bench figures equal those of the signed-off schematic run. The wide case meets every binding row on its
-schematic at the three corners. Its S11 at fast_cold, -10.85 dB, keeps only 0.85 dB under the row. The
+whose bench figures equal those of the signed-off schematic run. The wide case meets every binding row
+on its schematic at the three corners. Its S11 at fast_cold, -10.85 dB, keeps only 0.85 dB under the row. The
 sizer holds S11 with the layout's wiring, which predicts -11.80 dB there, and on the default design the
 extracted S11 at fast_cold (-13.18 dB) was better than the schematic's (-11.39 dB). The wide case was not
 laid out, so its figures after extraction are not known. Its imbalance at slow_hot and fast_cold (2.03
 and 2.00 dB) misses the stretch row, as the default design's does at fast_cold. Its phase error, 7.0 to 7.3
-degrees on the schematic, is read 0.4 degrees low by the prediction of the same schematic (R8 of the
-review of the gain search).
+degrees on the schematic, is read up to 0.45 degrees low by the prediction of the same schematic (R8 of
+the review of the gain search).
 
 Predictions
 -----------
@@ -814,6 +814,10 @@ Known weaknesses
   took the wide case from Q1 in 20 units and 2.72 mA to 13 units, R_L1 of 611 Ohm and 2.02 mA, and the
   default design to 14 units, 350 Ohm and 2.13 mA.
 - Q2's offsets beside its match are tried on each step's balanced design only, not with M3 cut.
+- The S11 goal is held on the prediction with the layout's wiring, which reads about 1 dB better than the
+  schematic at fast_cold. Sized with Q2's offsets, the wide case and a design file of 0.3 to 2.0 GHz with
+  120 fF loads keep only 0.85 and 0.71 dB under the -10 dB row on their schematics at fast_cold
+  (``scripts/design_case.py``). Neither was laid out.
 - The layout's bounding box is 162,731 um2 against the 25,000 um2 stretch row. The cmim decouplers, C_1 and
   the pMOS mirrors, each a single row, take about 22,000 um2 alone, and the shelves keep 16 um channels.
 - M3's unit form is not a sizer lever: the tables hold the two-finger unit, and one 50-finger device would

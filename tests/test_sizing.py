@@ -432,4 +432,4 @@ def test_predict_says_what_its_iip3_includes(sized, tmp_path, capsys):
     path = cell.write(sized, tmp_path / "sizing.json")
     assert cli.main(["predict", "--sizing", str(path)]) == 0
     last = capsys.readouterr().out.splitlines()[-1]
-    assert last.startswith("IIP3 at 1 GHz from Q1's cubic term alone") and "Not held to the iip3 bench" in last
+    assert last.startswith("IIP3 at 1 GHz from Q1's cubic term alone") and "not held to the iip3 bench" in last

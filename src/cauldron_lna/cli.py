@@ -70,9 +70,9 @@ def _predict(options):
     for point in predict.sweep(sized, predict.FREQUENCIES):
         print(f"{point.frequency / 1e9:5.2f} {point.outp_db:8.2f} {point.outn_db:8.2f} {point.gain_db:8.2f} "
               f"{point.imbalance_db:7.2f} {point.phase_error_deg:6.2f} {abs(point.gamma):6.3f} {point.nf_db:6.2f}")
-    print(f"IIP3 at 1 GHz from Q1's cubic term alone: {predict.iip3_dbm(sized):.1f} dBm. Not held to the iip3 bench, "
-          f"which reads it several dB lower: Q2, M3 and the loads' nonlinearity are not modelled (the linearity "
-          f"study is not built).")
+    print(f"IIP3 at 1 GHz from Q1's cubic term alone: {predict.iip3_dbm(sized):.1f} dBm. Every other nonlinearity is "
+          f"left out, so this is not held to the iip3 bench, which reads several dB lower (the linearity study is "
+          f"not built).")
 
 
 def _layout(options):

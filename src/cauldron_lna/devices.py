@@ -204,7 +204,7 @@ def _interpolate(axes, values, brackets):
     return result
 
 
-@lru_cache(maxsize=1 << 20)
+@lru_cache(maxsize=1 << 18)
 def _unit(kind, corner, temperature, path, axes_values):
     """The interpolated values at one point, kept: the headroom solve and the sizer's search read the same
     points again and again."""
