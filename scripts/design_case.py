@@ -191,6 +191,7 @@ def main(argv=None):
         predicted_row["iip3_dbm"] = iip3_predicted[corner]
         rows[corner] = {"bench": bench_row, "predicted_schematic": schematic_row, "predicted": predicted_row}
     crossings = {name: goals[name].gain_db for name in sizing.GAIN_CROSSINGS}
+    reflections = {name: goals[name].s11_db for name in sizing.REFLECTION_CROSSINGS}
 
     print(f"design {options.design}: band {targets.band[0] / 1e9:g} to {targets.band[1] / 1e9:g} GHz, cload "
           f"{loads['cload']}, cpad {loads['cpad']}")
@@ -210,6 +211,7 @@ def main(argv=None):
                                         for printed, _ in COLUMNS))
     print()
     print("gain crossings, predicted only: " + ", ".join(f"{name} {value:.2f} dB" for name, value in crossings.items()))
+    print("S11 crossing, predicted only: " + ", ".join(f"{name} {value:.2f} dB" for name, value in reflections.items()))
     print(f"gain: least differential gain, s11: worst input reflection, nf: worst noise figure, imbalance: worst "
           f"|dB(outp) - dB(outn)|, phase error: worst departure from 180 deg, each over {targets.band[0] / 1e9:g} to "
           f"{targets.band[1] / 1e9:g} GHz in 22 points; idd from vdd with iref; iip3 from two tones at 1.00 and "
@@ -227,7 +229,7 @@ def main(argv=None):
         "values": {"q1_units": sized.q1_units, "m3_units": sized.m3_units, "R_L1": sized.R_L1, "R_L2": sized.R_L2,
                    "q2_source_units": sized.q2_source_units, "C_trim": sized.C_trim,
                    "supply_current_ma": sized.supply_current},
-        "corners": rows, "gain_crossings_predicted": crossings,
+        "corners": rows, "gain_crossings_predicted": crossings, "s11_crossings_predicted": reflections,
         "seconds": {"sizing": sized_at - started, "runs": finished - sized_at}}, indent=2) + "\n")
     print(f"table {table}")
     return 0

@@ -204,6 +204,12 @@ def test_a_figure_just_past_its_goal_is_a_miss(targets, field, goal, past):
     assert found[0].shortfall == pytest.approx(0.01) and "is not met" in str(found[0])
 
 
+@pytest.mark.parametrize("field", ["nf_db", "gain_db", "phase_deg", "s11_db"])
+def test_a_figure_that_is_not_a_number_fails(targets, field):
+    with pytest.raises(ValueError, match="not finite"):
+        sizing.misses(meeting_figures(targets, **{field: float("nan")}), targets)
+
+
 def test_the_imbalance_is_never_a_miss(targets):
     assert sizing.misses(meeting_figures(targets, imbalance_db=9.0), targets) == []
 

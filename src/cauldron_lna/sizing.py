@@ -690,8 +690,9 @@ def best_figures(trials):
     found = []
     for name, pick, sign, unit in (("least gain", least_gain_of, 1, "dB"), ("NF", worst_noise, -1, "dB"),
                                    ("phase error", worst_phase, -1, "degrees"), ("S11", worst_reflection, -1, "dB")):
-        trial = max(trials, key=lambda trial: sign * pick(trial.goals)[1])
-        corner, value = pick(trial.goals)
+        index, _ = paper.least((index, -sign * pick(trial.goals)[1]) for index, trial in enumerate(trials))
+        corner, value = pick(trials[index].goals)
+        trial = trials[index]
         found.append(f"{name} {value:.2f} {unit} at {corner} (R_L1 {trial.sizing.R_L1:.0f} ohm)")
     return ", ".join(found)
 
