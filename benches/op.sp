@@ -3,6 +3,10 @@
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Iref vdd iref 50u
+* ngspice starts every MOS off, so the ideal reference would drive iref far past vdd on the first Newton step
+* and only gmin stepping found the operating point (scripts/op_orders.py). The reference diode sits at 0.66,
+* 0.76 and 0.87 V at fast_cold, tt and slow_hot, so the first step starts it there.
+.nodeset v(iref)=0.8
 
 * DEVICE UNDER TEST
 Xdut in outp outn iref vdd 0 lna

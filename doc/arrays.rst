@@ -16,16 +16,18 @@ Construction
   upper half of the Activ and the sources on one over the lower half. A dummy at each end has its gate,
   source and drain on its rail (vss for nMOS, the n-well tie and vdd for pMOS). The pMOS row sits in one
   n-well with an ntap1 bar above it.
-- npn13G2 units are the PCell with Nx=1 (le = 0.9 um, we = 0.07 um), never turned or mirrored. They
-  stand in rows of at most eight, stacked so that the PCells' Activ rings share their walls (16 units are
-  two rows of 8, 20 units rows of 7, 7 and 6), with a dummy at each end of every row tied to vss under one
-  Metal1 plate. Each row has a base bar on Metal2 with a Metal3 strap over it, an emitter bar on Metal2
-  over the PCells' own emitter metal, and a collector bar on Metal1 with a Metal4 strap over it. Every unit
-  climbs from its own terminal to the strap of that terminal through a via stack of its own, so no via
-  array carries a whole row. The emitters climb to Metal5 strips. Spines join the rows at the wall nearest
-  the middle of the widest row, the base's on Metal3 left of it, the collector's on Metal4 right of it and
-  the emitters' on Metal5 over it, and each pin sits on its spine. The level above reaches the pins there,
-  so every bar is fed at its centre.
+- npn13G2 units are the PCell with Nx=1 (le = 0.9 um, we = 0.07 um), never turned or mirrored. They stand in
+  rows of at most eight, stacked so that the PCells' Activ rings share their walls (16 units are two rows of
+  8, 20 units rows of 7, 7 and 6), with a dummy at each end of every row. A dummy's collector and emitter are
+  tied to vss under one Metal1 plate and its base is left open, because ngspice's Newton iteration never
+  settles an npn13G2 whose base sits on its emitter's node (``doc/lna.rst``, "Operating point of the extracted
+  netlist"). The netlist gives each dummy's base a node of its own. Each row has a base bar on Metal2 with a
+  Metal3 strap over it, an emitter bar on Metal2 over the PCells' own emitter metal, and a collector bar on
+  Metal1 with a Metal4 strap over it. Every unit climbs from its own terminal to the strap of that terminal
+  through a via stack of its own, so no via array carries a whole row. The emitters climb to Metal5 strips.
+  Spines join the rows at the wall nearest the middle of the widest row, the base's on Metal3 left of it, the
+  collector's on Metal4 right of it and the emitters' on Metal5 over it, and each pin sits on its spine. The
+  level above reaches the pins there, so every bar is fed at its centre.
 - rppd units are straight segments drawn with Calculate set to R, side by side at the pitch the salicide
   block rule sets. Parallel segments share a Metal1 bar at each end. Series segments are joined head to
   head, alternately at the top and bottom. Each joining bar is as high as its current needs. The dummy at

@@ -655,10 +655,87 @@ base and 22 Ohm between the input and C_1's bottom plate took NF at tt from 2.88
 would have shown none of it. Magic gives no resistance to the wiring inside an npn13G2 array, which the
 effective-resistance tests cover instead (``brief:pex:npn_wire_resistance`` in ``signoff/pending``).
 
-The extracted netlist needs a 1 TOhm shunt at every node (``[spice] options`` in ``signoff/lna.toml``) for
-ngspice to find its operating point in every mismatch sample. Without it, sample 9 at tt failed gmin and
-source stepping and ran for over 15 minutes. With it, the gain of that sample moved by 0.002 dB against a
-larger gmin, and the schematic's figures did not move in the printed digits.
+Operating point of the extracted netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two clean builds of one commit draw the same layout (their GDS files differ only in the timestamps), but
+Magic numbers the extracted nodes and orders the elements differently from run to run. We ran Magic on one
+flattened GDS three times with signoff's own extraction script: two runs with address-space randomisation
+turned off (``setarch -R magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+extract.tcl``) wrote the same ``.ext``, ``.res.ext`` and SPICE files byte for byte, and the third, with it on
+as usual, wrote different ones from the first step (``extract all``) on. So Magic's output order follows the
+memory addresses that it gets, which change from run to run. We did not trace where in Magic's source. This
+is Magic's behaviour, not a fault of signoff, and sign-off must give the same verdict on every such order.
+The order also sets which mismatch draw each device gets, because ngspice draws them in netlist order, so
+the 20 samples are different samples in every build. Their spread stays far inside the rows (gain 20.05 to
+20.82 dB against 16 dB), so no verdict turns on it.
+
+On one extraction of commit f880716 ngspice found no operating point for mismatch sample 15 at tt, and
+sign-off failed. Probes of single kit devices and of the extracted netlist found two causes, both mended:
+
+- Every npn13G2 dummy had its collector, base and emitter on vss. ngspice's Newton iteration never settles
+  an npn13G2 whose base sits on its emitter's node or within 100 Ohm of it. Alone in a deck, such a device
+  gives NaN on the first step ("The temperature limiting function received NaN") and, with its
+  self-heating off, still does not converge in 1000 iterations, while the same device with its base open
+  or behind 10 kOhm converges in 8 to 10 iterations. Every operating point of the LNA, the schematic's
+  too, therefore fell back on gmin stepping, and on that extraction gmin stepping, source stepping and the
+  transient operating point all failed. Each dummy's base is now left open (``doc/arrays.rst``). Its
+  collector and emitter stay on vss, so no current can flow whatever the base does, and both junctions
+  sit at zero bias. The signed-off figures did not move in their printed digits.
+- The benches feed ``iref`` from an ideal 50 uA source into the nMOS reference diode. ngspice starts every
+  MOS (PSP, through OSDI) off, so the first Newton step drives iref far past vdd. With the dummies mended
+  but nothing else, Newton iteration alone found none of the operating points of the extracted netlist,
+  in any order. Every bench now starts iref at 0.8 V with ``.nodeset``, near the diode's 0.66 to 0.87 V
+  over the corners. A nodeset only sets where the iteration starts. Where both paths converge, the supply
+  current with and without it agreed to 3 nA in six orders.
+
+A third limit is ngspice's and the kit model's, and stays. Above about 60 C ngspice's Newton iteration
+cannot start even one diode-connected npn13G2 fed with 100 uA (it converges at 60 C, fails at 65 C and 85 C,
+and converges at 85 C with self-heating off), so at slow_hot every operating point is found by gmin stepping.
+At 27 C about one mismatch draw in sixty also needs gmin stepping. Adding a nodeset on VB1 made that worse
+(53 of 299 runs needed gmin stepping, against 17), so the benches keep the one on iref.
+
+The 1 TOhm shunt at every node that ``signoff/lna.toml`` gave ngspice for the same failure is gone: with the
+dummies mended, the grid below without it found every operating point, 281 of 299 by Newton iteration alone
+against 282 with it.
+
+``scripts/op_orders.py`` runs the op bench on an LNA netlist at the three CI corners and the 20 mismatch
+samples at tt, in the netlist's own order and in shuffled orders (fixed seeds 1, 2, 3 and on), with the
+corner headers that signoff writes and ngspice's transient operating point turned off
+(``optran 1 1 1 0 0 0``, ``itl1`` = 100, ``itl6`` = 20). Every run must find its operating point within
+1000 iterations, and the runs without mismatch at 60 C or less, tt and fast_cold, by Newton iteration
+alone. Where a netlist's structure leaves a node without a start, or a device that Newton iteration cannot
+settle, those runs show it in every order. ``tests/test_op_orders_ngspice.py`` runs it in CI on the
+extracted netlist in its own order and three shuffled ones (92 runs, about 30 s on 4 cores).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Netlist and bench, 13 orders, 299 runs
+     - Newton alone
+     - gmin stepping
+     - Verdict
+   * - f880716's failing extraction, benches of f880716
+     - 0
+     - 299 (119 to 626 iterations)
+     - fails: tt and fast_cold need gmin stepping
+   * - this commit's extraction and benches
+     - 282
+     - 17 (278 to 405 iterations): slow_hot in every order, 4 samples
+     - passes
+   * - the same, without the 1 TOhm shunt
+     - 281
+     - 18
+     - passes
+
+Runs: ``.venv/bin/python scripts/op_orders.py --shuffles 12`` on the extraction of this commit, with
+``--netlist`` and ``--bench`` naming the failing extraction and f880716's op bench for the first row, and
+in a copy of the tree without the ``[spice]`` option for the last. On the failing extraction every one of
+the 299 runs found its operating point by gmin stepping with the op bench; the failure itself came in the
+ac bench's deck, whose other top-level elements order the matrix differently. It came once in the two
+sign-off runs that found it (about 230 operating points), so the check holds its cause, the fall back on
+gmin stepping at tt and fast_cold, and not the rare failure itself.
 
 Parasitic capacitance of the signal nets in ``build/extracted/lna.spice`` (``python -m
 cauldron_lna.extracted``), without the devices' own:

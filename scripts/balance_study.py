@@ -127,13 +127,14 @@ def conditions(bench):
     raise StudyError(f"{LIMITS}: no row measures the {bench} bench")
 
 
-def header(models, corner, options, at):
-    """The model and condition lines that signoff writes before a bench."""
+def header(models, corner, options, at, sample=None):
+    """The model and condition lines that signoff writes before a bench; with a sample, its mismatch draw."""
     mos, hbt, res, cap, vdd, temp = corner
-    sections = {"MOSlv": f"mos_{mos}", "MOShv": f"mos_{mos}", "RES": f"res_{res}", "CAP": f"cap_{cap}",
-                "HBT": f"hbt_{hbt}", "DIO": f"dio_{mos if mos in ('ss', 'ff') else 'tt'}"}
+    drawn = "" if sample is None else "_mismatch"
+    sections = {"MOSlv": f"mos_{mos}{drawn}", "MOShv": f"mos_{mos}{drawn}", "RES": f"res_{res}{drawn}",
+                "CAP": f"cap_{cap}{drawn}", "HBT": f"hbt_{hbt}{drawn}", "DIO": f"dio_{mos if mos in ('ss', 'ff') else 'tt'}"}
     lines = [f".lib {models}/corner{name}.lib {section}" for name, section in sections.items()]
-    lines += [f".include {models}/sg13g2_bondpad.lib", f".option seed=1 {options}"]
+    lines += [f".include {models}/sg13g2_bondpad.lib", f".option seed={1 if sample is None else sample} {options}"]
     lines += [f".temp {temp}", f".param vdd={vdd}"]
     lines += [f".param {name}={value}" for name, value in at.items()]
     return "\n".join(lines + [".include cells.spice"]) + "\n"

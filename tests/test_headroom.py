@@ -109,6 +109,15 @@ def test_lost_current_lowers_the_fed_nodes_by_a_few_mv(monkeypatch):
     assert 0 < kept["M4 gate"] - designed["M4 gate"] < 0.02
 
 
+def test_q1_carries_the_share_that_its_replica_source_keeps(monkeypatch):
+    # Only Q1's replica source loses current: Q1 and so M3 carry 0.9 of Q1's current, which raises outn.
+    monkeypatch.setattr(headroom, "_kept", lambda name, volts, corner: 0.9 if name == "Q1 replica source" else 1.0)
+    nodes, checks = headroom.budget(FIRST_CUT, TYPICAL)
+    unit = {check.name: check.value for check in checks}["Q1 unit current"]
+    assert unit == pytest.approx(1.6 * 0.9 / 16, rel=1e-9)
+    assert nodes["outn"] == pytest.approx(1.2 - (1.6 * 0.9 - 0.4) * 1e-3 * 110.0, abs=1e-9)
+
+
 def test_an_outn_drop_just_past_saturation_fails():
     def margin(R_L2):
         checks = headroom.budget(dataclasses.replace(FIRST_CUT, R_L2=R_L2), COLD)[1]

@@ -20,9 +20,16 @@ def test_unit_and_dummy_counts(design, name):
     rail = {"vss", "vdd"}
     dummies = [row for row in rows if row[0][1:].rstrip("0123456789").endswith("D")]
     assert (len(rows) - len(dummies), len(dummies)) == COUNTS[name]
+    open_bases = []
     for row in dummies:
         nodes = [word for word in row[1:] if "=" not in word][:-1]
+        if array.kind == "npn13g2":
+            open_bases.append(nodes.pop(1))
         assert set(nodes) <= rail, row
+    # each npn dummy's base on a node of its own, which nothing else in the array touches
+    assert len(set(open_bases)) == len(open_bases)
+    others = [word for row in rows if row not in dummies for word in row[1:]]
+    assert not set(open_bases) & set(others) | rail & set(open_bases)
 
 
 def test_no_multiplier_and_kit_sizes(design):

@@ -122,6 +122,14 @@ def test_local_loop_gain_counts_body_effect():
     assert without / with_body == pytest.approx(20.7 / 18, rel=1e-3)
 
 
+def test_local_loop_gain_counts_m3_output_conductance():
+    # A_VM = G_CS / (g_m3 + g_mb3 + g_ds3): 1 mS of g_ds3 lowers it by 20.7 / 21.7.
+    assert first_cut(g_ds3=1e-3).cascode_conductance == pytest.approx(18e-3 + 2.7e-3 + 1e-3, rel=1e-12)
+    without = noise.local_loop_gain(first_cut(), 1e6)
+    with_output = noise.local_loop_gain(first_cut(g_ds3=1e-3), 1e6)
+    assert without / with_output == pytest.approx(21.7 / 20.7, rel=1e-3)
+
+
 # GARBLED INPUTS
 
 @pytest.mark.parametrize("name", ["R_B1", "C_1", "g_m3", "R_L2"])

@@ -236,6 +236,19 @@ def test_study_holds_its_conditions(study):
     assert currents[0] == pytest.approx(currents[1]) == pytest.approx(6e-3)
 
 
+@pytest.mark.parametrize("gain", [1.5, 2.5, 4.0])
+def test_study_noise_is_the_papers_noise_factor_at_low_frequency(study, gain):
+    # Without phase terms and at 1 kHz the study's nodal noise must equal (10) term by term, in absolute value.
+    circuit, R_b = paper.study_circuit(study, gain)
+    low = paper.study_noise({**study, "frequency": 1e3}, gain, phase=False)
+    ratio = study["noise_ratio"]
+    hand = paper.noise_terms(circuit.g_m1, circuit.g_m4, circuit.g_m3, circuit.R_L1, circuit.R_L2, R_b, circuit.R_s,
+                             gain, 0.0, noise_ratios=(ratio,) * 4)
+    for name in ("M1", "M4", "R_b", "R_L1", "R_L2"):
+        assert low[name] == pytest.approx(hand[name], rel=1e-6), name
+    assert low["R_L1"] == pytest.approx(50.0 / circuit.R_L1, rel=1e-6)
+
+
 def test_study_refuses_missing_and_garbled_values(study):
     reduced = dict(study)
     del reduced["overdrive"]

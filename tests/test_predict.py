@@ -1,3 +1,4 @@
+import json
 import math
 
 import pytest
@@ -81,3 +82,29 @@ def test_a_singular_circuit_fails():
     circuit.add("y", "C", "in", "outp", 0.0)
     with pytest.raises(predict.PredictError):
         predict.Solution(circuit, 1e9)
+
+
+# THE PRINTED TABLE
+# Its rows are the span's two ends and six points evenly over the design file's band, edges included.
+
+def test_table_rows_are_the_span_and_the_design_band():
+    assert predict.table_frequencies((0.3e9, 2.4e9)) == pytest.approx(
+        [0.1e9, 0.3e9, 0.72e9, 1.14e9, 1.56e9, 1.98e9, 2.4e9, 5.0e9], rel=1e-12)
+    wide = sizing.load_targets(ROOT / "tests" / "cases" / "lna_wide.toml").band
+    rows = predict.table_frequencies(wide)
+    assert rows[1] == wide[0] and rows[-2] == wide[1] and (rows[0], rows[-1]) == (0.1e9, 5.0e9)
+
+
+@pytest.mark.parametrize("band", [(2.4e9, 0.3e9), (0.05e9, 2.4e9), (0.3e9, 5.5e9), (1e9, 1e9)])
+def test_table_refuses_a_band_outside_its_span(band):
+    with pytest.raises(predict.PredictError, match="not an interval"):
+        predict.table_frequencies(band)
+
+
+def test_built_record_tabulates_the_design_files_band():
+    record = json.loads((ROOT / "build" / "lna" / "sizing.json").read_text())
+    band = sizing.load_targets(ROOT / "designs" / "lna.toml").band
+    assert tuple(record["band"]) == band
+    rows = [row["frequency"] for row in record["predicted_tt"]]
+    assert rows == predict.table_frequencies(band)
+    assert band[0] in rows and band[1] in rows

@@ -27,7 +27,8 @@ Xm3 outn g3 m vss lna_m3
 
 
 @pytest.mark.parametrize("script, option", [("balance_study.py", "--sizing"), ("crossings.py", "--netlist"),
-                                            ("design_case.py", "--design")])
+                                            ("design_case.py", "--design"), ("op_orders.py", "--netlist"),
+                                            ("op_orders.py", "--bench")])
 def test_a_missing_input_fails(script, option, tmp_path):
     run = subprocess.run([PYTHON, str(ROOT / "scripts" / script), option, str(tmp_path / "none"), "--work",
                           str(tmp_path / "runs")], capture_output=True, text=True, timeout=120)

@@ -435,7 +435,16 @@ def test_check_fails_on_a_missing_or_garbled_input(capsys, option, case, named):
 
 
 def test_predict_says_what_its_iip3_includes(sized, tmp_path, capsys):
-    path = cell.write(sized, tmp_path / "sizing.json")
+    path = cell.write(sized, tmp_path / "sizing.json", {"band": [0.3e9, 2.4e9]})
     assert cli.main(["predict", "--sizing", str(path)]) == 0
-    last = capsys.readouterr().out.splitlines()[-1]
-    assert last.startswith("IIP3 at 1 GHz from Q1's cubic term alone") and "not held to the iip3 bench" in last
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-1].startswith("IIP3 at 1 GHz from Q1's cubic term alone") and "not held to the iip3 bench" in lines[-1]
+    # the table's rows at the record's band edges
+    assert [line.split()[0] for line in lines[1:-1]] == ["0.10", "0.30", "0.72", "1.14", "1.56", "1.98", "2.40", "5.00"]
+
+
+@pytest.mark.parametrize("band", [None, [0.3e9], "0.3 to 2.4 GHz"])
+def test_predict_refuses_a_record_without_its_band(sized, tmp_path, capsys, band):
+    path = cell.write(sized, tmp_path / "sizing.json", None if band is None else {"band": band})
+    assert cli.main(["predict", "--sizing", str(path)]) == 2
+    assert "holds no band" in capsys.readouterr().err

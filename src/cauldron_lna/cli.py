@@ -35,12 +35,12 @@ def _size(options):
     table = [{"frequency": point.frequency, "outp_db": point.outp_db, "outn_db": point.outn_db,
               "gain_db": point.gain_db, "imbalance_db": point.imbalance_db, "phase_error_deg": point.phase_error_deg,
               "gamma": abs(point.gamma), "nf_db": point.nf_db}
-             for point in predict.sweep(sized, predict.FREQUENCIES)]
+             for point in predict.sweep(sized, predict.table_frequencies(targets.band))]
     worst = headroom.worst(sizing.branches(sized), list(headroom.corners(targets.supply)))
     margins = [{"check": name, "value": check.value, "margin": check.margin, "corner": str(corner)}
                for name, (check, corner) in sorted(worst.items(), key=lambda item: item[1][0].margin)]
     goals = sizing.goal_figures(sized, targets)
-    extra = {"design": options.design, "search": trail, "headroom": margins, "predicted_tt": table,
+    extra = {"design": options.design, "band": list(targets.band), "search": trail, "headroom": margins, "predicted_tt": table,
              "goals": {name: {"nf_max_db": found.nf_db, "gain_min_db": found.gain_db,
                               "phase_error_max_deg": found.phase_deg, "imbalance_max_db": found.imbalance_db,
                               "s11_max_db": found.s11_db}
@@ -63,11 +63,17 @@ def _size(options):
 
 
 def _predict(options):
+    import json
+    from pathlib import Path
+
     from . import cell, predict
 
     sized = cell.read(options.sizing)
+    band = json.loads(Path(options.sizing).read_text()).get("band")
+    if not (isinstance(band, list) and len(band) == 2 and all(isinstance(edge, (int, float)) for edge in band)):
+        raise ValueError(f"{options.sizing}: the record holds no band of two edges in Hz; size it again")
     print(f"{'GHz':>5} {'outp dB':>8} {'outn dB':>8} {'gain dB':>8} {'imb dB':>7} {'phase':>6} {'|G|':>6} {'NF dB':>6}")
-    for point in predict.sweep(sized, predict.FREQUENCIES):
+    for point in predict.sweep(sized, predict.table_frequencies(band)):
         print(f"{point.frequency / 1e9:5.2f} {point.outp_db:8.2f} {point.outn_db:8.2f} {point.gain_db:8.2f} "
               f"{point.imbalance_db:7.2f} {point.phase_error_deg:6.2f} {abs(point.gamma):6.3f} {point.nf_db:6.2f}")
     print(f"IIP3 at 1 GHz from Q1's cubic term alone: {predict.iip3_dbm(sized):.1f} dBm. Every other nonlinearity is "

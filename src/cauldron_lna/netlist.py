@@ -100,7 +100,10 @@ def _units(array):
         dummies = [(f"XMD{i + 1}", (rail, rail, rail, body), model, size) for i in range(array.dummies)]
     elif kind == "npn13g2":
         units = [(f"XQ{i + 1}", ("c", "b", "e", "vss"), "npn13G2", NPN_EMITTER) for i in range(n)]
-        dummies = [(f"XQD{i + 1}", ("vss",) * 4, "npn13G2", NPN_EMITTER) for i in range(array.dummies)]
+        # A dummy's base is left open: ngspice's Newton iteration never settles an npn13G2 whose base sits on
+        # its emitter's node, so every operating point would need gmin stepping.
+        dummies = [(f"XQD{i + 1}", ("vss", f"dummy_base{i + 1}", "vss", "vss"), "npn13G2", NPN_EMITTER)
+                   for i in range(array.dummies)]
     elif kind == "rppd":
         size = f"w={um(array.width)} l={um(array.length)} b=0"
         if array.connection == "series":

@@ -11,12 +11,23 @@ from .paper import BOLTZMANN, CHARGE, SOURCE_KELVIN
 
 GROUND = "0"
 DC_BLOCK = 10e-9  # F, off-chip, as the benches
-FREQUENCIES = (0.1e9, 0.3e9, 0.5e9, 1.0e9, 1.5e9, 2.0e9, 2.4e9, 3.0e9, 4.0e9, 5.0e9)  # Hz
+TABLE_SPAN = (0.1e9, 5.0e9)  # Hz, the first and last rows of the printed table
+TABLE_BAND_POINTS = 6  # rows evenly over the design's band, both edges among them
 MOS_NOISE_RATIO = 1.0  # gamma of the PSP channel noise; the model's own is 0.9 to 1.0 in moderate inversion
 
 
 class PredictError(ValueError):
     pass
+
+
+def table_frequencies(band):
+    """The printed table's rows in Hz: the span's ends and TABLE_BAND_POINTS evenly over the design's band."""
+    low, high = band
+    if not TABLE_SPAN[0] <= low < high <= TABLE_SPAN[1]:
+        raise PredictError(f"a band of {low:g} to {high:g} Hz is not an interval within {TABLE_SPAN[0]:g} to "
+                           f"{TABLE_SPAN[1]:g} Hz")
+    inside = [low + (high - low) * k / (TABLE_BAND_POINTS - 1) for k in range(TABLE_BAND_POINTS)]
+    return sorted({TABLE_SPAN[0], *inside, TABLE_SPAN[1]})
 
 
 # OPERATING POINT

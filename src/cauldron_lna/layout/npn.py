@@ -8,6 +8,7 @@ ROW_PITCH = 6210  # row to row, the same for the rings' top and bottom walls
 
 # the PCell's own metal, about its origin (checked against the drawn variant in draw())
 EMITTER_M2 = db.Box(-925, -785, 925, 770)
+EMITTER_M1 = db.Box(-350, -785, 350, 770)
 COLLECTOR_M1 = db.Box(-925, 1010, 925, 1250)
 BASE_M1 = db.Box(-975, -1260, 975, -1020)
 
@@ -32,7 +33,7 @@ def check_unit(layout, unit):
         return sorted((poly.bbox() for poly in region.each()), key=lambda box: box.bottom)
 
     metal1, metal2 = boxes(kit.METAL1), boxes(kit.METAL2)
-    if metal2 != [EMITTER_M2] or len(metal1) != 3 or metal1[0] != BASE_M1 or metal1[2] != COLLECTOR_M1:
+    if metal2 != [EMITTER_M2] or metal1 != [BASE_M1, EMITTER_M1, COLLECTOR_M1]:
         raise RuntimeError(f"the kit's npn13G2 PCell drew Metal1 {metal1} and Metal2 {metal2}, not the expected unit")
 
 
@@ -135,9 +136,9 @@ def tile(layout, array):
     sheet = tiles.Sheet(layout, array.name)
     placed = draw(sheet, array)
     inner = sheet.ptap_ring()
-    # dummies: collector, base and emitter under one Metal1 plate, out to the ring's side
+    # dummies: collector and emitter under one Metal1 plate, out to the ring's side, with the base left open
     for y, left_dummy, right_dummy in placed:
-        low, high = y + BASE_M1.bottom, y + COLLECTOR_M1.top
+        low, high = y + EMITTER_M1.bottom, y + COLLECTOR_M1.top
         sheet.box(kit.METAL1, inner.left - RING_OVERLAP, low, left_dummy - DUMMY_REACH, high)
         sheet.box(kit.METAL1, right_dummy + DUMMY_REACH, low, inner.right + RING_OVERLAP, high)
     return sheet

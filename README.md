@@ -17,7 +17,7 @@ On a fresh machine with the EDA tools below:
 
 `make` sizes the LNA, writes every netlist and layout, and signs off; it creates a virtual environment in `.venv` on first use and installs the package with its test extra from PyPI (numpy, scipy, klayout, pytest). `make build` reads the design targets and the array description whole first (`cauldron-lna check`), then builds without sign-off, and `make test` builds before it tests.
 
-The command `cauldron-lna` is installed in the virtual environment, not on the PATH: run it as `.venv/bin/cauldron-lna size`, or activate the environment first (`. .venv/bin/activate`). `cauldron-lna size --design FILE` sizes the LNA, printing a line for each Q1 count it tries and each step of its gain search (about 20 s for the default design, 60 s for `tests/cases/lna_wide.toml`), and `cauldron-lna predict` prints its predicted figures at tt. Its IIP3 line comes from Q1's cubic term alone and reads several dB over the iip3 bench, because the rest of the circuit's nonlinearity is not modelled yet. `cauldron-lna layout --sizing build/lna/sizing.json` writes the LNA's layout beside the arrays' (`make layouts` does this), and `.venv/bin/python scripts/layout_picture.py` draws it to `doc/lna_layout.png`. `cauldron-lna ratings` prints each array net's stated current, its wiring resistance and its tightest bar width and via cut count, each drawn against needed. `.venv/bin/python scripts/characterise.py` remakes the device tables, the bias mirror units included, in about 10 s (the tables are committed, so neither the build nor the tests run it whole). `.venv/bin/python scripts/balance_study.py` sweeps each output-balance lever alone on the sized design, and `.venv/bin/python scripts/crossings.py [--netlist build/extracted/lna.spice]` runs the op, ac, sp and noise benches at the four crossings of the ranges. `.venv/bin/python scripts/design_case.py --design FILE` sizes a design file of your own, netlists it and runs the op, ac, noise, sp and iip3 benches on its schematic at tt, slow_hot and fast_cold on the file's band and loads, beside the predictions. None of the three runs in CI. `.ci/run` is what CI runs.
+The command `cauldron-lna` is installed in the virtual environment, not on the PATH: run it as `.venv/bin/cauldron-lna size`, or activate the environment first (`. .venv/bin/activate`). `cauldron-lna size --design FILE` sizes the LNA, printing a line for each Q1 count it tries and each step of its gain search (about 20 s for the default design, 60 s for `tests/cases/lna_wide.toml`), and `cauldron-lna predict` prints its predicted figures at tt, at 0.1 and 5 GHz and at six points over the band of the design file that the record was sized from. Its IIP3 line comes from Q1's cubic term alone and reads several dB over the iip3 bench, because the rest of the circuit's nonlinearity is not modelled yet. `cauldron-lna layout --sizing build/lna/sizing.json` writes the LNA's layout beside the arrays' (`make layouts` does this), and `.venv/bin/python scripts/layout_picture.py` draws it to `doc/lna_layout.png`. `cauldron-lna ratings` prints each array net's stated current, its wiring resistance and its tightest bar width and via cut count, each drawn against needed. `.venv/bin/python scripts/characterise.py` remakes the device tables, the bias mirror units included, in about 10 s (the tables are committed, so neither the build nor the tests run it whole). `.venv/bin/python scripts/balance_study.py` sweeps each output-balance lever alone on the sized design, and `.venv/bin/python scripts/crossings.py [--netlist build/extracted/lna.spice]` runs the op, ac, sp and noise benches at the four crossings of the ranges. `.venv/bin/python scripts/design_case.py --design FILE` sizes a design file of your own, netlists it and runs the op, ac, noise, sp and iip3 benches on its schematic at tt, slow_hot and fast_cold on the file's band and loads, beside the predictions. None of the three runs in CI. `.venv/bin/python scripts/op_orders.py [--netlist FILE] [--shuffles N]` runs the op bench on the extracted netlist at every sign-off corner and mismatch sample, in the netlist's own element order and in shuffled ones, and fails where ngspice needs its transient fallback or where the nominal points at tt and fast_cold need more than Newton iteration; a test runs it in CI, because Magic orders the extracted elements differently in every build (`doc/lna.rst`, "Operating point of the extracted netlist"). `.ci/run` is what CI runs.
 
 ## Tools needed
 
@@ -35,7 +35,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/lna.toml` is signed
 | folder | contents |
 |---|---|
 | src/cauldron_lna/ | the package: the paper's equations, noise factor, device tables (`data/`), headroom, sizer, the LNA's record and arrays (`cell`), predictions, array description, netlister, tiler (`layout/`) and command line |
-| scripts/ | the characterisation that makes the device tables, the layout picture, the output-balance study, the crossing runs and the bench runs of a design file |
+| scripts/ | the characterisation that makes the device tables, the layout picture, the output-balance study, the crossing runs, the bench runs of a design file and the operating-point check over element orders |
 | designs/ | design inputs, one TOML file each: the arrays and the LNA's targets |
 | benches/ | the LNA's ngspice benches, run by `signoff` |
 | cells/ | committed schematic netlists, held equal to the ones rebuilt in build/spice/ |
