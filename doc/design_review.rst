@@ -754,3 +754,84 @@ R_L1 of 674 Ohm Q2's V_CE stays at 0.85 V or more, M3's V_DS at 0.31 V, and node
 0.40 V floor, which the headroom module reads as 0.404 V; a Q2 offset of 3 units moves X from 0.140 to
 0.153 V at tt, which the every-corner headroom check holds; reversing the order of the offsets gives the
 same sizings.
+
+Review of the operating-point repair
+------------------------------------
+
+On one clean build of f880716 ngspice found no operating point for a mismatch sample of the extracted LNA,
+and sign-off failed. Before the repair was built, its proposal (each npn dummy's base left open, every bench
+starting ``iref`` at 0.8 V with ``.nodeset``, and a check of the op bench on the extracted netlist in
+shuffled element orders) went to one fresh reviewer with the requirements and the plan, who tried to break
+it with ngspice probes in a copy of the tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - A check that held every run to Newton iteration alone failed at slow_hot in every order. One
+       diode-connected npn13G2 at 100 uA fails Newton iteration alone at 65 C and 85 C and settles at 60 C;
+       it settles at 85 C with self-heating off. Over the 72 corners of the ranges, 24 of 24 failed at 85 C.
+     - Breaks CI
+     - The check allows gmin stepping (no transient operating point, at most 1000 iterations) and holds
+       Newton iteration alone only at the corners without mismatch at 60 C or less, tt and fast_cold, which
+       settled in 19 and 22 iterations in every one of 30 orders.
+     - ``test_every_order_finds_every_operating_point``;
+       ``test_a_cool_corner_without_mismatch_needs_newton_alone``.
+   * - P2
+     - At tt, 4 of 240 pairs of mismatch sample and order needed gmin stepping, a different few in every
+       build, because Magic's own order changes with every extraction.
+     - Breaks CI (at random)
+     - As P1: the samples may fall back on gmin stepping, and the check counts them.
+     - ``scripts/op_orders.py`` prints how each run found its point.
+   * - P3
+     - The dummy's reason held only near room temperature: alone, a dummy with every terminal on vss settles
+       by Newton iteration from -40 to 20 C and fails from 27 C up, one with its base open settles up to 30 C,
+       and one with its emitter open up to 60 C. At the hot corners the dummies made no difference.
+     - Misleads
+     - The netlister's comment and the design note give the temperatures. The open emitter was drawn and
+       run: it took the LNA at tt to 31 iterations and 11 of 260 sample runs onto gmin stepping, against 19
+       and 4 with the open base, which stays.
+     - The grid of ``scripts/op_orders.py --shuffles 12`` in the design note.
+   * - P4
+     - The benches' comment gave the reference diode 0.76 to 0.97 V; it runs from 0.657 V (ff, 1.14 V,
+       -40 C) to 0.872 V (ss, 1.26 V, 85 C) over the ranges.
+     - Misleads
+     - The comment gives the measured 0.66, 0.76 and 0.87 V at fast_cold, tt and slow_hot.
+     - None; 0.8 V is a starting point only.
+   * - P5
+     - The shorted dummies taken back pass a check that allows gmin stepping everywhere (132 of 132 runs, up
+       to 521 iterations), so such a check would not catch them.
+     - A check that cannot fail
+     - Newton iteration alone at tt and fast_cold catches them (88 of 92 runs fail), and a test holds every
+       npn13G2 of the extracted netlist to a base off its emitter's node.
+     - ``test_a_cool_corner_without_mismatch_needs_newton_alone``;
+       ``test_no_npn_of_the_extraction_has_its_base_on_its_emitter``.
+   * - P6
+     - sign-off still finds every operating point at slow_hot, and two samples at fast_cold, by gmin
+       stepping, which is the path the original failure took.
+     - Margin lost
+     - None in the circuit: it is ngspice's start of the kit's self-heating npn13G2 above 60 C. Over 20 orders
+       at the three hot corners gmin stepping always settled, with almost the same count.
+     - The slow_hot rows of ``scripts/op_orders.py``.
+   * - P7
+     - With mismatch, the cold crossings fail Newton iteration alone in 6 and 4 of 80 runs, and the second
+       design case (schematic) fails it without mismatch at the fast, cold crossing with the passives at wcs.
+     - Misleads, if the Newton bar were taken to the crossings
+     - The bar stays at the CI corners without mismatch.
+     - None.
+
+Checked and found sound by the reviewer: the LNA has one operating point (26 starting points at tt,
+slow_hot, fast_cold and the slow, cold crossing, each bias node at 0 V and at vdd, the zero-current state and
+node M high, all land within 25 nA of supply current and 3.3 uV on every node, and the second design case
+within 3.9 uV); a 100 ns supply ramp from 0 brings every node within 2.7 mV of the operating point by 10 us;
+the open bases sit at 0 V at ff, 85 C and at ss, -40 C and carry at most 0.03 fF to any signal net; DRC and
+LVS pass on all nine cells with the ten dummies matched as devices; the binding rows hold (least gain
+18.51 dB, 18.33 dB over the samples). Not checked by the reviewer: the original failure itself (with the
+shorted dummies and the old benches all 240 pairs at tt settled through gmin stepping), node names renamed as
+Magic renames them, the iip3 bench with the nodeset, and the whole ``signoff run``.

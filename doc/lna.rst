@@ -673,15 +673,20 @@ the 20 samples are different samples in every build. Their spread stays far insi
 On one extraction of commit f880716 ngspice found no operating point for mismatch sample 15 at tt, and
 sign-off failed. Probes of single kit devices and of the extracted netlist found two causes, both mended:
 
-- Every npn13G2 dummy had its collector, base and emitter on vss. ngspice's Newton iteration never settles
-  an npn13G2 whose base sits on its emitter's node or within 100 Ohm of it. Alone in a deck, such a device
-  gives NaN on the first step ("The temperature limiting function received NaN") and, with its
-  self-heating off, still does not converge in 1000 iterations, while the same device with its base open
-  or behind 10 kOhm converges in 8 to 10 iterations. Every operating point of the LNA, the schematic's
-  too, therefore fell back on gmin stepping, and on that extraction gmin stepping, source stepping and the
-  transient operating point all failed. Each dummy's base is now left open (``doc/arrays.rst``). Its
-  collector and emitter stay on vss, so no current can flow whatever the base does, and both junctions
-  sit at zero bias. The signed-off figures did not move in their printed digits.
+- Every npn13G2 dummy had its collector, base and emitter on vss. Alone in a deck, such a device is
+  settled by ngspice's Newton iteration at 20 C and below but not at 27 C: with its self-heating it gives NaN
+  on the first step ("The temperature limiting function received NaN"), and without it does not converge
+  in 1000 iterations. The same holds with its base within 100 Ohm of its emitter. With its base open it
+  settles up to 30 C, in 8 iterations at 27 C, and with its emitter open up to 60 C. At tt, where the
+  mismatch samples run, every operating point of the LNA, the schematic's too, therefore fell back on gmin
+  stepping, and on that extraction gmin stepping, source stepping and the transient operating point all
+  failed. Each dummy's base is now left open (``doc/arrays.rst``). Its collector and emitter stay on vss,
+  so no current can flow whatever the base does, and both junctions sit at zero bias. We also drew and ran
+  dummies with the emitter open, clean in DRC and LVS: they took the LNA at tt to 31 Newton iterations and
+  11 of 260 mismatch runs onto gmin stepping, against 19 and 5 with the base open, so the base stays open.
+  The signed-off figures did not move in their printed digits. ``extracted.base_on_emitter`` finds every
+  npn13G2 of a netlist whose base lies on its emitter's net: it names the ten dummies of the failing
+  extraction and none of this commit's (``test_no_npn_of_the_extraction_has_its_base_on_its_emitter``).
 - The benches feed ``iref`` from an ideal 50 uA source into the nMOS reference diode. ngspice starts every
   MOS (PSP, through OSDI) off, so the first Newton step drives iref far past vdd. With the dummies mended
   but nothing else, Newton iteration alone found none of the operating points of the extracted netlist,
@@ -689,15 +694,18 @@ sign-off failed. Probes of single kit devices and of the extracted netlist found
   over the corners. A nodeset only sets where the iteration starts. Where both paths converge, the supply
   current with and without it agreed to 3 nA in six orders.
 
-A third limit is ngspice's and the kit model's, and stays. Above about 60 C ngspice's Newton iteration
-cannot start even one diode-connected npn13G2 fed with 100 uA (it converges at 60 C, fails at 65 C and 85 C,
-and converges at 85 C with self-heating off), so at slow_hot every operating point is found by gmin stepping.
-At 27 C about one mismatch draw in sixty also needs gmin stepping. Adding a nodeset on VB1 made that worse
-(53 of 299 runs needed gmin stepping, against 17), so the benches keep the one on iref.
+A third limit is ngspice's and the kit model's, and stays. Above 60 C ngspice's Newton iteration cannot
+start even one diode-connected npn13G2 fed with 100 uA (it converges at 60 C, fails at 65 C and 85 C, and
+converges at 85 C with self-heating off or with its thermal node started 0.1 K up), so at slow_hot every
+operating point is found by gmin stepping. Over 20 orders at the three hot corners and crossings, gmin
+stepping always settled, with almost the same count (review of the repair, P6).
+At 27 C about one mismatch draw in fifty also needs gmin stepping (5 of 260 runs). A nodeset on VB1 as well
+made that worse (53 of 299 runs needed gmin stepping against 17, both with f880716's shunt), so the benches
+keep the one on iref alone.
 
-The 1 TOhm shunt at every node that ``signoff/lna.toml`` gave ngspice for the same failure is gone: with the
-dummies mended, the grid below without it found every operating point, 281 of 299 by Newton iteration alone
-against 282 with it.
+The 1 TOhm shunt at every node that ``signoff/lna.toml`` gave ngspice for the same kind of failure (sample
+9 at tt) is gone: with the dummies mended, the grid below without it found every operating point, 281 of 299
+by Newton iteration alone against 282 with it, so it no longer has a reason.
 
 ``scripts/op_orders.py`` runs the op bench on an LNA netlist at the three CI corners and the 20 mismatch
 samples at tt, in the netlist's own order and in shuffled orders (fixed seeds 1, 2, 3 and on), with the
@@ -716,23 +724,23 @@ extracted netlist in its own order and three shuffled ones (92 runs, about 30 s 
      - Newton alone
      - gmin stepping
      - Verdict
-   * - f880716's failing extraction, benches of f880716
+   * - f880716's failing extraction, with f880716's op bench and 1 TOhm shunt
      - 0
      - 299 (119 to 626 iterations)
      - fails: tt and fast_cold need gmin stepping
-   * - this commit's extraction and benches
+   * - this commit's extraction and benches, no shunt
+     - 281 (tt 19 and fast_cold 24 iterations in every order)
+     - 18 (239 to 519 iterations): slow_hot in every order, 5 samples
+     - passes
+   * - the same, with f880716's 1 TOhm shunt
      - 282
      - 17 (278 to 405 iterations): slow_hot in every order, 4 samples
      - passes
-   * - the same, without the 1 TOhm shunt
-     - 281
-     - 18
-     - passes
 
-Runs: ``.venv/bin/python scripts/op_orders.py --shuffles 12`` on the extraction of this commit, with
+Runs: ``.venv/bin/python scripts/op_orders.py --shuffles 12`` on the extraction of this layout, with
 ``--netlist`` and ``--bench`` naming the failing extraction and f880716's op bench for the first row, and
-in a copy of the tree without the ``[spice]`` option for the last. On the failing extraction every one of
-the 299 runs found its operating point by gmin stepping with the op bench; the failure itself came in the
+in a copy of the tree with f880716's ``[spice]`` option for the first and the last. On the failing
+extraction every one of the 299 runs found its operating point by gmin stepping with the op bench; the failure itself came in the
 ac bench's deck, whose other top-level elements order the matrix differently. It came once in the two
 sign-off runs that found it (about 230 operating points), so the check holds its cause, the fall back on
 gmin stepping at tt and fast_cold, and not the rare failure itself.
@@ -906,5 +914,8 @@ Known weaknesses
   2.04 dB at fast_cold after extraction against the 1 dB stretch row.
 - The sign-off netlist carries no wire resistance inside the npn13G2 arrays, which Magic leaves out
   (``brief:lna:layout:npn_wiring_netlist``).
+- At slow_hot every operating point, and at tt about one mismatch draw in fifty, is found by ngspice's gmin
+  stepping, because its Newton iteration cannot start a self-heating npn13G2 above 60 C or from some draws.
+  Gmin stepping settled in every run tried (Operating point of the extracted netlist).
 - The iip3 bench takes about 15 minutes a corner on the extracted netlist, so a whole ``signoff run``
   takes about 13 minutes for the rows on 8 cores, and several times that on 2.

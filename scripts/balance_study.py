@@ -190,6 +190,20 @@ def run_folder(work, prefix):
     return work
 
 
+def run_arguments(parser):
+    """The --work and --jobs options of a script that runs ngspice in its own run folders."""
+    parser.add_argument("--work", type=Path, help="new or empty folder for the run folders (a temporary one by "
+                                                  "default)")
+    parser.add_argument("--jobs", type=int, default=WORKERS, help=f"ngspice runs at once, 1 to {WORKERS}")
+
+
+def parse_runs(parser, argv):
+    options = parser.parse_args(argv)
+    if not 1 <= options.jobs <= WORKERS:
+        parser.error(f"--jobs must be 1 to {WORKERS}")
+    return options
+
+
 def run_all(job, jobs, workers):
     """{item: job(item)} for every item, workers at once; the first StudyError cancels what has not started."""
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -205,11 +219,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Sweep one balance lever at a time on the sized LNA and run the "
                                                  "ac and noise benches at tt, slow_hot and fast_cold.")
     parser.add_argument("--sizing", type=Path, default=SIZING, help="sizing record")
-    parser.add_argument("--work", type=Path, help="folder for the run folders, kept (a temporary one by default)")
-    parser.add_argument("--jobs", type=int, default=WORKERS, help=f"ngspice runs at once, 1 to {WORKERS}")
-    options = parser.parse_args(argv)
-    if not 1 <= options.jobs <= WORKERS:
-        parser.error(f"--jobs must be 1 to {WORKERS}")
+    run_arguments(parser)
+    options = parse_runs(parser, argv)
     started = time.monotonic()
 
     try:

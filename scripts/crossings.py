@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # Use the package of this tree, as the tests do, even where the venv's editable install names another copy.
 sys.path.insert(0, str(ROOT / "src"))
 
-from balance_study import StudyError, figures, header, kit, run_all, run_folder, simulate  # noqa: E402
+from balance_study import (StudyError, figures, header, kit, parse_runs, run_all, run_arguments,  # noqa: E402
+                           run_folder, simulate)
 from cauldron_lna import cell  # noqa: E402
 from cauldron_lna.headroom import Corner, budget  # noqa: E402
 from cauldron_lna.sizing import branches  # noqa: E402
@@ -22,7 +23,6 @@ SIZING = ROOT / "build" / "lna" / "sizing.json"
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
 CONFIG = ROOT / "signoff" / "lna.toml"
 LOADS = {"cload": "100f", "cpad": "150f"}
-WORKERS = 4
 NODE_TOLERANCE = 0.020  # V, op bench against the headroom module
 
 # CROSSINGS
@@ -106,12 +106,8 @@ def main(argv=None):
     parser.add_argument("--netlist", type=Path, default=NETLIST,
                         help="netlist holding the lna subckt (build/extracted/lna.spice for the extracted one)")
     parser.add_argument("--sizing", type=Path, default=SIZING, help="sizing record")
-    parser.add_argument("--work", type=Path, help="new or empty folder for the run folders (a temporary one by "
-                                                  "default)")
-    parser.add_argument("--jobs", type=int, default=WORKERS, help=f"ngspice runs at once, 1 to {WORKERS}")
-    options = parser.parse_args(argv)
-    if not 1 <= options.jobs <= WORKERS:
-        parser.error(f"--jobs must be 1 to {WORKERS}")
+    run_arguments(parser)
+    options = parse_runs(parser, argv)
     started = time.monotonic()
 
     try:

@@ -11,8 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # Use the package of this tree, as the tests do, even where the venv's editable install names another copy.
 sys.path.insert(0, str(ROOT / "src"))
 
-from balance_study import (CONFIG, LIMITS, StudyError, conditions, corners, figures, header, kit, run_all,  # noqa: E402
-                           run_folder, simulate)
+from balance_study import (CONFIG, LIMITS, StudyError, conditions, corners, figures, header, kit,  # noqa: E402
+                           parse_runs, run_all, run_arguments, run_folder, simulate)
 
 NETLIST = ROOT / "build" / "extracted" / "lna.spice"
 BENCH = ROOT / "benches" / "op.sp"
@@ -23,7 +23,6 @@ SOURCE_STEPS = 20  # itl6, the steps of source stepping, the last way left
 # Above this temperature ngspice's Newton iteration cannot start even one diode-connected npn13G2 with its
 # self-heating (it fails at 65 C and converges at 60 C), so only cooler runs are held to Newton alone.
 NEWTON_TEMPERATURE = 60.0  # C
-WORKERS = 4
 SUBCKT = ".subckt lna in outp outn iref vdd vss"
 
 # Newton iteration, then gmin stepping, then source stepping, as ngspice tries them, but not the transient
@@ -140,12 +139,8 @@ def main(argv=None):
     parser.add_argument("--bench", type=Path, default=BENCH, help="op bench deck (default benches/op.sp)")
     parser.add_argument("--shuffles", type=int, default=SHUFFLES,
                         help=f"shuffled orders besides the netlist's own, seeds 1 to N (default {SHUFFLES})")
-    parser.add_argument("--work", type=Path, help="new or empty folder for the run folders (a temporary one by "
-                                                  "default)")
-    parser.add_argument("--jobs", type=int, default=WORKERS, help=f"ngspice runs at once, 1 to {WORKERS}")
-    options = parser.parse_args(argv)
-    if not 1 <= options.jobs <= WORKERS:
-        parser.error(f"--jobs must be 1 to {WORKERS}")
+    run_arguments(parser)
+    options = parse_runs(parser, argv)
     if options.shuffles < 0:
         parser.error("--shuffles must be 0 or more")
     started = time.monotonic()

@@ -227,3 +227,21 @@ def test_a_wired_net_missing_from_the_netlist_fails(sized):
     small = extracted.read(CASES / "extracted_small.spice")
     with pytest.raises(extracted.ExtractedError, match="not in the extracted netlist"):
         extracted.wiring_misses(small, sized)
+
+
+# NPN TERMINALS
+
+def test_no_npn_of_the_extraction_has_its_base_on_its_emitter():
+    assert extracted.base_on_emitter(extracted_lna()) == []
+
+
+def test_an_npn_with_its_base_on_its_emitters_net_is_found():
+    # X2's base and emitter are two pieces of vss, X4 has every terminal on vss; X3's base is open
+    assert extracted.base_on_emitter(CASES / "extracted_npn_bases.spice") == ["X2", "X4"]
+
+
+def test_a_garbled_npn_or_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(extracted.ExtractedError, match="collector, base, emitter and substrate"):
+        extracted.base_on_emitter(CASES / "extracted_npn_garbled.spice")
+    with pytest.raises(extracted.ExtractedError, match="no such file"):
+        extracted.base_on_emitter(tmp_path / "none.spice")

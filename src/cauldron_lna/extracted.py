@@ -119,6 +119,26 @@ def read(path=EXTRACTED):
     return found
 
 
+# NPN TERMINALS
+# At 27 C and above ngspice's Newton iteration does not settle an npn13G2 whose base sits on its emitter's net,
+# which is why the arrays leave their dummies' bases open.
+
+def base_on_emitter(path=EXTRACTED):
+    """The instance name of every npn13G2 of the netlist whose base and emitter lie on one net."""
+    found = []
+    for number, text in lines(path):
+        tokens = text.split()
+        nodes = [token for token in tokens[1:] if "=" not in token]
+        if tokens[0][0].lower() != "x" or not nodes or nodes[-1].lower() != "npn13g2":
+            continue
+        if len(nodes) != 5:
+            raise ExtractedError(f"{path}:{number}: an npn13G2 needs collector, base, emitter and substrate: "
+                                 f"{text!r}")
+        if net_of(nodes[1]) == net_of(nodes[2]):
+            found.append(tokens[0])
+    return found
+
+
 # WIRING CAPACITANCE
 # Each signal net's capacitance, to ground and to every other net, is a design input of the sizer's
 # prediction (outp_wiring and the others), and M3's drain bus from outn to node M apart (m3_bus a unit).

@@ -100,8 +100,9 @@ def _units(array):
         dummies = [(f"XMD{i + 1}", (rail, rail, rail, body), model, size) for i in range(array.dummies)]
     elif kind == "npn13g2":
         units = [(f"XQ{i + 1}", ("c", "b", "e", "vss"), "npn13G2", NPN_EMITTER) for i in range(n)]
-        # A dummy's base is left open: ngspice's Newton iteration never settles an npn13G2 whose base sits on
-        # its emitter's node, so every operating point would need gmin stepping.
+        # A dummy's base is left open. Alone in a deck, ngspice's Newton iteration settles an npn13G2 with every
+        # terminal on vss only below 27 C, and with its base open up to 30 C (with its emitter open up to 60 C,
+        # but then the LNA at tt fell back on gmin stepping in 11 of 260 mismatch runs, against 5).
         dummies = [(f"XQD{i + 1}", ("vss", f"dummy_base{i + 1}", "vss", "vss"), "npn13G2", NPN_EMITTER)
                    for i in range(array.dummies)]
     elif kind == "rppd":
