@@ -687,6 +687,9 @@ sign-off failed. Probes of single kit devices and of the extracted netlist found
   The signed-off figures did not move in their printed digits. ``extracted.base_on_emitter`` finds every
   npn13G2 of a netlist whose base lies on its emitter's net: it names the ten dummies of the failing
   extraction and none of this commit's (``test_no_npn_of_the_extraction_has_its_base_on_its_emitter``).
+  The planted fault ``npn_dummy_short`` (``tests/faults/npn_dummy_short.patch``) ties the dummies' bases to
+  vss again in both views, so LVS still passes, and signoff's faults check sees that test fail on the
+  extraction, naming the ten dummies.
 - The benches feed ``iref`` from an ideal 50 uA source into the nMOS reference diode. ngspice starts every
   MOS (PSP, through OSDI) off, so the first Newton step drives iref far past vdd. With the dummies mended
   but nothing else, Newton iteration alone found none of the operating points of the extracted netlist,
