@@ -666,9 +666,11 @@ extract.tcl``) wrote the same ``.ext``, ``.res.ext`` and SPICE files byte for by
 as usual, wrote different ones from the first step (``extract all``) on. So Magic's output order follows the
 memory addresses that it gets, which change from run to run. We did not trace where in Magic's source. This
 is Magic's behaviour, not a fault of signoff, and sign-off must give the same verdict on every such order.
-The order also sets which mismatch draw each device gets, because ngspice draws them in netlist order, so
-the 20 samples are different samples in every build. Their spread stays far inside the rows (gain 20.05 to
-20.82 dB against 16 dB), so no verdict turns on it.
+In three clean builds of one commit the device lines kept their order and their nets, and only the names of
+the wire pieces and the order of the wire resistors and capacitors changed. ngspice draws each device's
+mismatch in netlist order, so every build drew the same samples (gain 20.13 to 20.74 dB and NF 2.90 to
+3.03 dB over the 20 samples at tt in all three, commit 2be82d6). The shuffles of the check below move the
+devices as well, and with them the draws, which is more than Magic changes.
 
 On one extraction of commit f880716 ngspice found no operating point for mismatch sample 15 at tt, and
 sign-off failed. Probes of single kit devices and of the extracted netlist found two causes, both mended:
@@ -741,12 +743,20 @@ extracted netlist in its own order and three shuffled ones (92 runs, about 30 s 
      - passes
 
 Runs: ``.venv/bin/python scripts/op_orders.py --shuffles 12`` on the extraction of this layout, with
-``--netlist`` and ``--bench`` naming the failing extraction and f880716's op bench for the first row, and
-in a copy of the tree with f880716's ``[spice]`` option for the first and the last. On the failing
-extraction every one of the 299 runs found its operating point by gmin stepping with the op bench; the failure itself came in the
-ac bench's deck, whose other top-level elements order the matrix differently. It came once in the two
-sign-off runs that found it (about 230 operating points), so the check holds its cause, the fall back on
-gmin stepping at tt and fast_cold, and not the rare failure itself.
+``--netlist`` and ``--bench`` naming the failing extraction and f880716's op bench for the first row, and in
+a copy of the tree with f880716's ``[spice]`` option for the first and the last rows.
+
+With the shunt, every one of the 299 runs of the first row found its operating point, by gmin stepping. The
+failure itself came in the ac bench's deck, whose other top-level elements order the matrix differently, and
+only once in the two sign-off runs that found it (about 230 operating points). The check therefore holds
+its cause, the fall back on gmin stepping at tt and fast_cold without mismatch. As CI runs it (the own order
+and three shuffles, no shunt), it fails on f880716's failing extraction with f880716's op bench: of 92 runs,
+3 found no operating point, 8 took over 1000 iterations, and 5 of the runs at tt and fast_cold without
+mismatch needed gmin stepping (770 s, two runs at once).
+
+Three clean clones of commit 2be82d6, each built and signed off on its own with an empty HOME (one through
+the whole ``.ci/run``, 549 tests passed), extracted three different netlists and all ended SIGNOFF PASS with
+the same figures to the printed digit, the planted faults caught 9 of 9.
 
 Parasitic capacitance of the signal nets in ``build/extracted/lna.spice`` (``python -m
 cauldron_lna.extracted``), without the devices' own:

@@ -443,7 +443,7 @@ def test_predict_says_what_its_iip3_includes(sized, tmp_path, capsys):
     assert [line.split()[0] for line in lines[1:-1]] == ["0.10", "0.30", "0.72", "1.14", "1.56", "1.98", "2.40", "5.00"]
 
 
-@pytest.mark.parametrize("band", [None, [0.3e9], "0.3 to 2.4 GHz"])
+@pytest.mark.parametrize("band", [None, [0.3e9], "0.3 to 2.4 GHz", [True, 2.4e9]])
 def test_predict_refuses_a_record_without_its_band(sized, tmp_path, capsys, band):
     path = cell.write(sized, tmp_path / "sizing.json", None if band is None else {"band": band})
     assert cli.main(["predict", "--sizing", str(path)]) == 2

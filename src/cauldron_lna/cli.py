@@ -40,7 +40,8 @@ def _size(options):
     margins = [{"check": name, "value": check.value, "margin": check.margin, "corner": str(corner)}
                for name, (check, corner) in sorted(worst.items(), key=lambda item: item[1][0].margin)]
     goals = sizing.goal_figures(sized, targets)
-    extra = {"design": options.design, "band": list(targets.band), "search": trail, "headroom": margins, "predicted_tt": table,
+    extra = {"design": options.design, "band": list(targets.band), "search": trail, "headroom": margins,
+             "predicted_tt": table,
              "goals": {name: {"nf_max_db": found.nf_db, "gain_min_db": found.gain_db,
                               "phase_error_max_deg": found.phase_deg, "imbalance_max_db": found.imbalance_db,
                               "s11_max_db": found.s11_db}
@@ -70,7 +71,8 @@ def _predict(options):
 
     sized = cell.read(options.sizing)
     band = json.loads(Path(options.sizing).read_text()).get("band")
-    if not (isinstance(band, list) and len(band) == 2 and all(isinstance(edge, (int, float)) for edge in band)):
+    if not (isinstance(band, list) and len(band) == 2
+            and all(isinstance(edge, (int, float)) and not isinstance(edge, bool) for edge in band)):
         raise ValueError(f"{options.sizing}: the record holds no band of two edges in Hz; size it again")
     print(f"{'GHz':>5} {'outp dB':>8} {'outn dB':>8} {'gain dB':>8} {'imb dB':>7} {'phase':>6} {'|G|':>6} {'NF dB':>6}")
     for point in predict.sweep(sized, predict.table_frequencies(band)):
