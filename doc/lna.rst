@@ -756,7 +756,7 @@ mismatch needed gmin stepping (770 s, two runs at once).
 
 Three clean clones of commit 2be82d6, each built and signed off on its own with an empty HOME (one through
 the whole ``.ci/run``, 549 tests passed), extracted three different netlists and all ended SIGNOFF PASS with
-the same figures to the printed digit, the planted faults caught 9 of 9.
+the same figures to the printed digit, and signoff's faults check caught all nine planted faults.
 
 Parasitic capacitance of the signal nets in ``build/extracted/lna.spice`` (``python -m
 cauldron_lna.extracted``), without the devices' own:
