@@ -685,7 +685,8 @@ sign-off failed. Probes of single kit devices and of the extracted netlist found
   failed. Each dummy's base is now left open (``doc/arrays.rst``). Its collector and emitter stay on vss,
   so no current can flow whatever the base does, and both junctions sit at zero bias. We also drew and ran
   dummies with the emitter open, clean in DRC and LVS: they took the LNA at tt to 31 Newton iterations and
-  11 of 260 mismatch runs onto gmin stepping, against 19 and 5 with the base open, so the base stays open.
+  11 of 260 mismatch runs onto gmin stepping, against 19 and 5 with the base open (both without the shunt
+  below), so the base stays open.
   The signed-off figures did not move in their printed digits. ``extracted.base_on_emitter`` finds every
   npn13G2 of a netlist whose base lies on its emitter's net: it names the ten dummies of the failing
   extraction and none of this commit's (``test_no_npn_of_the_extraction_has_its_base_on_its_emitter``).
@@ -704,13 +705,15 @@ start even one diode-connected npn13G2 fed with 100 uA (it converges at 60 C, fa
 converges at 85 C with self-heating off or with its thermal node started 0.1 K up), so at slow_hot every
 operating point is found by gmin stepping. Over 20 orders at the three hot corners and crossings, gmin
 stepping always settled, with almost the same count (review of the repair, P6).
-At 27 C about one mismatch draw in fifty also needs gmin stepping (5 of 260 runs). A nodeset on VB1 as well
-made that worse (53 of 299 runs needed gmin stepping against 17, both with f880716's shunt), so the benches
-keep the one on iref alone.
+At 27 C about one mismatch draw in sixty also needs gmin stepping (4 of 260 runs). A nodeset on VB1 as well
+made that worse (53 of 299 runs needed gmin stepping against 17), so the benches keep the one on iref alone.
 
-The 1 TOhm shunt at every node that ``signoff/lna.toml`` gave ngspice for the same kind of failure (sample
-9 at tt) is gone: with the dummies mended, the grid below without it found every operating point, 281 of 299
-by Newton iteration alone against 282 with it, so it no longer has a reason.
+``signoff/lna.toml`` gave ngspice a 1 TOhm shunt at every node for the same kind of failure (sample 9 at
+tt). With the dummies mended the operating point no longer needs it: the grid below found every operating
+point without it, 281 of 299 by Newton iteration alone against 282 with it. It stays for another measured
+reason: it halves the iip3 bench's transient on the extracted netlist (562 s against 1077 s at fast_cold,
+one thread each, IIP3 -16.860 against -16.859 dBm). We did not trace which nodes slow the transient without
+it.
 
 ``scripts/op_orders.py`` runs the op bench on an LNA netlist at the three CI corners and the 20 mismatch
 samples at tt, in the netlist's own order and in shuffled orders (fixed seeds 1, 2, 3 and on), with the
@@ -733,30 +736,31 @@ extracted netlist in its own order and three shuffled ones (92 runs, about 30 s 
      - 0
      - 299 (119 to 626 iterations)
      - fails: tt and fast_cold need gmin stepping
-   * - this commit's extraction and benches, no shunt
+   * - this commit's extraction and benches, with the 1 TOhm shunt
+     - 282 (tt 19 and fast_cold 22 iterations in every order)
+     - 17 (278 to 405 iterations): slow_hot in every order, 4 samples
+     - passes
+   * - the same, without the shunt
      - 281 (tt 19 and fast_cold 24 iterations in every order)
      - 18 (239 to 519 iterations): slow_hot in every order, 5 samples
-     - passes
-   * - the same, with f880716's 1 TOhm shunt
-     - 282
-     - 17 (278 to 405 iterations): slow_hot in every order, 4 samples
      - passes
 
 Runs: ``.venv/bin/python scripts/op_orders.py --shuffles 12`` on the extraction of this layout, with
 ``--netlist`` and ``--bench`` naming the failing extraction and f880716's op bench for the first row, and in
-a copy of the tree with f880716's ``[spice]`` option for the first and the last rows.
+a copy of the tree without the ``[spice]`` option for the last.
 
 With the shunt, every one of the 299 runs of the first row found its operating point, by gmin stepping. The
 failure itself came in the ac bench's deck, whose other top-level elements order the matrix differently, and
 only once in the two sign-off runs that found it (about 230 operating points). The check therefore holds
 its cause, the fall back on gmin stepping at tt and fast_cold without mismatch. As CI runs it (the own order
-and three shuffles, no shunt), it fails on f880716's failing extraction with f880716's op bench: of 92 runs,
-3 found no operating point, 8 took over 1000 iterations, and 5 of the runs at tt and fast_cold without
-mismatch needed gmin stepping (770 s, two runs at once).
+and the first three shuffles of the first row), the check fails there on all eight runs at tt and fast_cold
+without mismatch. Without the shunt it fails harder: of the 92 runs, 3 found no operating point, 8 took over
+1000 iterations, and 5 of the runs at tt and fast_cold needed gmin stepping (770 s, two runs at once).
 
-Three clean clones of commit 2be82d6, each built and signed off on its own with an empty HOME (one through
-the whole ``.ci/run``, 549 tests passed), extracted three different netlists and all ended SIGNOFF PASS with
-the same figures to the printed digit, and signoff's faults check caught all nine planted faults.
+Three clean clones of commit 2be82d6, which ran without the shunt, each built and signed off on its own with
+an empty HOME (one through the whole ``.ci/run``, 549 tests passed), extracted three different netlists and
+all ended SIGNOFF PASS with the same figures to the printed digit, and signoff's faults check caught all
+nine planted faults.
 
 Parasitic capacitance of the signal nets in ``build/extracted/lna.spice`` (``python -m
 cauldron_lna.extracted``), without the devices' own:
@@ -927,7 +931,7 @@ Known weaknesses
   2.04 dB at fast_cold after extraction against the 1 dB stretch row.
 - The sign-off netlist carries no wire resistance inside the npn13G2 arrays, which Magic leaves out
   (``brief:lna:layout:npn_wiring_netlist``).
-- At slow_hot every operating point, and at tt about one mismatch draw in fifty, is found by ngspice's gmin
+- At slow_hot every operating point, and at tt about one mismatch draw in sixty, is found by ngspice's gmin
   stepping, because its Newton iteration cannot start a self-heating npn13G2 above 60 C or from some draws.
   Gmin stepping settled in every run tried (Operating point of the extracted netlist).
 - The iip3 bench takes about 15 minutes a corner on the extracted netlist, so a whole ``signoff run``
