@@ -132,7 +132,8 @@ def header(models, corner, options, at, sample=None):
     mos, hbt, res, cap, vdd, temp = corner
     drawn = "" if sample is None else "_mismatch"
     sections = {"MOSlv": f"mos_{mos}{drawn}", "MOShv": f"mos_{mos}{drawn}", "RES": f"res_{res}{drawn}",
-                "CAP": f"cap_{cap}{drawn}", "HBT": f"hbt_{hbt}{drawn}", "DIO": f"dio_{mos if mos in ('ss', 'ff') else 'tt'}"}
+                "CAP": f"cap_{cap}{drawn}", "HBT": f"hbt_{hbt}{drawn}",
+                "DIO": f"dio_{mos if mos in ('ss', 'ff') else 'tt'}"}
     lines = [f".lib {models}/corner{name}.lib {section}" for name, section in sections.items()]
     lines += [f".include {models}/sg13g2_bondpad.lib", f".option seed={1 if sample is None else sample} {options}"]
     lines += [f".temp {temp}", f".param vdd={vdd}"]

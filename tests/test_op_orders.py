@@ -126,7 +126,8 @@ def test_a_run_just_past_the_iteration_limit_misses():
 
 def test_a_run_without_its_operating_point_misses():
     results = {(None, "slow_hot", None): "no operating point (ngspice exited with 1)", (2, "tt", None): (19, "Newton")}
-    assert op_orders.misses(results, TEMPERATURES) == ["slow_hot, own order: no operating point (ngspice exited with 1)"]
+    assert op_orders.misses(results, TEMPERATURES) == [
+        "slow_hot, own order: no operating point (ngspice exited with 1)"]
 
 
 def test_a_cool_corner_without_mismatch_needs_newton_alone():

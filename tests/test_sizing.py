@@ -438,7 +438,8 @@ def test_predict_says_what_its_iip3_includes(sized, tmp_path, capsys):
     path = cell.write(sized, tmp_path / "sizing.json", {"band": [0.3e9, 2.4e9]})
     assert cli.main(["predict", "--sizing", str(path)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines[-1].startswith("IIP3 at 1 GHz from Q1's cubic term alone") and "not held to the iip3 bench" in lines[-1]
+    assert lines[-1].startswith("IIP3 at 1 GHz from Q1's cubic term alone")
+    assert "not held to the iip3 bench" in lines[-1]
     # the table's rows at the record's band edges
     assert [line.split()[0] for line in lines[1:-1]] == ["0.10", "0.30", "0.72", "1.14", "1.56", "1.98", "2.40", "5.00"]
 
