@@ -34,7 +34,9 @@ Ports
      - 50 uA from vdd into the block; the pin sits at the nMOS reference's V_GS (0.76 V at tt)
    * - vdd
      - supply
-     - 1.14 to 1.26 V
+     - 1.14 to 1.26 V, held at AC ground from 0.3 to 2.4 GHz as in every bench. The cell has no supply
+       decoupling of its own, and a supply network that resonates in the band (bond wires with undamped
+       on-chip decoupling, for example) breaks S11 and NF.
    * - vss
      - ground
      - also the substrate
